@@ -1,0 +1,53 @@
+vasbq start-up from a supply ramp with the clock running
+.include ../netlists/capsizes.inc
+.include ../netlists/integ1.sp
+.include ../netlists/integ2.sp
+.include ../netlists/vasbq.sp
+.param vdd=3.3
+
+* SUPPLY RAMP AND BENCH CURRENT
+vdd vdd 0 pwl(0 0 5u {vdd})
+iref vdd ibias 10u
+
+* CLOCK
+* 1 MHz from a 1 kOhm driver with 2 ns edges, running from the start
+vclk clk_src 0 pulse(0 {vdd} 0 2n 2n 498n 1u)
+rclk clk_src clk 1k
+
+* INPUT
+* zero differential, at vcm from a 1 kOhm source
+bsrcp src_p 0 v = v(vcm)
+bsrcn src_n 0 v = v(vcm)
+rsrcp src_p inp 1k
+rsrcn src_n inn 1k
+
+* TRIM CODE
+vtrim tlow 0 0
+rts tlow trim_s 1k
+rt5 tlow trim5 1k
+rt4 tlow trim4 1k
+rt3 tlow trim3 1k
+rt2 tlow trim2 1k
+rt1 tlow trim1 1k
+rt0 tlow trim0 1k
+
+* FILTER AND PORT LOAD
+xdut inp inn outp outn clk ibias trim_s trim5 trim4 trim3 trim2 trim1 trim0 vcm vdd 0 vasbq
+cloadp outp 0 2p
+cloadn outn 0 2p
+
+.control
+set num_threads=1
+save v(outp) v(outn) v(vcm) v(xdut.v1p) v(xdut.v1n) v(xdut.p1)
+tran 20n 80u 0 20n uic
+let p1 = v(xdut.p1)
+let v1p = v(xdut.v1p)
+let v1n = v(xdut.v1n)
+let outp = v(outp)
+let outn = v(outn)
+let vcm = v(vcm)
+set wr_singlescale
+set wr_vecnames
+wrdata startup.dat p1 v1p v1n outp outn vcm
+.endc
+.end

@@ -1,0 +1,183 @@
+vasbq trim DAC step and range, OTA1 as a unity-gain buffer at DC
+.param vdd=3.3
+
+* SUPPLY AND BENCH CURRENT
+vdd vdd 0 {vdd}
+iref vdd ibias 10u
+
+* BIAS, OTA1 AND DAC
+xbias ibias vbn vbcn vbp vbcp cmref idac vcm vdd 0 bias
+xota inp inn outp outn cmc foldp foldn vbp vbcp vbcn vbn vdd 0 ota
+xdac trim_s trim5 trim4 trim3 trim2 trim1 trim0 foldp foldn idac vbcp vdd 0 trimdac
+
+* UNITY FEEDBACK
+* 1 TOhm from each output to the opposite input, so the differential output is the input-referred offset
+rfbp outp inn 1e12
+rfbn outn inp 1e12
+
+* CMFB CONTROL NODE
+* the SC CMFB has no DC path, so cmc is held by a source that the control loop bisects
+vcmc cmc_src 0 1.5
+rcmc cmc_src cmc 1k
+
+* TRIM CODE
+* static pins from 1 kOhm drivers, set by the control loop
+vts ts_src 0 0
+vt5 t5_src 0 0
+vt4 t4_src 0 0
+vt3 t3_src 0 0
+vt2 t2_src 0 0
+vt1 t1_src 0 0
+vt0 t0_src 0 0
+rts ts_src trim_s 1k
+rt5 t5_src trim5 1k
+rt4 t4_src trim4 1k
+rt3 t3_src trim3 1k
+rt2 t2_src trim2 1k
+rt1 t1_src trim1 1k
+rt0 t0_src trim0 1k
+
+.control
+set num_threads=1
+
+* VECTORS
+* every vector is made before the first analysis, so it lives in the const plot and keeps its value
+let vsup = 0
+let code = -63
+let rest = 0
+let bit = 0
+let level = 0
+let lo = 0
+let hi = 0
+let cmc = 0
+let next = 0
+let slope = -300
+let err = 1
+let err_last = 0
+let cmc_last = 0
+let iter = 0
+let offset = 0
+let previous = 0
+let step = 0
+let cm_err_mv = 0
+let step_max_mv = 0
+let off_neg = 0
+let off_m1 = 0
+let off_0 = 0
+let off_p1 = 0
+let off_pos = 0
+
+op
+let vsup = v(vdd)
+let cmc = vsup / 2
+destroy all
+
+while code < 64
+
+  * CODE TO PINS
+  let level = vsup * (code lt 0)
+  alter vts dc = level
+  let rest = abs(code)
+  let bit = rest - 2 * floor(rest / 2)
+  let level = vsup * bit
+  alter vt0 dc = level
+  let rest = floor(rest / 2)
+  let bit = rest - 2 * floor(rest / 2)
+  let level = vsup * bit
+  alter vt1 dc = level
+  let rest = floor(rest / 2)
+  let bit = rest - 2 * floor(rest / 2)
+  let level = vsup * bit
+  alter vt2 dc = level
+  let rest = floor(rest / 2)
+  let bit = rest - 2 * floor(rest / 2)
+  let level = vsup * bit
+  alter vt3 dc = level
+  let rest = floor(rest / 2)
+  let bit = rest - 2 * floor(rest / 2)
+  let level = vsup * bit
+  alter vt4 dc = level
+  let rest = floor(rest / 2)
+  let bit = rest - 2 * floor(rest / 2)
+  let level = vsup * bit
+  alter vt5 dc = level
+
+  * CMC SEARCH
+  * Bisection on the CMFB's DC condition (outcm - cmc = vcm - cmref), where raising cmc lowers
+  * the output. A secant step replaces the midpoint when it falls inside the bracket, because each
+  * operating point costs a cold start of the bias cell.
+  let lo = 0
+  let hi = vsup
+  let iter = 0
+  let err = 1
+  while iter < 60 and abs(err) > 1e-5
+    alter vcmc dc = cmc
+    op
+    let err = (v(outp) + v(outn)) / 2 - v(cmc) - (v(vcm) - v(cmref))
+    let offset = 1e3 * (v(outp) - v(outn))
+    destroy all
+    if err > 0
+      let lo = cmc
+    else
+      let hi = cmc
+    end
+    if iter > 0 and cmc ne cmc_last
+      if (err - err_last) / (cmc - cmc_last) < 0
+        let slope = (err - err_last) / (cmc - cmc_last)
+      end
+    end
+    let err_last = err
+    let cmc_last = cmc
+    let next = cmc - err / slope
+    if next <= lo or next >= hi
+      let next = (lo + hi) / 2
+    end
+    let cmc = next
+    let iter = iter + 1
+  end
+  let cmc = cmc_last
+  echo code $&code offset_mv $&offset cmc $&cmc cm_err_v $&err ops $&iter
+
+  * FIGURES
+  if abs(err) * 1e3 > cm_err_mv
+    let cm_err_mv = abs(err) * 1e3
+  end
+  if code > -63
+    let step = abs(offset - previous)
+    if step > step_max_mv
+      let step_max_mv = step
+    end
+  end
+  if code = -63
+    let off_neg = offset
+  end
+  if code = -1
+    let off_m1 = offset
+  end
+  if code = 0
+    let off_0 = offset
+  end
+  if code = 1
+    let off_p1 = offset
+  end
+  if code = 63
+    let off_pos = offset
+  end
+  let previous = offset
+  let code = code + 1
+end
+
+let offset0_mv = off_0
+let step0_mv = (abs(off_p1 - off_0) + abs(off_0 - off_m1)) / 2
+let offset_pos_mv = off_pos - off_0
+let offset_neg_mv = off_0 - off_neg
+let range_min_mv = offset_pos_mv
+if offset_neg_mv < offset_pos_mv
+  let range_min_mv = offset_neg_mv
+end
+print offset0_mv step0_mv step_max_mv offset_pos_mv offset_neg_mv range_min_mv cm_err_mv
+if cm_err_mv > 20
+  echo error: output common mode misses the CMFB condition by $&cm_err_mv mV
+end
+.endc
+.end

@@ -1,0 +1,58 @@
+* Cascode bias distribution from the 10 uA bench current
+.subckt bias ibias vbn vbcn vbp vbcp cmref idac vcm vdd vss
+
+* NMOS REFERENCE
+* a plain diode, because a cascoded one has no path for ibias until vbcn is up; densities follow the fold sinks
+xmnb0 ibias ibias vss vss sg13_hv_nmos w=15.4u l=2u ng=2
+xcref ibias vss cap_cmim w=26u l=26u
+* vbn is the reference gate behind an RC, which keeps switching kicks off the fold sinks
+xrvbn ibias vbn vss rppd w=0.5u l=10u b=0
+xcvbn vbn vss cap_cmim w=26u l=26u
+
+* NMOS CASCODE GATE
+* 10 uA into a weak diode, gm/ID 4 at L 5, so the fold sinks keep about 0.3 V
+xmpb1 pc1 vbp vdd vdd sg13_hv_pmos w=28u l=2u ng=4
+xmpc1 vbcn vbcp pc1 vdd sg13_hv_pmos w=18.7u l=0.5u ng=2
+xmncd vbcn vbcn vss vss sg13_hv_nmos w=3.5u l=5u ng=1
+
+* START-UP
+* vbcn and vbp hold each other at zero current, so a weak always-on PMOS lifts vbcn; it adds under 1 uA
+xmst vbcn vss vdd vdd sg13_hv_pmos w=0.3u l=10u ng=1
+
+* PMOS REFERENCE
+* wide-swing pair at the densities of the OTA's tail, loads and PMOS cascodes
+xmnb2 nb2 vbn vss vss sg13_hv_nmos w=15.4u l=2u ng=2
+xmnc2 vbp vbcn nb2 vss sg13_hv_nmos w=10.7u l=1u ng=1
+xmpc2 vbp vbcp pc2 vdd sg13_hv_pmos w=18.7u l=0.5u ng=2
+xmpb2 pc2 vbp vdd vdd sg13_hv_pmos w=28u l=2u ng=4
+
+* PMOS CASCODE GATE
+* weak diode, gm/ID 5 at L 5 (0.4 uA/um), leaves about 0.3 V across the loads
+xmnb3 nb3 vbn vss vss sg13_hv_nmos w=15.4u l=2u ng=2
+xmnc3 vbcp vbcn nb3 vss sg13_hv_nmos w=10.7u l=1u ng=1
+xmpcd vbcp vbcp vdd vdd sg13_hv_pmos w=25u l=5u ng=3
+
+* CMFB REFERENCE
+* a copy of vbp of its own, so the CMFB's refresh kicks stay off the OTA biases
+xmnb4 nb4 vbn vss vss sg13_hv_nmos w=15.4u l=2u ng=2
+xmnc4 cmref vbcn nb4 vss sg13_hv_nmos w=10.7u l=1u ng=1
+xmpc4 cmref vbcp pc4 vdd sg13_hv_pmos w=18.7u l=0.5u ng=2
+xmpb4 pc4 cmref vdd vdd sg13_hv_pmos w=28u l=2u ng=4
+
+* DAC REFERENCE
+* a quarter of the bench current, sunk from the DAC's diode
+xmnb5 nb5 vbn vss vss sg13_hv_nmos w=3.85u l=2u ng=1
+xmnc5 idac vbcn nb5 vss sg13_hv_nmos w=2.7u l=1u ng=1
+
+* MID-SUPPLY
+* 8 x 27.5 kOhm of rppd (260 Ohm/sq), 15 uA at 3.3 V; segments keep each body within the card's voltage range
+xrtop1 vdd vt1 vss rppd w=0.5u l=52.8u b=0
+xrtop2 vt1 vt2 vss rppd w=0.5u l=52.8u b=0
+xrtop3 vt2 vt3 vss rppd w=0.5u l=52.8u b=0
+xrtop4 vt3 vcm vss rppd w=0.5u l=52.8u b=0
+xrbot1 vcm vb3 vss rppd w=0.5u l=52.8u b=0
+xrbot2 vb3 vb2 vss rppd w=0.5u l=52.8u b=0
+xrbot3 vb2 vb1 vss rppd w=0.5u l=52.8u b=0
+xrbot4 vb1 vss vss rppd w=0.5u l=52.8u b=0
+xcvcm vcm vss cap_cmim w=36u l=36u
+.ends bias

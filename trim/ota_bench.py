@@ -1,0 +1,73 @@
+import os
+import sys
+import time
+from pathlib import Path
+
+from .dcbench import Reader, SimulationError, drift
+from .search import TrimError, trim_search
+
+TRIM_TEMP = 27.0
+SWEEP_TEMPS = (-40.0, 0.0, 27.0, 85.0, 125.0)
+REPEAT_TOLERANCE_MV = 1e-9
+
+
+def environment():
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_SEED", "SIGNOFF_TEMP", "SIGNOFF_VDD")
+    missing = [name for name in names if name not in os.environ]
+    if missing:
+        raise SimulationError(f"{', '.join(missing)} not set: run this bench through signoff")
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not Path(os.environ[name]).is_file():
+            raise SimulationError(f"{name} names no file: {os.environ[name]}")
+    try:
+        temp, vdd = float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"])
+    except ValueError:
+        raise SimulationError("SIGNOFF_TEMP and SIGNOFF_VDD must be numbers") from None
+    if abs(temp - TRIM_TEMP) > 1e-6:
+        raise SimulationError(f"the trim is made at {TRIM_TEMP:g} C, and this run is at {temp:g} C")
+    seed = os.environ["SIGNOFF_SEED"].strip()
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    if seed and "_mismatch" not in header:
+        raise SimulationError(f"seed {seed} is set, but the header loads no mismatch models")
+    return Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd, seed
+
+
+def main():
+    started = time.monotonic()
+    folder, header, netlist, vdd, seed = environment()
+    print(f"trim of mismatch seed {seed}" if seed else "trim of the nominal circuit, no mismatch", flush=True)
+    reader = Reader(folder, header, netlist, vdd)
+
+    # SAME DRAW IN TWO RUNS
+    first = reader.read(0, TRIM_TEMP, "repeat_a")
+    reader.start.clear()
+    second = reader.read(0, TRIM_TEMP, "repeat_b")
+    if abs(first - second) > REPEAT_TOLERANCE_MV:
+        raise SimulationError(f"two runs of one sample read {first:.9f} and {second:.9f} mV at code 0")
+
+    # TRIM AT 27 C
+    result = trim_search(lambda code: reader.read(code, TRIM_TEMP))
+
+    # DRIFT WITH THE 27 C CODE
+    trimmed = {TRIM_TEMP: result.residual_mv}
+    for temp in SWEEP_TEMPS:
+        if temp not in trimmed:
+            trimmed[temp] = reader.read(result.code, temp)
+    for temp in sorted(trimmed):
+        print(f"trimmed offset at {temp:g} C: {trimmed[temp]:.6f} mV", flush=True)
+
+    print(f"{reader.runs} ngspice runs in {time.monotonic() - started:.1f} s", flush=True)
+    print(f"code = {result.code}")
+    print(f"offset_untrimmed_mv = {result.reads[0][1]:.6g}")
+    print(f"residual_mv = {result.residual_mv:.6g}")
+    print(f"residual_abs_mv = {abs(result.residual_mv):.6g}")
+    print(f"drift_mv = {drift(trimmed.values()):.6g}")
+    print(f"cm_err_mv = {reader.worst_cm_err_mv:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, TrimError, OSError) as error:
+        print(f"trim bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
