@@ -8,7 +8,10 @@ vasbq response at DC, 5, 10 and 20 kHz
 * SUPPLY AND BENCH CURRENT
 * supply ramp from zero, so no operating point is needed for the floating switched-capacitor nodes
 vdd vdd 0 pwl(0 0 2u {vdd})
-iref vdd ibias 10u
+iref vdd ibias pwl(0 0 2u 10u)
+* output capacitance and resistance of the bench source; an ideal current source stalls the trapezoidal solver at ibias
+cref ibias 0 1p
+rref ibias 0 100meg
 
 * CLOCK
 * 1 MHz from a 1 kOhm driver with 2 ns edges

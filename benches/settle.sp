@@ -6,7 +6,10 @@ vasbq integrator settling from reset on a full-scale input
 
 * SUPPLY AND BENCH CURRENT
 vdd vdd 0 pwl(0 0 1u {vdd})
-iref vdd ibias 10u
+iref vdd ibias pwl(0 0 1u 10u)
+* output capacitance and resistance of the bench source; an ideal current source stalls the trapezoidal solver at ibias
+cref ibias 0 1p
+rref ibias 0 100meg
 
 * CLOCK
 vclk clk_src 0 pulse(0 {vdd} 0 2n 2n 498n 1u)
@@ -65,10 +68,11 @@ xwfoldn foldn 0 cparasitic c=10f
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(v1p) v(v1n) v(p1) v(p2)
+save v(outp) v(outn) v(v1p) v(v1n) v(p1e) v(p2e)
 tran 1n 20u 0 1n uic
-let p1 = v(p1)
-let p2 = v(p2)
+* the early phases bound the integration, since the samples freeze when their switches open
+let p1 = v(p1e)
+let p2 = v(p2e)
 let v1p = v(v1p)
 let v1n = v(v1n)
 let outp = v(outp)

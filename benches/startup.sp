@@ -6,8 +6,12 @@ vasbq start-up from a supply ramp with the clock running
 .param vdd=3.3
 
 * SUPPLY RAMP AND BENCH CURRENT
+* the bench current comes up with the supply, as a real reference would
 vdd vdd 0 pwl(0 0 5u {vdd})
-iref vdd ibias 10u
+iref vdd ibias pwl(0 0 5u 10u)
+* output capacitance and resistance of the bench source; an ideal current source stalls the trapezoidal solver at ibias
+cref ibias 0 1p
+rref ibias 0 100meg
 
 * CLOCK
 * 1 MHz from a 1 kOhm driver with 2 ns edges, running from the start

@@ -16,8 +16,8 @@ rfbp outp inn 1e12
 rfbn outn inp 1e12
 
 * CMFB CONTROL NODE
-* the SC CMFB has no DC path, so cmc is held by a source that the control loop bisects
-vcmc cmc_src 0 1.5
+* the SC CMFB has no DC path, so cmc is held by a source that the control loop searches
+vcmc cmc_src 0 {vdd/2}
 rcmc cmc_src cmc 1k
 
 * TRIM CODE
@@ -37,6 +37,10 @@ rt2 t2_src trim2 1k
 rt1 t1_src trim1 1k
 rt0 t0_src trim0 1k
 
+* gmin sits below the 1 TOhm feedback conductance. At the default 1e-12 S the last gmin steps tie
+* the inputs to ground, and operating points near the solution fail at -40 C.
+.option gmin=1e-15
+
 .control
 set num_threads=1
 
@@ -49,12 +53,15 @@ let bit = 0
 let level = 0
 let lo = 0
 let hi = 0
-let cmc = 0
+let found_lo = 0
+let found_hi = 0
+let grow = 0
+let c_try = 0
 let next = 0
 let slope = -300
 let err = 1
 let err_last = 0
-let cmc_last = 0
+let c_last = 0
 let iter = 0
 let offset = 0
 let previous = 0
@@ -69,7 +76,7 @@ let off_pos = 0
 
 op
 let vsup = v(vdd)
-let cmc = vsup / 2
+let c_try = v(cmref)
 destroy all
 
 while code < 64
@@ -103,40 +110,62 @@ while code < 64
   alter vt5 dc = level
 
   * CMC SEARCH
-  * Bisection on the CMFB's DC condition (outcm - cmc = vcm - cmref), where raising cmc lowers
-  * the output. A secant step replaces the midpoint when it falls inside the bracket, because each
-  * operating point costs a cold start of the bias cell.
+  * The root of outcm - cmc = vcm - cmref (the CMFB's DC condition) is bracketed by walking out
+  * from the last code's cmc, then bisected. A Newton step on the secant slope replaces the
+  * midpoint where it falls inside the bracket, because every operating point is a cold start.
   let lo = 0
   let hi = vsup
+  let found_lo = 0
+  let found_hi = 0
+  let grow = 0.002
   let iter = 0
   let err = 1
   while iter < 60 and abs(err) > 1e-5
-    alter vcmc dc = cmc
+    alter vcmc dc = c_try
     op
     let err = (v(outp) + v(outn)) / 2 - v(cmc) - (v(vcm) - v(cmref))
     let offset = 1e3 * (v(outp) - v(outn))
     destroy all
     if err > 0
-      let lo = cmc
+      let lo = c_try
+      let found_lo = 1
     else
-      let hi = cmc
+      let hi = c_try
+      let found_hi = 1
     end
-    if iter > 0 and cmc ne cmc_last
-      if (err - err_last) / (cmc - cmc_last) < 0
-        let slope = (err - err_last) / (cmc - cmc_last)
+    if iter > 0 and abs(err) < 0.5 and abs(err_last) < 0.5 and c_try ne c_last
+      if (err - err_last) / (c_try - c_last) < 0
+        let slope = (err - err_last) / (c_try - c_last)
       end
     end
     let err_last = err
-    let cmc_last = cmc
-    let next = cmc - err / slope
-    if next <= lo or next >= hi
-      let next = (lo + hi) / 2
+    let c_last = c_try
+    let next = c_try - err / slope
+    if found_lo = 1 and found_hi = 1
+      if next <= lo or next >= hi or abs(err) > 0.5
+        let next = (lo + hi) / 2
+      end
+    else
+      if abs(next - c_try) < grow
+        if err > 0
+          let next = c_try + grow
+        else
+          let next = c_try - grow
+        end
+      end
+      let grow = 4 * grow
+      if next < 0
+        let next = 0
+      end
+      if next > vsup
+        let next = vsup
+      end
     end
-    let cmc = next
+    let c_try = next
     let iter = iter + 1
   end
-  let cmc = cmc_last
-  echo code $&code offset_mv $&offset cmc $&cmc cm_err_v $&err ops $&iter
+  let c_try = c_last
+  echo code $&code offset_mv $&offset cmc $&c_try cm_err_v $&err ops $&iter
 
   * FIGURES
   if abs(err) * 1e3 > cm_err_mv

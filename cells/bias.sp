@@ -5,8 +5,13 @@
 * a plain diode, because a cascoded one has no path for ibias until vbcn is up; densities follow the fold sinks
 xmnb0 ibias ibias vss vss sg13_hv_nmos w=15.4u l=2u ng=2
 xcref ibias vss cap_cmim w=26u l=26u
-* vbn is the reference gate behind an RC, which keeps switching kicks off the fold sinks
-xrvbn ibias vbn vss rppd w=0.5u l=10u b=0
+
+* FOLD SINK GATE
+* a diode of its own fed from the PMOS reference, so switching kicks on the fold sinks stay off ibias;
+* an rppd RC from ibias stalled the transient solver at ibias
+xmpb6 pc6 vbp vdd vdd sg13_hv_pmos w=28u l=2u ng=4
+xmpc6 vbn vbcp pc6 vdd sg13_hv_pmos w=18.7u l=0.5u ng=2
+xmnv vbn vbn vss vss sg13_hv_nmos w=15.4u l=2u ng=2
 xcvbn vbn vss cap_cmim w=26u l=26u
 
 * NMOS CASCODE GATE
@@ -21,27 +26,27 @@ xmst vbcn vss vdd vdd sg13_hv_pmos w=0.3u l=10u ng=1
 
 * PMOS REFERENCE
 * wide-swing pair at the densities of the OTA's tail, loads and PMOS cascodes
-xmnb2 nb2 vbn vss vss sg13_hv_nmos w=15.4u l=2u ng=2
+xmnb2 nb2 ibias vss vss sg13_hv_nmos w=15.4u l=2u ng=2
 xmnc2 vbp vbcn nb2 vss sg13_hv_nmos w=10.7u l=1u ng=1
 xmpc2 vbp vbcp pc2 vdd sg13_hv_pmos w=18.7u l=0.5u ng=2
 xmpb2 pc2 vbp vdd vdd sg13_hv_pmos w=28u l=2u ng=4
 
 * PMOS CASCODE GATE
 * weak diode, gm/ID 5 at L 5 (0.4 uA/um), leaves about 0.3 V across the loads
-xmnb3 nb3 vbn vss vss sg13_hv_nmos w=15.4u l=2u ng=2
+xmnb3 nb3 ibias vss vss sg13_hv_nmos w=15.4u l=2u ng=2
 xmnc3 vbcp vbcn nb3 vss sg13_hv_nmos w=10.7u l=1u ng=1
 xmpcd vbcp vbcp vdd vdd sg13_hv_pmos w=25u l=5u ng=3
 
 * CMFB REFERENCE
 * a copy of vbp of its own, so the CMFB's refresh kicks stay off the OTA biases
-xmnb4 nb4 vbn vss vss sg13_hv_nmos w=15.4u l=2u ng=2
+xmnb4 nb4 ibias vss vss sg13_hv_nmos w=15.4u l=2u ng=2
 xmnc4 cmref vbcn nb4 vss sg13_hv_nmos w=10.7u l=1u ng=1
 xmpc4 cmref vbcp pc4 vdd sg13_hv_pmos w=18.7u l=0.5u ng=2
 xmpb4 pc4 cmref vdd vdd sg13_hv_pmos w=28u l=2u ng=4
 
 * DAC REFERENCE
 * a quarter of the bench current, sunk from the DAC's diode
-xmnb5 nb5 vbn vss vss sg13_hv_nmos w=3.85u l=2u ng=1
+xmnb5 nb5 ibias vss vss sg13_hv_nmos w=3.85u l=2u ng=1
 xmnc5 idac vbcn nb5 vss sg13_hv_nmos w=2.7u l=1u ng=1
 
 * MID-SUPPLY

@@ -6,6 +6,7 @@ from . import common, sampling, table
 from .common import MeasureError
 
 AVERAGE = 5e-9  # s, final value window before the phase end
+GUARD = 2e-9  # s, the clock edge that ends the phase starts this far before its mid-point
 MIN_STEP = 50e-3  # V, differential
 INTEGRATORS = (("v1", "p1", "v1p", "v1n"), ("out", "p2", "outp", "outn"))
 COLUMNS = ("time", "p1", "p2", "v1p", "v1n", "outp", "outn")
@@ -64,6 +65,7 @@ def measure(data, start, band):
     figures = {}
     for name, clock, positive, negative in INTEGRATORS:
         begin, end = phase(time, data[clock], start)
+        end -= GUARD
         signal = data[positive] - data[negative]
         try:
             figures[f"t_settle_{name}_ns"] = settling_time(time, signal, begin, end, band) * 1e9

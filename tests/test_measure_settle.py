@@ -108,3 +108,17 @@ def test_cli_fails_on_missing_column(tmp_path, monkeypatch, capsys):
     captured = capsys.readouterr()
     assert captured.out == ""
     assert "missing column p2" in captured.err
+
+
+@pytest.mark.parametrize("lead, caught", [(1e-9, False), (4e-9, True)])
+def test_kick_at_phase_end(lead, caught):
+    data = record(10e-9, 10e-9)
+    end_v1 = 2 * PERIOD + 490e-9 + EDGE / 2
+    kick = (data["time"] > end_v1 - lead) & (data["time"] < end_v1 + EDGE)
+    data["v1p"] = np.where(kick, data["v1p"] + 5e-3, data["v1p"])
+    if caught:
+        with pytest.raises(MeasureError):
+            settle.measure(data, 2e-6, 0.0005)
+    else:
+        figures = settle.measure(data, 2e-6, 0.0005)
+        assert figures["t_settle_v1_ns"] == pytest.approx(expected(10e-9), rel=0.01)

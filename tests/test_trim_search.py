@@ -2,6 +2,7 @@ import math
 
 import pytest
 
+from trim.dcbench import SimulationError, deck_text, drift, parse_log
 from trim.search import FULL_SCALE, TrimError, code_bits, trim_search
 
 
@@ -113,3 +114,63 @@ def test_code_bits():
 def test_code_bits_rejects_bad_codes(code):
     with pytest.raises(TrimError):
         code_bits(code)
+
+
+# OTA BENCH READS
+
+CLEAN_LOG = """Circuit: * vasbq trim read, code -5 at -40 c
+Doing analysis at TEMP = -40.000000 and TNOM = 27.000000
+Doing analysis at TEMP = -40.000000 and TNOM = 27.000000
+read_offset_mv = -1.234567890e-01
+read_cm_err_mv = 3.000000000e-03
+read_above_cmref = 4.710000000e-02
+read_slope = -3.200000000e+02
+read_ops = 2.000000000e+00
+"""
+
+
+def test_parse_log_reads_figures():
+    figures = parse_log(CLEAN_LOG, -40.0)
+    assert figures["read_offset_mv"] == pytest.approx(-0.123456789, abs=1e-12)
+    assert figures["read_above_cmref"] == pytest.approx(0.0471)
+    assert figures["read_ops"] == 2
+
+
+@pytest.mark.parametrize("change", [
+    ("read_ops = 2.000000000e+00\n", ""),
+    ("-1.234567890e-01", "nan"),
+    ("-1.234567890e-01", "-1.2.3"),
+    ("read_slope", "read_offset_mv = 1\nread_slope"),
+    ("Doing analysis", "Error: no such vector v(outp)\nDoing analysis"),
+    ("Doing analysis", "Warning: gmin stepping failed\nDoing analysis"),
+    ("TEMP = -40.000000", "TEMP = 27.000000"),
+])
+def test_parse_log_rejects_bad_logs(change):
+    with pytest.raises(SimulationError):
+        parse_log(CLEAN_LOG.replace(*change), -40.0)
+
+
+def test_parse_log_rejects_empty_log():
+    with pytest.raises(SimulationError):
+        parse_log("", 27.0)
+
+
+def test_drift_is_highest_minus_lowest():
+    assert drift([0.1, -0.2, 0.3, 0.05]) == pytest.approx(0.5)
+    assert drift([0.05, 0.3, -0.2, 0.1]) == pytest.approx(0.5)
+    assert drift([-1.0, -3.0]) == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("values", [[0.1], [], [0.1, math.nan]])
+def test_drift_rejects_short_or_bad_sweeps(values):
+    with pytest.raises(ValueError):
+        drift(values)
+
+
+def test_deck_sets_pins_and_temperature():
+    text = deck_text(-5, -40.0, "/run/header.spice", "/run/cells.spice", 3.3, 0.05, -300.0)
+    pins = dict(line.split()[0:4:3] for line in text.split("\n") if line.startswith("vt"))
+    assert pins == {"vts": "{vdd}", "vt5": "0", "vt4": "0", "vt3": "0", "vt2": "{vdd}", "vt1": "0", "vt0": "{vdd}"}
+    assert text.index('.include "/run/header.spice"') < text.index(".temp -40") < text.index("/run/cells.spice")
+    positive = deck_text(5, 27.0, "h", "n", 3.3, 0.05, -300.0)
+    assert "vts ts_src 0 0\n" in positive and "vt0 t0_src 0 {vdd}\n" in positive

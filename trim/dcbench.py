@@ -5,13 +5,16 @@ from pathlib import Path
 
 from .search import code_bits
 
+OWN_CELLS = ("ota", "bias")
 CM_ERROR_LIMIT_MV = 20.0
+FIRST_START = (0.0, -300.0)  # cmc at cmref, and the common-mode slope seen at tt, 27 C
 NGSPICE_MINUTES = 10
 
 DECK = """* vasbq trim read, code @CODE@ at @TEMP@ C
 .include "@HEADER@"
 .temp @TEMP@
 .include "@NETLIST@"
+@CELLS@
 
 * SUPPLY AND BENCH CURRENT
 vdd vdd 0 {vdd}
@@ -27,7 +30,7 @@ rfbp outp inn 1e12
 rfbn outn inp 1e12
 
 * CMFB CONTROL NODE
-vcmc cmc_src 0 @GUESS@
+vcmc cmc_src 0 {vdd/2}
 rcmc cmc_src cmc 1k
 
 * TRIM CODE
@@ -46,61 +49,89 @@ rt2 t2_src trim2 1k
 rt1 t1_src trim1 1k
 rt0 t0_src trim0 1k
 
+* gmin sits below the 1 TOhm feedback conductance, as in the trimdac bench
+.option gmin=1e-15
+
 .control
 set num_threads=1
+let vsup = @VDD@
 let lo = 0
-let hi = 0
-let cmc = @GUESS@
+let hi = vsup
+let found_lo = 0
+let found_hi = 0
+let grow = 0.002
+let c_try = 0
+let c_ref = 0
 let next = 0
 let slope = @SLOPE@
 let err = 1
 let err_last = 0
-let cmc_last = 0
+let c_last = 0
 let iter = 0
 let offset = 0
 op
-let hi = v(vdd)
+let c_try = v(cmref) + @GUESS@
 destroy all
 
 * CMC SEARCH
-* bisection on outcm - cmc = vcm - cmref, with secant steps that fall inside the bracket
+* walk out from the guess until the CMFB condition changes sign, then bisect with Newton steps
 while iter < 60 and abs(err) > 1e-5
-  alter vcmc dc = cmc
+  alter vcmc dc = c_try
   op
   let err = (v(outp) + v(outn)) / 2 - v(cmc) - (v(vcm) - v(cmref))
   let offset = 1e3 * (v(outp) - v(outn))
+  let c_ref = v(cmref)
   destroy all
   if err > 0
-    let lo = cmc
+    let lo = c_try
+    let found_lo = 1
   else
-    let hi = cmc
+    let hi = c_try
+    let found_hi = 1
   end
-  if iter > 0 and cmc ne cmc_last
-    if (err - err_last) / (cmc - cmc_last) < 0
-      let slope = (err - err_last) / (cmc - cmc_last)
+  if iter > 0 and abs(err) < 0.5 and abs(err_last) < 0.5 and c_try ne c_last
+    if (err - err_last) / (c_try - c_last) < 0
+      let slope = (err - err_last) / (c_try - c_last)
     end
   end
   let err_last = err
-  let cmc_last = cmc
-  let next = cmc - err / slope
-  if next <= lo or next >= hi
-    let next = (lo + hi) / 2
+  let c_last = c_try
+  let next = c_try - err / slope
+  if found_lo = 1 and found_hi = 1
+    if next <= lo or next >= hi or abs(err) > 0.5
+      let next = (lo + hi) / 2
+    end
+  else
+    if abs(next - c_try) < grow
+      if err > 0
+        let next = c_try + grow
+      else
+        let next = c_try - grow
+      end
+    end
+    let grow = 4 * grow
+    if next < 0
+      let next = 0
+    end
+    if next > vsup
+      let next = vsup
+    end
   end
-  let cmc = next
+  let c_try = next
   let iter = iter + 1
 end
 
 let read_offset_mv = offset
 let read_cm_err_mv = 1e3 * err
-let read_cmc = cmc_last
+let read_above_cmref = c_last - c_ref
 let read_slope = slope
 let read_ops = iter
-print read_offset_mv read_cm_err_mv read_cmc read_slope read_ops
+print read_offset_mv read_cm_err_mv read_above_cmref read_slope read_ops
 .endc
 .end
 """
 
-FIGURES = ("read_offset_mv", "read_cm_err_mv", "read_cmc", "read_slope", "read_ops")
+FIGURES = ("read_offset_mv", "read_cm_err_mv", "read_above_cmref", "read_slope", "read_ops")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 ERRORS = re.compile(
     r"^\s*(error|fatal)\b|error:|simulation\(s\) aborted|interrupted due to error|timestep too small|"
@@ -113,10 +144,32 @@ class SimulationError(RuntimeError):
     pass
 
 
-def deck_text(code, temp, header, netlist, guess, slope):
+def defines(text, cell):
+    return bool(re.search(rf"(?im)^\s*\.subckt\s+{cell}\s", text))
+
+
+def own_cells(netlist, root):
+    """Includes for OTA1 and the bias cell where the bench's netlist lacks them, from the project's
+    schematics. The netlist must hold the DAC itself."""
+    text = Path(netlist).read_text()
+    if not defines(text, "trimdac"):
+        raise SimulationError(f"{netlist} holds no trimdac")
+    lines = []
+    for cell in OWN_CELLS:
+        if not defines(text, cell):
+            path = Path(root) / "cells" / f"{cell}.sp"
+            if not path.is_file():
+                raise SimulationError(f"{cell} is neither in the bench's netlist nor in {path}")
+            lines.append(f'.include "{path.resolve()}"')
+    return "\n".join(lines)
+
+
+def deck_text(code, temp, header, netlist, vdd, guess, slope, cells=""):
+    """guess is cmc above cmref, where the search starts."""
     sign, bits = code_bits(code)
-    fields = {"CODE": str(code), "TEMP": f"{temp:g}", "HEADER": str(header), "NETLIST": str(netlist),
-              "GUESS": repr(float(guess)), "SLOPE": repr(float(slope)), "S": "{vdd}" if sign else "0"}
+    fields = {"CODE": str(code), "TEMP": f"{temp:g}", "HEADER": str(header), "NETLIST": str(netlist), "CELLS": cells,
+              "VDD": repr(float(vdd)), "GUESS": repr(float(guess)), "SLOPE": repr(float(slope)),
+              "S": "{vdd}" if sign else "0"}
     fields |= {f"B{bit}": "{vdd}" if value else "0" for bit, value in enumerate(bits)}
     text = DECK
     for key, value in fields.items():
@@ -158,21 +211,23 @@ def drift(offsets_mv):
 class Reader:
     """Reads the offset of one mismatch sample at a trim code and temperature, one ngspice run a read."""
 
-    def __init__(self, folder, header, netlist, vdd):
+    def __init__(self, folder, header, netlist, vdd, root="."):
         self.folder, self.header, self.netlist = Path(folder), Path(header), Path(netlist)
-        self.start = {}  # temperature: (cmc, slope) from the last read there
+        self.cells = own_cells(netlist, root)
+        self.start = {}  # temperature: (cmc above cmref, slope) from the last read there
         self.vdd = vdd
         self.runs = 0
         self.worst_cm_err_mv = 0.0
 
     def read(self, code, temp, name=None):
-        guess, slope = self.start.get(temp, self.start.get(27.0, (self.vdd / 2, -300.0)))
-        figures = self.run(deck_text(code, temp, self.header, self.netlist, guess, slope), temp, name)
+        guess, slope = self.start.get(temp, self.start.get(27.0, FIRST_START))
+        figures = self.run(deck_text(code, temp, self.header, self.netlist, self.vdd, guess, slope, self.cells),
+                           temp, name)
         if abs(figures["read_cm_err_mv"]) > CM_ERROR_LIMIT_MV:
             raise SimulationError(f"output common mode misses the CMFB condition by {figures['read_cm_err_mv']:.3g} mV "
                                   f"at code {code}, {temp:g} C")
         self.worst_cm_err_mv = max(self.worst_cm_err_mv, abs(figures["read_cm_err_mv"]))
-        self.start[temp] = (figures["read_cmc"], figures["read_slope"])
+        self.start[temp] = (figures["read_above_cmref"], figures["read_slope"])
         print(f"read code {code:+d} at {temp:g} C: offset {figures['read_offset_mv']:.6f} mV, "
               f"cm error {figures['read_cm_err_mv']:.2e} mV, {figures['read_ops']:.0f} operating points", flush=True)
         return figures["read_offset_mv"]
