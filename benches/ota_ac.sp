@@ -224,155 +224,177 @@ xwoutn outn vss cparasitic c=40f
 * SUPPLY
 vdd vdd 0 {vdd}
 
-* LOOP CONFIGURATIONS
-* Each loop is broken between the virtual ground and the OTA's gate by a differential AC source.
-* vcmc_NAME holds the CMFB's floating cmc node at DC through 1e13 H and is bisected below.
-xota1_p1 gp_ota1_p1 gn_ota1_p1 vgp_ota1_p1 vgn_ota1_p1 outp_ota1_p1 outn_ota1_p1 cmc_ota1_p1 cmc_ota1_p1
-+ fp_ota1_p1 fn_ota1_p1 vcm_ota1_p1 cmref_ota1_p1 vdd 0 0 vdd vdd 0 0 vdd vdd 0 stage1
+* CONFIGURATIONS
+* Each loop is broken between the virtual ground and the OTA's gate. The OTA's output is a current
+* source, so the virtual ground sees only the capacitor network, which is not much stiffer than the
+* gate. The loop gain is therefore taken from a voltage and a current injection at the same break
+* (Middlebrook's method), which cancels the loading of both sides.
+* vcmc_NAME holds the CMFB's floating cmc node at DC through 1e13 H and is bisected below. The
+* hold sources load the outputs through 1e15 Ohm for the loop runs and short them for the fold run.
+
+xota1_p1 gp_ota1_p1 gn_ota1_p1 vgp_ota1_p1 vgn_ota1_p1 outp_ota1_p1 outn_ota1_p1 cmc_ota1_p1 cmc_ota1_p1 fp_ota1_p1 fn_ota1_p1 vcm_ota1_p1 cmref_ota1_p1
++ vdd 0 0 vdd vdd 0 0 vdd vdd 0 stage1
 vinjp_ota1_p1 gp_ota1_p1 vgp_ota1_p1 dc 0 ac 0.5
 vinjn_ota1_p1 gn_ota1_p1 vgn_ota1_p1 dc 0 ac 0.5 180
-vcmc_ota1_p1 src_ota1_p1 0 2.2
+iinjp_ota1_p1 0 vgp_ota1_p1 dc 0 ac 0
+iinjn_ota1_p1 0 vgn_ota1_p1 dc 0 ac 0 180
+vcmc_ota1_p1 src_ota1_p1 0 2.3
 lcmc_ota1_p1 src_ota1_p1 cmc_ota1_p1 1e13
+rholdp_ota1_p1 outp_ota1_p1 holdp_ota1_p1 1e15
+rholdn_ota1_p1 outn_ota1_p1 holdn_ota1_p1 1e15
+vholdp_ota1_p1 holdp_ota1_p1 0 1.65
+vholdn_ota1_p1 holdn_ota1_p1 0 1.65
+ifoldp_ota1_p1 0 fp_ota1_p1 dc 0 ac 0
+ifoldn_ota1_p1 0 fn_ota1_p1 dc 0 ac 0 180
 
-xota1_p2 gp_ota1_p2 gn_ota1_p2 vgp_ota1_p2 vgn_ota1_p2 outp_ota1_p2 outn_ota1_p2 cmc_ota1_p2 cmc_ota1_p2
-+ fp_ota1_p2 fn_ota1_p2 vcm_ota1_p2 cmref_ota1_p2 0 vdd vdd 0 0 vdd vdd 0 vdd 0 stage1
+xota1_p2 gp_ota1_p2 gn_ota1_p2 vgp_ota1_p2 vgn_ota1_p2 outp_ota1_p2 outn_ota1_p2 cmc_ota1_p2 cmc_ota1_p2 fp_ota1_p2 fn_ota1_p2 vcm_ota1_p2 cmref_ota1_p2
++ 0 vdd vdd 0 0 vdd vdd 0 vdd 0 stage1
 vinjp_ota1_p2 gp_ota1_p2 vgp_ota1_p2 dc 0 ac 0.5
 vinjn_ota1_p2 gn_ota1_p2 vgn_ota1_p2 dc 0 ac 0.5 180
-vcmc_ota1_p2 src_ota1_p2 0 2.2
+iinjp_ota1_p2 0 vgp_ota1_p2 dc 0 ac 0
+iinjn_ota1_p2 0 vgn_ota1_p2 dc 0 ac 0 180
+vcmc_ota1_p2 src_ota1_p2 0 2.3
 lcmc_ota1_p2 src_ota1_p2 cmc_ota1_p2 1e13
+rholdp_ota1_p2 outp_ota1_p2 holdp_ota1_p2 1e15
+rholdn_ota1_p2 outn_ota1_p2 holdn_ota1_p2 1e15
+vholdp_ota1_p2 holdp_ota1_p2 0 1.65
+vholdn_ota1_p2 holdn_ota1_p2 0 1.65
+ifoldp_ota1_p2 0 fp_ota1_p2 dc 0 ac 0
+ifoldn_ota1_p2 0 fn_ota1_p2 dc 0 ac 0 180
 
-xota2_p2_0p gp_ota2_p2_0p gn_ota2_p2_0p vgp_ota2_p2_0p vgn_ota2_p2_0p outp_ota2_p2_0p outn_ota2_p2_0p
-+ cmc_ota2_p2_0p cmc_ota2_p2_0p fp_ota2_p2_0p fn_ota2_p2_0p vcm_ota2_p2_0p cmref_ota2_p2_0p
+xota2_p2_0p gp_ota2_p2_0p gn_ota2_p2_0p vgp_ota2_p2_0p vgn_ota2_p2_0p outp_ota2_p2_0p outn_ota2_p2_0p cmc_ota2_p2_0p cmc_ota2_p2_0p fp_ota2_p2_0p fn_ota2_p2_0p vcm_ota2_p2_0p cmref_ota2_p2_0p
 + 0 vdd vdd 0 0 vdd vdd 0 vdd 0 stage2
 vinjp_ota2_p2_0p gp_ota2_p2_0p vgp_ota2_p2_0p dc 0 ac 0.5
 vinjn_ota2_p2_0p gn_ota2_p2_0p vgn_ota2_p2_0p dc 0 ac 0.5 180
-vcmc_ota2_p2_0p src_ota2_p2_0p 0 2.2
+iinjp_ota2_p2_0p 0 vgp_ota2_p2_0p dc 0 ac 0
+iinjn_ota2_p2_0p 0 vgn_ota2_p2_0p dc 0 ac 0 180
+vcmc_ota2_p2_0p src_ota2_p2_0p 0 2.3
 lcmc_ota2_p2_0p src_ota2_p2_0p cmc_ota2_p2_0p 1e13
+rholdp_ota2_p2_0p outp_ota2_p2_0p holdp_ota2_p2_0p 1e15
+rholdn_ota2_p2_0p outn_ota2_p2_0p holdn_ota2_p2_0p 1e15
+vholdp_ota2_p2_0p holdp_ota2_p2_0p 0 1.65
+vholdn_ota2_p2_0p holdn_ota2_p2_0p 0 1.65
+ifoldp_ota2_p2_0p 0 fp_ota2_p2_0p dc 0 ac 0
+ifoldn_ota2_p2_0p 0 fn_ota2_p2_0p dc 0 ac 0 180
 
-xota2_p2_2p gp_ota2_p2_2p gn_ota2_p2_2p vgp_ota2_p2_2p vgn_ota2_p2_2p outp_ota2_p2_2p outn_ota2_p2_2p
-+ cmc_ota2_p2_2p cmc_ota2_p2_2p fp_ota2_p2_2p fn_ota2_p2_2p vcm_ota2_p2_2p cmref_ota2_p2_2p
+xota2_p2_2p gp_ota2_p2_2p gn_ota2_p2_2p vgp_ota2_p2_2p vgn_ota2_p2_2p outp_ota2_p2_2p outn_ota2_p2_2p cmc_ota2_p2_2p cmc_ota2_p2_2p fp_ota2_p2_2p fn_ota2_p2_2p vcm_ota2_p2_2p cmref_ota2_p2_2p
 + 0 vdd vdd 0 0 vdd vdd 0 vdd 0 stage2
 vinjp_ota2_p2_2p gp_ota2_p2_2p vgp_ota2_p2_2p dc 0 ac 0.5
 vinjn_ota2_p2_2p gn_ota2_p2_2p vgn_ota2_p2_2p dc 0 ac 0.5 180
-vcmc_ota2_p2_2p src_ota2_p2_2p 0 2.2
+iinjp_ota2_p2_2p 0 vgp_ota2_p2_2p dc 0 ac 0
+iinjn_ota2_p2_2p 0 vgn_ota2_p2_2p dc 0 ac 0 180
+vcmc_ota2_p2_2p src_ota2_p2_2p 0 2.3
 lcmc_ota2_p2_2p src_ota2_p2_2p cmc_ota2_p2_2p 1e13
+rholdp_ota2_p2_2p outp_ota2_p2_2p holdp_ota2_p2_2p 1e15
+rholdn_ota2_p2_2p outn_ota2_p2_2p holdn_ota2_p2_2p 1e15
+vholdp_ota2_p2_2p holdp_ota2_p2_2p 0 1.65
+vholdn_ota2_p2_2p holdn_ota2_p2_2p 0 1.65
+ifoldp_ota2_p2_2p 0 fp_ota2_p2_2p dc 0 ac 0
+ifoldn_ota2_p2_2p 0 fn_ota2_p2_2p dc 0 ac 0 180
 cloadp_ota2_p2_2p outp_ota2_p2_2p 0 2p
 cloadn_ota2_p2_2p outn_ota2_p2_2p 0 2p
 
-xota2_p1_0p gp_ota2_p1_0p gn_ota2_p1_0p vgp_ota2_p1_0p vgn_ota2_p1_0p outp_ota2_p1_0p outn_ota2_p1_0p
-+ cmc_ota2_p1_0p cmc_ota2_p1_0p fp_ota2_p1_0p fn_ota2_p1_0p vcm_ota2_p1_0p cmref_ota2_p1_0p
+xota2_p1_0p gp_ota2_p1_0p gn_ota2_p1_0p vgp_ota2_p1_0p vgn_ota2_p1_0p outp_ota2_p1_0p outn_ota2_p1_0p cmc_ota2_p1_0p cmc_ota2_p1_0p fp_ota2_p1_0p fn_ota2_p1_0p vcm_ota2_p1_0p cmref_ota2_p1_0p
 + vdd 0 0 vdd vdd 0 0 vdd vdd 0 stage2
 vinjp_ota2_p1_0p gp_ota2_p1_0p vgp_ota2_p1_0p dc 0 ac 0.5
 vinjn_ota2_p1_0p gn_ota2_p1_0p vgn_ota2_p1_0p dc 0 ac 0.5 180
-vcmc_ota2_p1_0p src_ota2_p1_0p 0 2.2
+iinjp_ota2_p1_0p 0 vgp_ota2_p1_0p dc 0 ac 0
+iinjn_ota2_p1_0p 0 vgn_ota2_p1_0p dc 0 ac 0 180
+vcmc_ota2_p1_0p src_ota2_p1_0p 0 2.3
 lcmc_ota2_p1_0p src_ota2_p1_0p cmc_ota2_p1_0p 1e13
+rholdp_ota2_p1_0p outp_ota2_p1_0p holdp_ota2_p1_0p 1e15
+rholdn_ota2_p1_0p outn_ota2_p1_0p holdn_ota2_p1_0p 1e15
+vholdp_ota2_p1_0p holdp_ota2_p1_0p 0 1.65
+vholdn_ota2_p1_0p holdn_ota2_p1_0p 0 1.65
+ifoldp_ota2_p1_0p 0 fp_ota2_p1_0p dc 0 ac 0
+ifoldn_ota2_p1_0p 0 fn_ota2_p1_0p dc 0 ac 0 180
 
-xota2_p1_2p gp_ota2_p1_2p gn_ota2_p1_2p vgp_ota2_p1_2p vgn_ota2_p1_2p outp_ota2_p1_2p outn_ota2_p1_2p
-+ cmc_ota2_p1_2p cmc_ota2_p1_2p fp_ota2_p1_2p fn_ota2_p1_2p vcm_ota2_p1_2p cmref_ota2_p1_2p
+xota2_p1_2p gp_ota2_p1_2p gn_ota2_p1_2p vgp_ota2_p1_2p vgn_ota2_p1_2p outp_ota2_p1_2p outn_ota2_p1_2p cmc_ota2_p1_2p cmc_ota2_p1_2p fp_ota2_p1_2p fn_ota2_p1_2p vcm_ota2_p1_2p cmref_ota2_p1_2p
 + vdd 0 0 vdd vdd 0 0 vdd vdd 0 stage2
 vinjp_ota2_p1_2p gp_ota2_p1_2p vgp_ota2_p1_2p dc 0 ac 0.5
 vinjn_ota2_p1_2p gn_ota2_p1_2p vgn_ota2_p1_2p dc 0 ac 0.5 180
-vcmc_ota2_p1_2p src_ota2_p1_2p 0 2.2
+iinjp_ota2_p1_2p 0 vgp_ota2_p1_2p dc 0 ac 0
+iinjn_ota2_p1_2p 0 vgn_ota2_p1_2p dc 0 ac 0 180
+vcmc_ota2_p1_2p src_ota2_p1_2p 0 2.3
 lcmc_ota2_p1_2p src_ota2_p1_2p cmc_ota2_p1_2p 1e13
+rholdp_ota2_p1_2p outp_ota2_p1_2p holdp_ota2_p1_2p 1e15
+rholdn_ota2_p1_2p outn_ota2_p1_2p holdn_ota2_p1_2p 1e15
+vholdp_ota2_p1_2p holdp_ota2_p1_2p 0 1.65
+vholdn_ota2_p1_2p holdn_ota2_p1_2p 0 1.65
+ifoldp_ota2_p1_2p 0 fp_ota2_p1_2p dc 0 ac 0
+ifoldn_ota2_p1_2p 0 fn_ota2_p1_2p dc 0 ac 0 180
 cloadp_ota2_p1_2p outp_ota2_p1_2p 0 2p
 cloadn_ota2_p1_2p outn_ota2_p1_2p 0 2p
-
-* FOLD CONFIGURATIONS
-* A copy of each stage and phase with its outputs held by DC sources at the loop twin's output
-* levels and its cmc on the twin's source, so the operating points match. The port load sits on
-* a held output, so the 0 and 2 pF loops share one fold run.
-xfold1_p1 vgp_fold1_p1 vgn_fold1_p1 vgp_fold1_p1 vgn_fold1_p1 outp_fold1_p1 outn_fold1_p1
-+ cmc_fold1_p1 cmc_fold1_p1 fp_fold1_p1 fn_fold1_p1 vcm_fold1_p1 cmref_fold1_p1
-+ vdd 0 0 vdd vdd 0 0 vdd vdd 0 stage1
-vholdp_fold1_p1 outp_fold1_p1 0 1.65
-vholdn_fold1_p1 outn_fold1_p1 0 1.65
-lcmc_fold1_p1 src_ota1_p1 cmc_fold1_p1 1e13
-ifoldp_fold1_p1 0 fp_fold1_p1 dc 0 ac 0.5
-ifoldn_fold1_p1 0 fn_fold1_p1 dc 0 ac 0.5 180
-
-xfold1_p2 vgp_fold1_p2 vgn_fold1_p2 vgp_fold1_p2 vgn_fold1_p2 outp_fold1_p2 outn_fold1_p2
-+ cmc_fold1_p2 cmc_fold1_p2 fp_fold1_p2 fn_fold1_p2 vcm_fold1_p2 cmref_fold1_p2
-+ 0 vdd vdd 0 0 vdd vdd 0 vdd 0 stage1
-vholdp_fold1_p2 outp_fold1_p2 0 1.65
-vholdn_fold1_p2 outn_fold1_p2 0 1.65
-lcmc_fold1_p2 src_ota1_p2 cmc_fold1_p2 1e13
-ifoldp_fold1_p2 0 fp_fold1_p2 dc 0 ac 0.5
-ifoldn_fold1_p2 0 fn_fold1_p2 dc 0 ac 0.5 180
-
-xfold2_p2 vgp_fold2_p2 vgn_fold2_p2 vgp_fold2_p2 vgn_fold2_p2 outp_fold2_p2 outn_fold2_p2
-+ cmc_fold2_p2 cmc_fold2_p2 fp_fold2_p2 fn_fold2_p2 vcm_fold2_p2 cmref_fold2_p2
-+ 0 vdd vdd 0 0 vdd vdd 0 vdd 0 stage2
-vholdp_fold2_p2 outp_fold2_p2 0 1.65
-vholdn_fold2_p2 outn_fold2_p2 0 1.65
-lcmc_fold2_p2 src_ota2_p2_0p cmc_fold2_p2 1e13
-ifoldp_fold2_p2 0 fp_fold2_p2 dc 0 ac 0.5
-ifoldn_fold2_p2 0 fn_fold2_p2 dc 0 ac 0.5 180
-
-xfold2_p1 vgp_fold2_p1 vgn_fold2_p1 vgp_fold2_p1 vgn_fold2_p1 outp_fold2_p1 outn_fold2_p1
-+ cmc_fold2_p1 cmc_fold2_p1 fp_fold2_p1 fn_fold2_p1 vcm_fold2_p1 cmref_fold2_p1
-+ vdd 0 0 vdd vdd 0 0 vdd vdd 0 stage2
-vholdp_fold2_p1 outp_fold2_p1 0 1.65
-vholdn_fold2_p1 outn_fold2_p1 0 1.65
-lcmc_fold2_p1 src_ota2_p1_0p cmc_fold2_p1 1e13
-ifoldp_fold2_p1 0 fp_fold2_p1 dc 0 ac 0.5
-ifoldn_fold2_p1 0 fn_fold2_p1 dc 0 ac 0.5 180
 
 .control
 set num_threads=1
 set configs = ( ota1_p1 ota1_p2 ota2_p2_0p ota2_p2_2p ota2_p1_0p ota2_p1_2p )
 
 * CMC SEARCH
-* Raising cmc lowers the output, so a positive error (output common mode too high) raises lo.
-* The bounds are kept as vectors made before the first analysis, so they stay in the const plot
-* at full precision, where a shell variable would round them to six digits.
+* Illinois regula falsi on the CMFB's DC condition (outcm - cmc = vcm - cmref), bracketed by
+* 1.5 V and 3.1 V. Raising cmc lowers the output, so the error falls with cmc. Every vector is
+* made before the first analysis, so it stays in the const plot at full precision.
+let iter = 0
+let worst = 1
 let err = 0
 let cm_err_mv = 0
 foreach name $configs
   let lo_$name = 1.5
   let hi_$name = 3.1
-  let mid_$name = 2.3
+  let elo_$name = 1.6
+  let ehi_$name = -1.6
+  let side_$name = 0
+  let x_$name = 2.3
   let err_$name = 0
+  let xe_$name = 0
+  let vop_$name = 0
+  let von_$name = 0
 end
-repeat 30
+while iter < 40 and worst > 1e-6
   foreach name $configs
-    let mid_$name = (lo_$name + hi_$name) / 2
-    alter vcmc_$name dc = mid_$name
+    alter vcmc_$name dc = x_$name
   end
   op
+  let worst = 0
   foreach name $configs
     let err = (v(outp_$name) + v(outn_$name)) / 2 - v(cmc_$name) - (v(vcm_$name) - v(cmref_$name))
+    let err_$name = err
+    let xe_$name = x_$name
+    let vop_$name = v(outp_$name)
+    let von_$name = v(outn_$name)
+    if abs(err) > worst
+      let worst = abs(err)
+    end
     if err > 0
-      let lo_$name = mid_$name
+      let lo_$name = x_$name
+      let elo_$name = err
+      if side_$name > 0
+        let ehi_$name = ehi_$name / 2
+      end
+      let side_$name = 1
     else
-      let hi_$name = mid_$name
+      let hi_$name = x_$name
+      let ehi_$name = err
+      if side_$name < 0
+        let elo_$name = elo_$name / 2
+      end
+      let side_$name = -1
+    end
+    if abs(err) > 1e-6
+      let x_$name = lo_$name + elo_$name * (hi_$name - lo_$name) / (elo_$name - ehi_$name)
     end
   end
   destroy all
+  let iter = iter + 1
 end
+echo cmc search: $&iter operating points
 
-* FINAL OPERATING POINT
+* COMMON-MODE CHECK
 foreach name $configs
-  let mid_$name = (lo_$name + hi_$name) / 2
-  alter vcmc_$name dc = mid_$name
-end
-op
-foreach name $configs
-  let err_$name = 1e3 * ((v(outp_$name) + v(outn_$name)) / 2 - v(cmc_$name) - (v(vcm_$name) - v(cmref_$name)))
-  if abs(err_$name) > cm_err_mv
-    let cm_err_mv = abs(err_$name)
+  let cm_err_mv_$name = 1e3 * abs(err_$name)
+  if cm_err_mv_$name > cm_err_mv
+    let cm_err_mv = cm_err_mv_$name
   end
-end
-alter vholdp_fold1_p1 dc = v(outp_ota1_p1)
-alter vholdn_fold1_p1 dc = v(outn_ota1_p1)
-alter vholdp_fold1_p2 dc = v(outp_ota1_p2)
-alter vholdn_fold1_p2 dc = v(outn_ota1_p2)
-alter vholdp_fold2_p2 dc = v(outp_ota2_p2_0p)
-alter vholdn_fold2_p2 dc = v(outn_ota2_p2_0p)
-alter vholdp_fold2_p1 dc = v(outp_ota2_p1_0p)
-alter vholdn_fold2_p1 dc = v(outn_ota2_p1_0p)
-destroy all
-foreach name $configs
-  let cm_err_mv_$name = abs(err_$name)
   print cm_err_mv_$name
 end
 print cm_err_mv
@@ -380,25 +402,52 @@ if cm_err_mv > 20
   echo error: output common mode misses the CMFB condition by $&cm_err_mv mV
 end
 
-* AC
+* VOLTAGE INJECTION
+foreach name $configs
+  alter vcmc_$name dc = xe_$name
+  alter vholdp_$name dc = vop_$name
+  alter vholdn_$name dc = von_$name
+end
 ac dec 20 1 10g
+set vplot = $curplot
+foreach name $configs
+  let tv_$name = -(v(vgp_$name) - v(vgn_$name)) / (v(gp_$name) - v(gn_$name))
+end
+
+* CURRENT INJECTION
+foreach name $configs
+  alter vinjp_$name acmag = 0
+  alter vinjn_$name acmag = 0
+  alter iinjp_$name acmag = 0.5
+  alter iinjn_$name acmag = 0.5
+end
+ac dec 20 1 10g
+set iplot = $curplot
+foreach name $configs
+  let di = i(vinjp_$name) - i(vinjn_$name)
+  let ti_$name = -(1 + di) / di
+end
+
+* FOLD-NODE TRANSFER
+foreach name $configs
+  alter iinjp_$name acmag = 0
+  alter iinjn_$name acmag = 0
+  alter ifoldp_$name acmag = 0.5
+  alter ifoldn_$name acmag = 0.5
+  alter rholdp_$name = 1e-3
+  alter rholdn_$name = 1e-3
+end
+ac dec 20 1 10g
+
+* LOOP GAIN
 set wr_singlescale
 set wr_vecnames
-let fold = i(vholdn_fold1_p1) - i(vholdp_fold1_p1)
-let loop = -(v(vgp_ota1_p1) - v(vgn_ota1_p1)) / (v(gp_ota1_p1) - v(gn_ota1_p1))
-wrdata ota_ac_ota1_p1.dat loop fold
-let fold = i(vholdn_fold1_p2) - i(vholdp_fold1_p2)
-let loop = -(v(vgp_ota1_p2) - v(vgn_ota1_p2)) / (v(gp_ota1_p2) - v(gn_ota1_p2))
-wrdata ota_ac_ota1_p2.dat loop fold
-let fold = i(vholdn_fold2_p2) - i(vholdp_fold2_p2)
-let loop = -(v(vgp_ota2_p2_0p) - v(vgn_ota2_p2_0p)) / (v(gp_ota2_p2_0p) - v(gn_ota2_p2_0p))
-wrdata ota_ac_ota2_p2_0p.dat loop fold
-let loop = -(v(vgp_ota2_p2_2p) - v(vgn_ota2_p2_2p)) / (v(gp_ota2_p2_2p) - v(gn_ota2_p2_2p))
-wrdata ota_ac_ota2_p2_2p.dat loop fold
-let fold = i(vholdn_fold2_p1) - i(vholdp_fold2_p1)
-let loop = -(v(vgp_ota2_p1_0p) - v(vgn_ota2_p1_0p)) / (v(gp_ota2_p1_0p) - v(gn_ota2_p1_0p))
-wrdata ota_ac_ota2_p1_0p.dat loop fold
-let loop = -(v(vgp_ota2_p1_2p) - v(vgn_ota2_p1_2p)) / (v(gp_ota2_p1_2p) - v(gn_ota2_p1_2p))
-wrdata ota_ac_ota2_p1_2p.dat loop fold
+foreach name $configs
+  let tv = {$vplot}.tv_$name
+  let ti = {$iplot}.ti_$name
+  let loop = (tv * ti - 1) / (tv + ti + 2)
+  let fold = i(vholdn_$name) - i(vholdp_$name)
+  wrdata ota_ac_{$name}.dat loop fold
+end
 .endc
 .end

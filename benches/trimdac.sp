@@ -37,8 +37,8 @@ rt2 t2_src trim2 1k
 rt1 t1_src trim1 1k
 rt0 t0_src trim0 1k
 
-* gmin sits below the 1 TOhm feedback conductance. At the default 1e-12 S the last gmin steps tie
-* the inputs to ground, and operating points near the solution fail at -40 C.
+* gmin is set well below the 1 TOhm feedback conductance. At the default 1e-12 S, operating points
+* near the solution fail to converge at -40 C.
 .option gmin=1e-15
 
 .control
@@ -146,14 +146,16 @@ while code < 64
         let next = (lo + hi) / 2
       end
     else
-      if abs(next - c_try) < grow
-        if err > 0
-          let next = c_try + grow
-        else
-          let next = c_try - grow
+      if abs(err) > 0.5
+        if abs(next - c_try) < grow
+          if err > 0
+            let next = c_try + grow
+          else
+            let next = c_try - grow
+          end
         end
+        let grow = 4 * grow
       end
-      let grow = 4 * grow
       if next < 0
         let next = 0
       end

@@ -60,4 +60,12 @@ xrbot2 vb3 vb2 vss rppd w=0.5u l=52.8u b=0
 xrbot3 vb2 vb1 vss rppd w=0.5u l=52.8u b=0
 xrbot4 vb1 vss vss rppd w=0.5u l=52.8u b=0
 xcvcm vcm vss cap_cmim w=36u l=36u
+
+* DECOUPLING
+* 2 pF on each bias line; it also slows the regenerative turn-on of the vbcn and vbp loop, which
+* otherwise stalls the transient solver at ibias during the supply ramp
+xcvbcn vbcn vss cap_cmim w=36u l=36u
+xcvbp vdd vbp cap_cmim w=36u l=36u
+xcvbcp vdd vbcp cap_cmim w=36u l=36u
+xccmref vdd cmref cap_cmim w=36u l=36u
 .ends bias

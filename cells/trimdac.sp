@@ -2,16 +2,25 @@
 .subckt trimdac trim_s trim5 trim4 trim3 trim2 trim1 trim0 foldp foldn idac vbcp vdd vss
 
 * REFERENCE
-* unit device 1.2 x 10 um, gm/ID 10.7 at 33 nA/um (L 10, VDS 0.4), so 63 units share the 2.5 uA
+* unit device 1.2 x 10 um at 40 nA, gm/ID 10.7 (33 nA/um at L 10, tt), so 63 units share the 2.5 uA
+* that the bias cell sinks from idac. The count sets the step, 0.194 mV at tt, 27 C.
 xmref idac idac vdd vdd sg13_hv_pmos w=75.6u l=10u ng=63
 
 * CASCODES
-* 2.5 uA at code 0, gm/ID 15.5 at L 0.5 (250 nA/um, VSB 0); each sits in its own n-well
+* one per fold node, 2.5 uA at code 0 and 5 uA at full scale, gm/ID 15.5 to 12.5 at L 0.5
+* (250 to 500 nA/um, VSB 0), which leaves the unit sources 0.33 to 0.38 V with vbcp 1.03 V below vdd.
+* Each sits in an n-well on its own source, and only their drains reach the fold nodes.
 xmcasp foldp vbcp cp cp sg13_hv_pmos w=10u l=0.5u ng=2
 xmcasn foldn vbcp cn cn sg13_hv_pmos w=10u l=0.5u ng=2
 
 * SIGN
 xis trim_s sb vdd vss trimdac_inv
+
+* BITS
+* Bit k is two halves of 2^k units, a and b. With the bit off, a feeds cp and b feeds cn. With it on,
+* both feed cn for trim_s = 0 (a positive offset) or cp for trim_s = 1. The common-mode current into
+* the fold nodes is therefore the same at every code.
+* The switches are in triode at a VSG near 2.9 V and drop under 10 mV at the 1.3 uA of a bit-5 half.
 
 * BIT 0
 xms0a s0a idac vdd vdd sg13_hv_pmos w=1.2u l=10u ng=1
@@ -84,9 +93,10 @@ xna5 trim5 sb an5 vdd vss trimdac_nand2
 xia5 an5 ap5 vdd vss trimdac_inv
 xnb5 trim5 trim_s bp5 vdd vss trimdac_nand2
 xib5 bp5 bn5 vdd vss trimdac_inv
-
 .ends trimdac
 
+* LOGIC
+* static hv CMOS at the card's shortest lengths, from vdd
 .subckt trimdac_inv a y vdd vss
 xmp y a vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1
 xmn y a vss vss sg13_hv_nmos w=1u l=0.45u ng=1

@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from trim.dcbench import SimulationError, deck_text, drift, parse_log
+from trim.dcbench import SimulationError, deck_text, drift, own_cells, parse_log
 from trim.search import FULL_SCALE, TrimError, code_bits, trim_search
 
 
@@ -118,7 +118,9 @@ def test_code_bits_rejects_bad_codes(code):
 
 # OTA BENCH READS
 
-CLEAN_LOG = """Circuit: * vasbq trim read, code -5 at -40 c
+CLEAN_LOG = """Note: Starting dynamic gmin stepping
+Note: Dynamic gmin stepping completed
+Circuit: * vasbq trim read, code -5 at -40 c
 Doing analysis at TEMP = -40.000000 and TNOM = 27.000000
 Doing analysis at TEMP = -40.000000 and TNOM = 27.000000
 read_offset_mv = -1.234567890e-01
@@ -174,3 +176,15 @@ def test_deck_sets_pins_and_temperature():
     assert text.index('.include "/run/header.spice"') < text.index(".temp -40") < text.index("/run/cells.spice")
     positive = deck_text(5, 27.0, "h", "n", 3.3, 0.05, -300.0)
     assert "vts ts_src 0 0\n" in positive and "vt0 t0_src 0 {vdd}\n" in positive
+
+
+def test_own_cells_fill_in_what_the_netlist_lacks(tmp_path):
+    (tmp_path / "cells").mkdir()
+    for cell in ("ota", "bias"):
+        (tmp_path / "cells" / f"{cell}.sp").write_text(f".subckt {cell} a b\n.ends\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt trimdac a b\n.ends\n.SUBCKT ota a b\n.ends\n")
+    assert own_cells(netlist, tmp_path) == f'.include "{(tmp_path / "cells" / "bias.sp").resolve()}"'
+    netlist.write_text(".subckt ota a b\n.ends\n.subckt bias a b\n.ends\n")
+    with pytest.raises(SimulationError):
+        own_cells(netlist, tmp_path)

@@ -49,11 +49,12 @@ rt2 t2_src trim2 1k
 rt1 t1_src trim1 1k
 rt0 t0_src trim0 1k
 
-* gmin sits below the 1 TOhm feedback conductance, as in the trimdac bench
+* gmin well below the 1 TOhm feedback conductance, which fails to converge at -40 C otherwise
 .option gmin=1e-15
 
 .control
 set num_threads=1
+set numdgt=12
 let vsup = @VDD@
 let lo = 0
 let hi = vsup
@@ -102,14 +103,16 @@ while iter < 60 and abs(err) > 1e-5
       let next = (lo + hi) / 2
     end
   else
-    if abs(next - c_try) < grow
-      if err > 0
-        let next = c_try + grow
-      else
-        let next = c_try - grow
+    if abs(err) > 0.5
+      if abs(next - c_try) < grow
+        if err > 0
+          let next = c_try + grow
+        else
+          let next = c_try - grow
+        end
       end
+      let grow = 4 * grow
     end
-    let grow = 4 * grow
     if next < 0
       let next = 0
     end

@@ -37,6 +37,9 @@ def main():
     folder, header, netlist, vdd, seed = environment()
     print(f"trim of mismatch seed {seed}" if seed else "trim of the nominal circuit, no mismatch", flush=True)
     reader = Reader(folder, header, netlist, vdd)
+    if reader.cells:
+        print("note: the bench's netlist holds only trimdac, so ota and bias come from their schematics in cells/",
+              flush=True)
 
     # SAME DRAW IN TWO RUNS
     first = reader.read(0, TRIM_TEMP, "repeat_a")
