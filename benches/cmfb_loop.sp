@@ -29,10 +29,14 @@ xcmfb v1p v1n cmc_sense vcm cmref cp1 cp1b cp2 cp2b vdd vss cmfb
 
 * VIRTUAL GROUND DC PATHS
 * The switches leak up to 0.35 nA into each virtual ground at 125 C, which a 1 TOhm path would
-* turn into hundreds of volts. An inductor of 1e13 H holds the DC level exactly and is open
-* from well below 1 Hz.
+* turn into hundreds of volts, so an inductor of 1e13 H holds the DC level instead. The off
+* switches also shunt each virtual ground with about 10 GOhm at 125 C, which against CA would
+* pull the 1 Hz loop gain 6 dB below the OTA's gain. The 100 MOhm across each inductor keeps the
+* low-frequency feedback at unity and sits below 150 Hz, under the OTA's dominant pole.
 ldcp vgp v1n 1e13
 ldcn vgn v1p 1e13
+rdcp vgp v1n 1e8
+rdcn vgn v1p 1e8
 
 * FILTER INPUT
 rsrcp inp vcm 1k
@@ -139,6 +143,8 @@ xcmfb outp outn cmc_sense vcm cmref cp1 cp1b cp2 cp2b vdd vss cmfb
 * VIRTUAL GROUND DC PATHS
 ldcp vgp outn 1e13
 ldcn vgn outp 1e13
+rdcp vgp outn 1e8
+rdcn vgn outp 1e8
 
 * INPUT BRANCH C3
 xc3p a3p b3p cap_cmim w={c3_um*1u} l={c3_um*1u}
@@ -232,28 +238,32 @@ vdd vdd 0 {vdd}
 * voltage and a current injection at the same break (Middlebrook's method).
 * vcmc_NAME holds the floating cmc node at DC through 1e13 H and is bisected below.
 
-xota1_p1 vgp_ota1_p1 vgn_ota1_p1 vgp_ota1_p1 vgn_ota1_p1 outp_ota1_p1 outn_ota1_p1 cmcg_ota1_p1 cmcs_ota1_p1 fp_ota1_p1 fn_ota1_p1 vcm_ota1_p1 cmref_ota1_p1
+xota1_p1 vgp_ota1_p1 vgn_ota1_p1 vgp_ota1_p1 vgn_ota1_p1 outp_ota1_p1 outn_ota1_p1
++ cmcg_ota1_p1 cmcs_ota1_p1 fp_ota1_p1 fn_ota1_p1 vcm_ota1_p1 cmref_ota1_p1
 + vdd 0 0 vdd 0 vdd vdd 0 vdd 0 stage1
 vinj_ota1_p1 cmcg_ota1_p1 cmcs_ota1_p1 dc 0 ac 1
 iinj_ota1_p1 0 cmcs_ota1_p1 dc 0 ac 0
 vcmc_ota1_p1 src_ota1_p1 0 2.3
 lcmc_ota1_p1 src_ota1_p1 cmcs_ota1_p1 1e13
 
-xota1_p2 vgp_ota1_p2 vgn_ota1_p2 vgp_ota1_p2 vgn_ota1_p2 outp_ota1_p2 outn_ota1_p2 cmcg_ota1_p2 cmcs_ota1_p2 fp_ota1_p2 fn_ota1_p2 vcm_ota1_p2 cmref_ota1_p2
+xota1_p2 vgp_ota1_p2 vgn_ota1_p2 vgp_ota1_p2 vgn_ota1_p2 outp_ota1_p2 outn_ota1_p2
++ cmcg_ota1_p2 cmcs_ota1_p2 fp_ota1_p2 fn_ota1_p2 vcm_ota1_p2 cmref_ota1_p2
 + 0 vdd vdd 0 0 vdd vdd 0 vdd 0 stage1
 vinj_ota1_p2 cmcg_ota1_p2 cmcs_ota1_p2 dc 0 ac 1
 iinj_ota1_p2 0 cmcs_ota1_p2 dc 0 ac 0
 vcmc_ota1_p2 src_ota1_p2 0 2.3
 lcmc_ota1_p2 src_ota1_p2 cmcs_ota1_p2 1e13
 
-xota2_p2_0p vgp_ota2_p2_0p vgn_ota2_p2_0p vgp_ota2_p2_0p vgn_ota2_p2_0p outp_ota2_p2_0p outn_ota2_p2_0p cmcg_ota2_p2_0p cmcs_ota2_p2_0p fp_ota2_p2_0p fn_ota2_p2_0p vcm_ota2_p2_0p cmref_ota2_p2_0p
+xota2_p2_0p vgp_ota2_p2_0p vgn_ota2_p2_0p vgp_ota2_p2_0p vgn_ota2_p2_0p outp_ota2_p2_0p outn_ota2_p2_0p
++ cmcg_ota2_p2_0p cmcs_ota2_p2_0p fp_ota2_p2_0p fn_ota2_p2_0p vcm_ota2_p2_0p cmref_ota2_p2_0p
 + 0 vdd vdd 0 0 vdd vdd 0 vdd 0 stage2
 vinj_ota2_p2_0p cmcg_ota2_p2_0p cmcs_ota2_p2_0p dc 0 ac 1
 iinj_ota2_p2_0p 0 cmcs_ota2_p2_0p dc 0 ac 0
 vcmc_ota2_p2_0p src_ota2_p2_0p 0 2.3
 lcmc_ota2_p2_0p src_ota2_p2_0p cmcs_ota2_p2_0p 1e13
 
-xota2_p2_2p vgp_ota2_p2_2p vgn_ota2_p2_2p vgp_ota2_p2_2p vgn_ota2_p2_2p outp_ota2_p2_2p outn_ota2_p2_2p cmcg_ota2_p2_2p cmcs_ota2_p2_2p fp_ota2_p2_2p fn_ota2_p2_2p vcm_ota2_p2_2p cmref_ota2_p2_2p
+xota2_p2_2p vgp_ota2_p2_2p vgn_ota2_p2_2p vgp_ota2_p2_2p vgn_ota2_p2_2p outp_ota2_p2_2p outn_ota2_p2_2p
++ cmcg_ota2_p2_2p cmcs_ota2_p2_2p fp_ota2_p2_2p fn_ota2_p2_2p vcm_ota2_p2_2p cmref_ota2_p2_2p
 + 0 vdd vdd 0 0 vdd vdd 0 vdd 0 stage2
 vinj_ota2_p2_2p cmcg_ota2_p2_2p cmcs_ota2_p2_2p dc 0 ac 1
 iinj_ota2_p2_2p 0 cmcs_ota2_p2_2p dc 0 ac 0
@@ -262,14 +272,16 @@ lcmc_ota2_p2_2p src_ota2_p2_2p cmcs_ota2_p2_2p 1e13
 cloadp_ota2_p2_2p outp_ota2_p2_2p 0 2p
 cloadn_ota2_p2_2p outn_ota2_p2_2p 0 2p
 
-xota2_p1_0p vgp_ota2_p1_0p vgn_ota2_p1_0p vgp_ota2_p1_0p vgn_ota2_p1_0p outp_ota2_p1_0p outn_ota2_p1_0p cmcg_ota2_p1_0p cmcs_ota2_p1_0p fp_ota2_p1_0p fn_ota2_p1_0p vcm_ota2_p1_0p cmref_ota2_p1_0p
+xota2_p1_0p vgp_ota2_p1_0p vgn_ota2_p1_0p vgp_ota2_p1_0p vgn_ota2_p1_0p outp_ota2_p1_0p outn_ota2_p1_0p
++ cmcg_ota2_p1_0p cmcs_ota2_p1_0p fp_ota2_p1_0p fn_ota2_p1_0p vcm_ota2_p1_0p cmref_ota2_p1_0p
 + vdd 0 0 vdd 0 vdd vdd 0 vdd 0 stage2
 vinj_ota2_p1_0p cmcg_ota2_p1_0p cmcs_ota2_p1_0p dc 0 ac 1
 iinj_ota2_p1_0p 0 cmcs_ota2_p1_0p dc 0 ac 0
 vcmc_ota2_p1_0p src_ota2_p1_0p 0 2.3
 lcmc_ota2_p1_0p src_ota2_p1_0p cmcs_ota2_p1_0p 1e13
 
-xota2_p1_2p vgp_ota2_p1_2p vgn_ota2_p1_2p vgp_ota2_p1_2p vgn_ota2_p1_2p outp_ota2_p1_2p outn_ota2_p1_2p cmcg_ota2_p1_2p cmcs_ota2_p1_2p fp_ota2_p1_2p fn_ota2_p1_2p vcm_ota2_p1_2p cmref_ota2_p1_2p
+xota2_p1_2p vgp_ota2_p1_2p vgn_ota2_p1_2p vgp_ota2_p1_2p vgn_ota2_p1_2p outp_ota2_p1_2p outn_ota2_p1_2p
++ cmcg_ota2_p1_2p cmcs_ota2_p1_2p fp_ota2_p1_2p fn_ota2_p1_2p vcm_ota2_p1_2p cmref_ota2_p1_2p
 + vdd 0 0 vdd 0 vdd vdd 0 vdd 0 stage2
 vinj_ota2_p1_2p cmcg_ota2_p1_2p cmcs_ota2_p1_2p dc 0 ac 1
 iinj_ota2_p1_2p 0 cmcs_ota2_p1_2p dc 0 ac 0

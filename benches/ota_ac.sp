@@ -29,10 +29,14 @@ xcmfb v1p v1n cmc_sense vcm cmref cp1 cp1b cp2 cp2b vdd vss cmfb
 
 * VIRTUAL GROUND DC PATHS
 * The switches leak up to 0.35 nA into each virtual ground at 125 C, which a 1 TOhm path would
-* turn into hundreds of volts. An inductor of 1e13 H holds the DC level exactly and is open
-* from well below 1 Hz.
+* turn into hundreds of volts, so an inductor of 1e13 H holds the DC level instead. The off
+* switches also shunt each virtual ground with about 10 GOhm at 125 C, which against CA would
+* pull the 1 Hz loop gain 6 dB below the OTA's gain. The 100 MOhm across each inductor keeps the
+* low-frequency feedback at unity and sits below 150 Hz, under the OTA's dominant pole.
 ldcp vgp v1n 1e13
 ldcn vgn v1p 1e13
+rdcp vgp v1n 1e8
+rdcn vgn v1p 1e8
 
 * FILTER INPUT
 rsrcp inp vcm 1k
@@ -139,6 +143,8 @@ xcmfb outp outn cmc_sense vcm cmref cp1 cp1b cp2 cp2b vdd vss cmfb
 * VIRTUAL GROUND DC PATHS
 ldcp vgp outn 1e13
 ldcn vgn outp 1e13
+rdcp vgp outn 1e8
+rdcn vgn outp 1e8
 
 * INPUT BRANCH C3
 xc3p a3p b3p cap_cmim w={c3_um*1u} l={c3_um*1u}
@@ -232,7 +238,8 @@ vdd vdd 0 {vdd}
 * vcmc_NAME holds the CMFB's floating cmc node at DC through 1e13 H and is bisected below. The
 * hold sources load the outputs through 1e15 Ohm for the loop runs and short them for the fold run.
 
-xota1_p1 gp_ota1_p1 gn_ota1_p1 vgp_ota1_p1 vgn_ota1_p1 outp_ota1_p1 outn_ota1_p1 cmc_ota1_p1 cmc_ota1_p1 fp_ota1_p1 fn_ota1_p1 vcm_ota1_p1 cmref_ota1_p1
+xota1_p1 gp_ota1_p1 gn_ota1_p1 vgp_ota1_p1 vgn_ota1_p1 outp_ota1_p1 outn_ota1_p1
++ cmc_ota1_p1 cmc_ota1_p1 fp_ota1_p1 fn_ota1_p1 vcm_ota1_p1 cmref_ota1_p1
 + vdd 0 0 vdd vdd 0 0 vdd vdd 0 stage1
 vinjp_ota1_p1 gp_ota1_p1 vgp_ota1_p1 dc 0 ac 0.5
 vinjn_ota1_p1 gn_ota1_p1 vgn_ota1_p1 dc 0 ac 0.5 180
@@ -247,7 +254,8 @@ vholdn_ota1_p1 holdn_ota1_p1 0 1.65
 ifoldp_ota1_p1 0 fp_ota1_p1 dc 0 ac 0
 ifoldn_ota1_p1 0 fn_ota1_p1 dc 0 ac 0 180
 
-xota1_p2 gp_ota1_p2 gn_ota1_p2 vgp_ota1_p2 vgn_ota1_p2 outp_ota1_p2 outn_ota1_p2 cmc_ota1_p2 cmc_ota1_p2 fp_ota1_p2 fn_ota1_p2 vcm_ota1_p2 cmref_ota1_p2
+xota1_p2 gp_ota1_p2 gn_ota1_p2 vgp_ota1_p2 vgn_ota1_p2 outp_ota1_p2 outn_ota1_p2
++ cmc_ota1_p2 cmc_ota1_p2 fp_ota1_p2 fn_ota1_p2 vcm_ota1_p2 cmref_ota1_p2
 + 0 vdd vdd 0 0 vdd vdd 0 vdd 0 stage1
 vinjp_ota1_p2 gp_ota1_p2 vgp_ota1_p2 dc 0 ac 0.5
 vinjn_ota1_p2 gn_ota1_p2 vgn_ota1_p2 dc 0 ac 0.5 180
@@ -262,7 +270,8 @@ vholdn_ota1_p2 holdn_ota1_p2 0 1.65
 ifoldp_ota1_p2 0 fp_ota1_p2 dc 0 ac 0
 ifoldn_ota1_p2 0 fn_ota1_p2 dc 0 ac 0 180
 
-xota2_p2_0p gp_ota2_p2_0p gn_ota2_p2_0p vgp_ota2_p2_0p vgn_ota2_p2_0p outp_ota2_p2_0p outn_ota2_p2_0p cmc_ota2_p2_0p cmc_ota2_p2_0p fp_ota2_p2_0p fn_ota2_p2_0p vcm_ota2_p2_0p cmref_ota2_p2_0p
+xota2_p2_0p gp_ota2_p2_0p gn_ota2_p2_0p vgp_ota2_p2_0p vgn_ota2_p2_0p outp_ota2_p2_0p outn_ota2_p2_0p
++ cmc_ota2_p2_0p cmc_ota2_p2_0p fp_ota2_p2_0p fn_ota2_p2_0p vcm_ota2_p2_0p cmref_ota2_p2_0p
 + 0 vdd vdd 0 0 vdd vdd 0 vdd 0 stage2
 vinjp_ota2_p2_0p gp_ota2_p2_0p vgp_ota2_p2_0p dc 0 ac 0.5
 vinjn_ota2_p2_0p gn_ota2_p2_0p vgn_ota2_p2_0p dc 0 ac 0.5 180
@@ -277,7 +286,8 @@ vholdn_ota2_p2_0p holdn_ota2_p2_0p 0 1.65
 ifoldp_ota2_p2_0p 0 fp_ota2_p2_0p dc 0 ac 0
 ifoldn_ota2_p2_0p 0 fn_ota2_p2_0p dc 0 ac 0 180
 
-xota2_p2_2p gp_ota2_p2_2p gn_ota2_p2_2p vgp_ota2_p2_2p vgn_ota2_p2_2p outp_ota2_p2_2p outn_ota2_p2_2p cmc_ota2_p2_2p cmc_ota2_p2_2p fp_ota2_p2_2p fn_ota2_p2_2p vcm_ota2_p2_2p cmref_ota2_p2_2p
+xota2_p2_2p gp_ota2_p2_2p gn_ota2_p2_2p vgp_ota2_p2_2p vgn_ota2_p2_2p outp_ota2_p2_2p outn_ota2_p2_2p
++ cmc_ota2_p2_2p cmc_ota2_p2_2p fp_ota2_p2_2p fn_ota2_p2_2p vcm_ota2_p2_2p cmref_ota2_p2_2p
 + 0 vdd vdd 0 0 vdd vdd 0 vdd 0 stage2
 vinjp_ota2_p2_2p gp_ota2_p2_2p vgp_ota2_p2_2p dc 0 ac 0.5
 vinjn_ota2_p2_2p gn_ota2_p2_2p vgn_ota2_p2_2p dc 0 ac 0.5 180
@@ -294,7 +304,8 @@ ifoldn_ota2_p2_2p 0 fn_ota2_p2_2p dc 0 ac 0 180
 cloadp_ota2_p2_2p outp_ota2_p2_2p 0 2p
 cloadn_ota2_p2_2p outn_ota2_p2_2p 0 2p
 
-xota2_p1_0p gp_ota2_p1_0p gn_ota2_p1_0p vgp_ota2_p1_0p vgn_ota2_p1_0p outp_ota2_p1_0p outn_ota2_p1_0p cmc_ota2_p1_0p cmc_ota2_p1_0p fp_ota2_p1_0p fn_ota2_p1_0p vcm_ota2_p1_0p cmref_ota2_p1_0p
+xota2_p1_0p gp_ota2_p1_0p gn_ota2_p1_0p vgp_ota2_p1_0p vgn_ota2_p1_0p outp_ota2_p1_0p outn_ota2_p1_0p
++ cmc_ota2_p1_0p cmc_ota2_p1_0p fp_ota2_p1_0p fn_ota2_p1_0p vcm_ota2_p1_0p cmref_ota2_p1_0p
 + vdd 0 0 vdd vdd 0 0 vdd vdd 0 stage2
 vinjp_ota2_p1_0p gp_ota2_p1_0p vgp_ota2_p1_0p dc 0 ac 0.5
 vinjn_ota2_p1_0p gn_ota2_p1_0p vgn_ota2_p1_0p dc 0 ac 0.5 180
@@ -309,7 +320,8 @@ vholdn_ota2_p1_0p holdn_ota2_p1_0p 0 1.65
 ifoldp_ota2_p1_0p 0 fp_ota2_p1_0p dc 0 ac 0
 ifoldn_ota2_p1_0p 0 fn_ota2_p1_0p dc 0 ac 0 180
 
-xota2_p1_2p gp_ota2_p1_2p gn_ota2_p1_2p vgp_ota2_p1_2p vgn_ota2_p1_2p outp_ota2_p1_2p outn_ota2_p1_2p cmc_ota2_p1_2p cmc_ota2_p1_2p fp_ota2_p1_2p fn_ota2_p1_2p vcm_ota2_p1_2p cmref_ota2_p1_2p
+xota2_p1_2p gp_ota2_p1_2p gn_ota2_p1_2p vgp_ota2_p1_2p vgn_ota2_p1_2p outp_ota2_p1_2p outn_ota2_p1_2p
++ cmc_ota2_p1_2p cmc_ota2_p1_2p fp_ota2_p1_2p fn_ota2_p1_2p vcm_ota2_p1_2p cmref_ota2_p1_2p
 + vdd 0 0 vdd vdd 0 0 vdd vdd 0 stage2
 vinjp_ota2_p1_2p gp_ota2_p1_2p vgp_ota2_p1_2p dc 0 ac 0.5
 vinjn_ota2_p1_2p gn_ota2_p1_2p vgn_ota2_p1_2p dc 0 ac 0.5 180

@@ -5,6 +5,10 @@ vasbq response at DC, 5, 10 and 20 kHz
 .include ../netlists/vasbq.sp
 .param vdd=3.3
 
+* 1 TOhm from every node to ground: the floating switched-capacitor nodes otherwise leave the matrix
+* near-singular and the solver stalls (it names ibias). The leak is a few pA a node, microvolts at the input.
+.option rshunt=1e12
+
 * SUPPLY AND BENCH CURRENT
 * supply ramp from zero, so no operating point is needed for the floating switched-capacitor nodes
 vdd vdd 0 pwl(0 0 2u {vdd})

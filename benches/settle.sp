@@ -4,6 +4,10 @@ vasbq integrator settling from reset on a full-scale input
 .include ../netlists/integ2.sp
 .param vdd=3.3
 
+* 1 TOhm from every node to ground: the floating switched-capacitor nodes otherwise leave the matrix
+* near-singular and the solver stalls (it names ibias). The leak is a few pA a node, microvolts at the input.
+.option rshunt=1e12
+
 * SUPPLY AND BENCH CURRENT
 vdd vdd 0 pwl(0 0 1u {vdd})
 iref vdd ibias pwl(0 0 1u 10u)

@@ -5,6 +5,10 @@ vasbq start-up from a supply ramp with the clock running
 .include ../netlists/vasbq.sp
 .param vdd=3.3
 
+* 1 TOhm from every node to ground: the floating switched-capacitor nodes otherwise leave the matrix
+* near-singular and the solver stalls (it names ibias). The leak is a few pA a node, microvolts at the input.
+.option rshunt=1e12
+
 * SUPPLY RAMP AND BENCH CURRENT
 * the bench current comes up with the supply, as a real reference would
 vdd vdd 0 pwl(0 0 5u {vdd})

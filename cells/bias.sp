@@ -27,20 +27,20 @@ xmst vbcn vss vdd vdd sg13_hv_pmos w=0.3u l=10u ng=1
 * PMOS REFERENCE
 * wide-swing pair at the densities of the OTA's tail, loads and PMOS cascodes
 xmnb2 nb2 ibias vss vss sg13_hv_nmos w=15.4u l=2u ng=2
-xmnc2 vbp vbcn nb2 vss sg13_hv_nmos w=10.7u l=1u ng=1
+xmnc2 vbp vbcn nb2 vss sg13_hv_nmos w=10.7u l=1u ng=2
 xmpc2 vbp vbcp pc2 vdd sg13_hv_pmos w=18.7u l=0.5u ng=2
 xmpb2 pc2 vbp vdd vdd sg13_hv_pmos w=28u l=2u ng=4
 
 * PMOS CASCODE GATE
 * weak diode, gm/ID 5 at L 5 (0.4 uA/um), leaves about 0.3 V across the loads
 xmnb3 nb3 ibias vss vss sg13_hv_nmos w=15.4u l=2u ng=2
-xmnc3 vbcp vbcn nb3 vss sg13_hv_nmos w=10.7u l=1u ng=1
+xmnc3 vbcp vbcn nb3 vss sg13_hv_nmos w=10.7u l=1u ng=2
 xmpcd vbcp vbcp vdd vdd sg13_hv_pmos w=25u l=5u ng=3
 
 * CMFB REFERENCE
 * a copy of vbp of its own, so the CMFB's refresh kicks stay off the OTA biases
 xmnb4 nb4 ibias vss vss sg13_hv_nmos w=15.4u l=2u ng=2
-xmnc4 cmref vbcn nb4 vss sg13_hv_nmos w=10.7u l=1u ng=1
+xmnc4 cmref vbcn nb4 vss sg13_hv_nmos w=10.7u l=1u ng=2
 xmpc4 cmref vbcp pc4 vdd sg13_hv_pmos w=18.7u l=0.5u ng=2
 xmpb4 pc4 cmref vdd vdd sg13_hv_pmos w=28u l=2u ng=4
 

@@ -28,8 +28,8 @@ xmcp2 outp vbcp loadp vdd sg13_hv_pmos w=28u l=0.5u ng=4
 
 * SPLIT LOADS
 * 7.5 uA each half, gm/ID 8 at L 2; the cmc half closes the common-mode loop
-xmla1 loadn vbp vdd vdd sg13_hv_pmos w=21u l=2u ng=2
-xmlb1 loadn cmc vdd vdd sg13_hv_pmos w=21u l=2u ng=2
-xmla2 loadp vbp vdd vdd sg13_hv_pmos w=21u l=2u ng=2
-xmlb2 loadp cmc vdd vdd sg13_hv_pmos w=21u l=2u ng=2
+xmla1 loadn vbp vdd vdd sg13_hv_pmos w=21u l=2u ng=3
+xmlb1 loadn cmc vdd vdd sg13_hv_pmos w=21u l=2u ng=3
+xmla2 loadp vbp vdd vdd sg13_hv_pmos w=21u l=2u ng=3
+xmlb2 loadp cmc vdd vdd sg13_hv_pmos w=21u l=2u ng=3
 .ends ota

@@ -9,9 +9,18 @@ xmref idac idac vdd vdd sg13_hv_pmos w=75.6u l=10u ng=63
 * CASCODES
 * one per fold node, 2.5 uA at code 0 and 5 uA at full scale, gm/ID 15.5 to 12.5 at L 0.5
 * (250 to 500 nA/um, VSB 0), which leaves the unit sources 0.33 to 0.38 V with vbcp 1.03 V below vdd.
-* Each sits in an n-well on its own source, and only their drains reach the fold nodes.
+* Each sits in an n-well on its own source, and only their drains reach the fold nodes (about 4 fF each).
 xmcasp foldp vbcp cp cp sg13_hv_pmos w=10u l=0.5u ng=2
 xmcasn foldn vbcp cn cn sg13_hv_pmos w=10u l=0.5u ng=2
+
+* COMMON-MODE RETURN
+* The DAC always delivers 2.5 uA into each fold node, which would lift OTA1's output common mode by
+* about 70 mV through the CMFB. A copy of the reference takes it back out of both nodes, and it tracks
+* the DAC over temperature. gm/ID 10 at L 5 (0.25 uA/um) for the NMOS.
+xmcmsrc cmd idac vdd vdd sg13_hv_pmos w=75.6u l=10u ng=63
+xmcmd cmd cmd vss vss sg13_hv_nmos w=10u l=5u ng=1
+xmcmp foldp cmd vss vss sg13_hv_nmos w=10u l=5u ng=1
+xmcmn foldn cmd vss vss sg13_hv_nmos w=10u l=5u ng=1
 
 * SIGN
 xis trim_s sb vdd vss trimdac_inv

@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from trim.dcbench import SimulationError, deck_text, drift, own_cells, parse_log
+from trim.dcbench import SimulationError, deck_text, drift, first_error, own_cells, parse_log
 from trim.search import FULL_SCALE, TrimError, code_bits, trim_search
 
 
@@ -150,6 +150,12 @@ def test_parse_log_reads_figures():
 def test_parse_log_rejects_bad_logs(change):
     with pytest.raises(SimulationError):
         parse_log(CLEAN_LOG.replace(*change), -40.0)
+
+
+def test_first_error_names_the_line():
+    log = "\nNote: No compatibility mode selected!\n\nError: unknown subckt: xdac.xmcasp\n    in line no. 17\n"
+    assert first_error(log) == "Error: unknown subckt: xdac.xmcasp"
+    assert first_error(CLEAN_LOG) == ""
 
 
 def test_parse_log_rejects_empty_log():

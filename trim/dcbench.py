@@ -137,7 +137,7 @@ print read_offset_mv read_cm_err_mv read_above_cmref read_slope read_ops
 FIGURES = ("read_offset_mv", "read_cm_err_mv", "read_above_cmref", "read_slope", "read_ops")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 ERRORS = re.compile(
-    r"^\s*(error|fatal)\b|error:|simulation\(s\) aborted|interrupted due to error|timestep too small|"
+    r"^[ \t]*(error|fatal)\b|error:|simulation\(s\) aborted|interrupted due to error|timestep too small|"
     r"no such (command|vector)|is not a valid|undefined parameter|unable to (open|find)|"
     r"stepping failed|singular matrix|too (few|many) parameters|unknown model type|can't evaluate",
     re.IGNORECASE | re.MULTILINE)
@@ -180,13 +180,15 @@ def deck_text(code, temp, header, netlist, vdd, guess, slope, cells=""):
     return text
 
 
+def first_error(text):
+    return next((line.strip() for line in text.split("\n") if ERRORS.search(line)), "")
+
+
 def parse_log(text, temp):
     """The read's figures from an ngspice log. Any error line, a missing, repeated or garbled figure,
     or an analysis at another temperature fails."""
-    found = ERRORS.search(text)
-    if found:
-        line = text[text.rfind("\n", 0, found.start()) + 1:].split("\n", 1)[0].strip()
-        raise SimulationError(f"ngspice: {line}")
+    if error := first_error(text):
+        raise SimulationError(f"ngspice: {error}")
     temperatures = {float(value) for value in re.findall(rf"Doing analysis at TEMP = ({NUMBER})", text)}
     if not temperatures:
         raise SimulationError("ngspice ran no analysis")
@@ -247,5 +249,6 @@ class Reader:
         log = done.stdout + done.stderr
         deck.with_suffix(".log").write_text(log)
         if done.returncode != 0:
-            raise SimulationError(f"ngspice exited with {done.returncode} on {deck.name}")
+            error = first_error(log)
+            raise SimulationError(f"ngspice exited with {done.returncode} on {deck.name}" + (f": {error}" if error else ""))
         return parse_log(log, temp)

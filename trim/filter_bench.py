@@ -26,9 +26,9 @@ DECK = """* vasbq filter trim, inputs shorted
 .include "@NETLIST@"
 @CELLS@
 
-* The trapezoidal method takes half the time of gear here, which this 1.2 ms run needs to fit the CI
-* budget. A stall of the solver voids the run, so it can never pass unseen.
-.option method=trap
+* 1 TOhm from every node to ground: the floating switched-capacitor nodes otherwise leave the matrix
+* near-singular and the solver stalls. The leak is a few pA a node, microvolts at the input.
+.option rshunt=1e12
 
 * SUPPLY AND BENCH CURRENT
 vdd vdd 0 pwl(0 0 2u {vdd})

@@ -17,7 +17,7 @@ class TrimResult:
 
 
 def code_bits(code):
-    """Sign and magnitude bits of a signed code; code 0 is +0."""
+    """Sign and magnitude bits of a signed code, with code 0 as +0."""
     if not isinstance(code, int) or isinstance(code, bool) or abs(code) > FULL_SCALE:
         raise TrimError(f"trim code {code!r} outside -{FULL_SCALE}..{FULL_SCALE}")
     sign = 1 if code < 0 else 0
