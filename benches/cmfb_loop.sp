@@ -29,10 +29,10 @@ xcmfb v1p v1n cmc_sense vcm cmref cp1 cp1b cp2 cp2b vdd vss cmfb
 
 * VIRTUAL GROUND DC PATHS
 * The switches leak up to 0.35 nA into each virtual ground at 125 C, which a 1 TOhm path would
-* turn into hundreds of volts, so an inductor of 1e13 H holds the DC level instead. The off
-* switches also shunt each virtual ground with about 10 GOhm at 125 C, which against CA would
-* pull the 1 Hz loop gain 6 dB below the OTA's gain. The 100 MOhm across each inductor keeps the
-* low-frequency feedback at unity and sits below 150 Hz, under the OTA's dominant pole.
+* turn into hundreds of volts, so an inductor of 1e13 H sets the DC level. The off switches also
+* shunt each virtual ground with about 10 GOhm at 125 C, which would drop the 1 Hz loop gain 6 dB
+* below the OTA's own. The 100 MOhm across each inductor holds the feedback at unity below its
+* corner with CA near 120 Hz, well under the OTA's dominant pole.
 ldcp vgp v1n 1e13
 ldcn vgn v1p 1e13
 rdcp vgp v1n 1e8
@@ -312,7 +312,7 @@ foreach name $configs
   let err_$name = 0
   let xe_$name = 0
 end
-while iter < 40 and worst > 1e-6
+while iter < 40 and worst > 1e-5
   foreach name $configs
     alter vcmc_$name dc = x_$name
   end
@@ -340,7 +340,7 @@ while iter < 40 and worst > 1e-6
       end
       let side_$name = -1
     end
-    if abs(err) > 1e-6
+    if abs(err) > 1e-5
       let x_$name = lo_$name + elo_$name * (hi_$name - lo_$name) / (elo_$name - ehi_$name)
     end
   end

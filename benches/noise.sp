@@ -29,11 +29,11 @@ xcmfb v1p v1n cmc_sense vcm cmref cp1 cp1b cp2 cp2b vdd vss cmfb
 
 * VIRTUAL GROUND DC PATHS
 * The switches leak up to 0.35 nA into each virtual ground at 125 C, which a 1 TOhm path would
-* turn into hundreds of volts, so an inductor of 1e13 H holds the DC level instead. The off
-* switches also shunt each virtual ground with about 10 GOhm at 125 C, which against CA would
-* pull the 1 Hz loop gain 6 dB below the OTA's gain. The 100 MOhm across each inductor keeps the
-* low-frequency feedback at unity and sits below 150 Hz, under the OTA's dominant pole. It is
-* noiseless here, because no such resistor exists in the filter.
+* turn into hundreds of volts, so an inductor of 1e13 H sets the DC level. The off switches also
+* shunt each virtual ground with about 10 GOhm at 125 C, which would drop the 1 Hz loop gain 6 dB
+* below the OTA's own. The 100 MOhm across each inductor holds the feedback at unity below its
+* corner with CA near 120 Hz, well under the OTA's dominant pole. It is
+* made noiseless here, because the filter has no such resistor.
 ldcp vgp v1n 1e13
 ldcn vgn v1p 1e13
 rdcp vgp v1n 1e8 noisy=0
@@ -131,8 +131,8 @@ vdd vdd 0 {vdd}
 * ngspice has no periodic noise analysis, so this is an estimate. The OTA's noise comes from .noise
 * on OTA1 in p1, its switches static, and the kT/C of C1 and C2 is added by formula below.
 xota1_p1 gp_ota1_p1 vgn_ota1_p1 vgp_ota1_p1 vgn_ota1_p1 outp_ota1_p1 outn_ota1_p1
-+ cmc_ota1_p1 cmc_ota1_p1
-+ fp_ota1_p1 fn_ota1_p1 vcm_ota1_p1 cmref_ota1_p1 vdd 0 0 vdd vdd 0 0 vdd vdd 0 stage1
++ cmc_ota1_p1 cmc_ota1_p1 fp_ota1_p1 fn_ota1_p1 vcm_ota1_p1 cmref_ota1_p1
++ vdd 0 0 vdd vdd 0 0 vdd vdd 0 stage1
 vnin gp_ota1_p1 vgp_ota1_p1 dc 0 ac 1
 vcmc_ota1_p1 src_ota1_p1 0 2.3
 lcmc_ota1_p1 src_ota1_p1 cmc_ota1_p1 1e13
@@ -168,7 +168,7 @@ foreach name $configs
   let xe_$name = 0
 end
 let kelvin = 0
-while iter < 40 and worst > 1e-6
+while iter < 40 and worst > 1e-5
   foreach name $configs
     alter vcmc_$name dc = x_$name
   end
@@ -196,7 +196,7 @@ while iter < 40 and worst > 1e-6
       end
       let side_$name = -1
     end
-    if abs(err) > 1e-6
+    if abs(err) > 1e-5
       let x_$name = lo_$name + elo_$name * (hi_$name - lo_$name) / (elo_$name - ehi_$name)
     end
   end

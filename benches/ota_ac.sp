@@ -29,10 +29,10 @@ xcmfb v1p v1n cmc_sense vcm cmref cp1 cp1b cp2 cp2b vdd vss cmfb
 
 * VIRTUAL GROUND DC PATHS
 * The switches leak up to 0.35 nA into each virtual ground at 125 C, which a 1 TOhm path would
-* turn into hundreds of volts, so an inductor of 1e13 H holds the DC level instead. The off
-* switches also shunt each virtual ground with about 10 GOhm at 125 C, which against CA would
-* pull the 1 Hz loop gain 6 dB below the OTA's gain. The 100 MOhm across each inductor keeps the
-* low-frequency feedback at unity and sits below 150 Hz, under the OTA's dominant pole.
+* turn into hundreds of volts, so an inductor of 1e13 H sets the DC level. The off switches also
+* shunt each virtual ground with about 10 GOhm at 125 C, which would drop the 1 Hz loop gain 6 dB
+* below the OTA's own. The 100 MOhm across each inductor holds the feedback at unity below its
+* corner with CA near 120 Hz, well under the OTA's dominant pole.
 ldcp vgp v1n 1e13
 ldcn vgn v1p 1e13
 rdcp vgp v1n 1e8
@@ -231,10 +231,11 @@ xwoutn outn vss cparasitic c=40f
 vdd vdd 0 {vdd}
 
 * CONFIGURATIONS
-* Each loop is broken between the virtual ground and the OTA's gate. The OTA's output is a current
-* source, so the virtual ground sees only the capacitor network, which is not much stiffer than the
-* gate. The loop gain is therefore taken from a voltage and a current injection at the same break
-* (Middlebrook's method), which cancels the loading of both sides.
+* Each loop is broken between the virtual ground and the OTA's gate. Neither side is stiff: the
+* virtual ground sees only the capacitor network behind a current-source output, and the gate shows
+* up to 3 pF through the Miller effect of the fold node. The loop gain is therefore taken from a
+* voltage and a current injection at the same break (Middlebrook's method), which removes the
+* loading of both sides.
 * vcmc_NAME holds the CMFB's floating cmc node at DC through 1e13 H and is bisected below. The
 * hold sources load the outputs through 1e15 Ohm for the loop runs and short them for the fold run.
 
@@ -362,7 +363,7 @@ foreach name $configs
   let vop_$name = 0
   let von_$name = 0
 end
-while iter < 40 and worst > 1e-6
+while iter < 40 and worst > 1e-5
   foreach name $configs
     alter vcmc_$name dc = x_$name
   end
@@ -392,7 +393,7 @@ while iter < 40 and worst > 1e-6
       end
       let side_$name = -1
     end
-    if abs(err) > 1e-6
+    if abs(err) > 1e-5
       let x_$name = lo_$name + elo_$name * (hi_$name - lo_$name) / (elo_$name - ehi_$name)
     end
   end

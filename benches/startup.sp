@@ -5,14 +5,14 @@ vasbq start-up from a supply ramp with the clock running
 .include ../netlists/vasbq.sp
 .param vdd=3.3
 
-* 1 TOhm from every node to ground: the floating switched-capacitor nodes otherwise leave the matrix
-* near-singular and the solver stalls (it names ibias). The leak is a few pA a node, microvolts at the input.
-.option rshunt=1e12
+* 1 TOhm from every node to ground and a reltol of 1e-4. The floating switched-capacitor nodes otherwise
+* leave the matrix near-singular and the solver stalls (it names ibias). The leak is a few pA a node.
+.option rshunt=1e12 reltol=1e-4
 
 * SUPPLY RAMP AND BENCH CURRENT
-* the bench current comes up with the supply, as a real reference would
-vdd vdd 0 pwl(0 0 5u {vdd})
-iref vdd ibias pwl(0 0 5u 10u)
+* 100 ns supply ramp; slower ramps stall the solver near 0.66 V of supply, inside the DAC
+vdd vdd 0 pwl(0 0 0.1u {vdd})
+iref vdd ibias pwl(0 0 0.1u 10u)
 * output capacitance and resistance of the bench source; an ideal current source stalls the trapezoidal solver at ibias
 cref ibias 0 1p
 rref ibias 0 100meg

@@ -19,20 +19,21 @@ WAIT_US = 125.0       # at least 5.5 filter time constants after every code chan
 SAMPLES = 10          # clocks averaged in one read
 SAMPLE_AT = 0.48e-6   # within each clock, just before p1 ends
 DC_GAIN = 1.0         # the filter's nominal DC gain, C1 / C2
-STEP_MINUTES = 30
+STEP_MINUTES = 60
 
 DECK = """* vasbq filter trim, inputs shorted
 .include "@HEADER@"
 .include "@NETLIST@"
 @CELLS@
 
-* 1 TOhm from every node to ground: the floating switched-capacitor nodes otherwise leave the matrix
-* near-singular and the solver stalls. The leak is a few pA a node, microvolts at the input.
-.option rshunt=1e12
+* 1 TOhm from every node to ground and a reltol of 3e-4. The floating switched-capacitor nodes otherwise
+* leave the matrix near-singular and the solver stalls (it names ibias). The leak is a few pA a node.
+* The other clocked benches take 1e-4; this one runs 1200 clocks and gets the coarsest setting that held.
+.option rshunt=1e12 reltol=3e-4
 
 * SUPPLY AND BENCH CURRENT
-vdd vdd 0 pwl(0 0 2u {vdd})
-iref vdd ibias pwl(0 0 2u 10u)
+vdd vdd 0 pwl(0 0 0.1u {vdd})
+iref vdd ibias pwl(0 0 0.1u 10u)
 cref ibias 0 1p
 rref ibias 0 100meg
 

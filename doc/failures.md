@@ -16,13 +16,16 @@ Each note gives what failed, the cause and the fix. Runs are named by bench and 
 - Fix: the reference is a plain diode-connected NMOS. The copies keep their cascodes, so they run
   about 4% below the bench current, equally for the OTAs and the DAC.
 
-## Transient stalls at ibias with an rppd filter on vbn
-- Seen in `response` at tt (stall at 44.5 us), `settle` at tt (3.0 us) and `startup` at tt (1.4 us):
-  timestep too small, trouble with node ibias.
-- Cause: the rppd RC between ibias and vbn. With the resistor's substrate terminal moved to ibias
-  the stall came at 1.5 us instead, so the resistor model at that node is the trigger.
-- Fix: vbn is a diode of its own fed from the PMOS reference, with its own decoupling capacitor, and
-  ibias carries only MOS gates, its diode and a 1 pF cap_cmim.
+## Transient stalls named at ibias
+- Seen in `response`, `settle` and `startup` at tt, with both integration methods, at times from
+  1.4 us to 145 us that moved with every small change: timestep too small, trouble with node ibias.
+- Tried without a cure: an rppd RC between ibias and vbn (the stall moved to 1.5 us), 1 pF and
+  100 MOhm across the bench source (passed once, failed on the next deck), the reference diode as two
+  single-finger devices, 2 pF on each bias line, and a smaller gmin.
+- Cause: the virtual grounds, cmc and the floating capacitor plates have no DC path, so the matrix is
+  near-singular at the switching edges. ngspice names the node with the largest update, not the cause.
+- Fix: the clocked benches set rshunt to 1 TOhm, which gives every node a path of a few pA to ground.
+  The rppd RC was replaced by a vbn diode of its own, and the bias lines keep their 2 pF of decoupling.
 
 ## No operating point for the clocked filter
 - Seen at tt: gmin and source stepping fail and the transient operating point gives NaN on every
@@ -40,3 +43,22 @@ Each note gives what failed, the cause and the fix. Runs are named by bench and 
   and reltol 1e-3, and 0.7 s with the default trapezoidal method.
 - Cause: about 900 time points a clock cycle at the switching edges.
 - Fix: the configuration uses ngspice's defaults (trapezoidal, reltol 1e-3).
+
+## OTA output common mode off by 45 mV in one clock phase
+- Seen in `startup` at tt: OTA2's output common mode sat 45 mV below vcm at the end of p1 and OTA1's
+  50 mV above it in p2, close to the 50 mV band of the start-up row.
+- Cause: charge injection of the CMFB's switches into cmc and the outputs. The CMFB used the filter's
+  transmission gate, which is sized for 0.8 pF capacitors, on its 0.2 pF refresh capacitors.
+- Fix: the CMFB has switches of its own, small transmission gates at vcm and the outputs and a small
+  PMOS alone at cmref and cmc. The phase-to-phase swing fell to about 4 mV.
+
+## OTA1 output common mode 70 mV high
+- Seen in `trimdac` (cmc 68 mV above cmref at code 0) and in the clocked filter at tt.
+- Cause: the split-half DAC delivers a constant 2.5 uA into each fold node, which the CMFB can only
+  absorb by moving cmc, and with it the output common mode.
+- Fix: a copy of the DAC reference sinks 2.5 uA from each fold node inside the DAC cell.
+
+## Device fingers wider than the card allows
+- Seen by reading the cells: the OTA's split loads had 10.5 um fingers and three bias cascodes 10.7 um,
+  over the 10 um of the sg13_hv card.
+- Fix: one more finger on each.
