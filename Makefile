@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/vasbq.toml
 
-.PHONY: all gmid caps check-caps response signoff test plots clean
+.PHONY: all gmid caps check-caps response filtrim signoff test plots clean
 
 all: gmid check-caps
 
@@ -21,6 +21,11 @@ check-caps:
 # WHOLE FILTER AT TYPICAL
 response:
 	signoff sim $(CONFIG) response --corner tt
+
+# FILTER TRIM ON THE CLOCKED FILTER
+# About an hour of one core a sample, so it stays out of CI.
+filtrim:
+	signoff sim long/filtrim.toml filtrim --corner tt
 
 signoff:
 	signoff run $(CONFIG)

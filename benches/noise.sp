@@ -137,6 +137,14 @@ vnin gp_ota1_p1 vgp_ota1_p1 dc 0 ac 1
 vcmc_ota1_p1 src_ota1_p1 0 2.3
 lcmc_ota1_p1 src_ota1_p1 cmc_ota1_p1 1e13
 
+* SWITCHED-CAPACITOR PATHS
+* In the filter, C1 and C2 switched at 1 MHz tie each virtual ground to its drivers through
+* 1 / (fs (C1 + C2)), about 608 kOhm. The static switches leave only CA there, which would turn
+* the switches' junction noise at 125 C into tens of uVrms, so the resistors are put back,
+* noiseless because their noise is the kT/C counted below.
+rscp vgp_ota1_p1 vcm_ota1_p1 608k noisy=0
+rscn vgn_ota1_p1 vcm_ota1_p1 608k noisy=0
+
 * SAMPLING CAPACITORS AND TEMPERATURE
 * copies of C1 and C2 on their own, so their values follow the corner
 vc1 c1_top 0 dc 0 ac 0

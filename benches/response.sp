@@ -5,9 +5,9 @@ vasbq response at DC, 5, 10 and 20 kHz
 .include ../netlists/vasbq.sp
 .param vdd=3.3
 
-* 1 TOhm from every node to ground and a reltol of 1e-4. The floating switched-capacitor nodes otherwise
-* leave the matrix near-singular and the solver stalls (it names ibias). The leak is a few pA a node.
-.option rshunt=1e12 reltol=1e-4
+* 1 TOhm from every node to ground, gear and a reltol of 1e-4. The floating switched-capacitor nodes
+* otherwise leave the matrix near-singular and the solver stalls (it names ibias). The leak is a few pA a node.
+.option rshunt=1e12 reltol=1e-4 method=gear
 
 * SUPPLY AND BENCH CURRENT
 * 100 ns supply ramp; slower ramps stall the solver near 0.66 V of supply, inside the DAC

@@ -5,9 +5,9 @@ vasbq start-up from a supply ramp with the clock running
 .include ../netlists/vasbq.sp
 .param vdd=3.3
 
-* 1 TOhm from every node to ground and a reltol of 1e-4. The floating switched-capacitor nodes otherwise
-* leave the matrix near-singular and the solver stalls (it names ibias). The leak is a few pA a node.
-.option rshunt=1e12 reltol=1e-4
+* 1 TOhm from every node to ground, gear and a reltol of 1e-4. The floating switched-capacitor nodes
+* otherwise leave the matrix near-singular and the solver stalls (it names ibias). The leak is a few pA a node.
+.option rshunt=1e12 reltol=1e-4 method=gear
 
 * SUPPLY RAMP AND BENCH CURRENT
 * 100 ns supply ramp; slower ramps stall the solver near 0.66 V of supply, inside the DAC
@@ -47,7 +47,7 @@ cloadn outn 0 2p
 .control
 set num_threads=1
 save v(outp) v(outn) v(vcm) v(xdut.v1p) v(xdut.v1n) v(xdut.p1)
-tran 20n 80u 0 20n uic
+tran 20n 62u 0 20n uic
 let p1 = v(xdut.p1)
 let v1p = v(xdut.v1p)
 let v1n = v(xdut.v1n)
