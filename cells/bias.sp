@@ -1,4 +1,3 @@
-* Cascode bias distribution from the 10 uA bench current
 .subckt bias ibias vbn vbcn vbp vbcp cmref idac vcm vdd vss
 
 * NMOS REFERENCE

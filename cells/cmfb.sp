@@ -1,4 +1,3 @@
-* Switched-capacitor common-mode feedback
 .subckt cmfb outp outn cmc vcm cmref p1 p1b p2 p2b vdd vss
 
 * SENSE

@@ -1,5 +1,3 @@
-* Fully differential folded-cascode OTA
-* foldp is the drain of the inp device and feeds outn; foldn is the drain of the inn device and feeds outp.
 .subckt ota inp inn outp outn cmc foldp foldn vbp vbcp vbcn vbn vdd vss
 
 * TAIL
@@ -7,6 +5,7 @@
 xmtail tail vbp vdd vdd sg13_hv_pmos w=112u l=2u ng=12
 
 * INPUT PAIR
+* foldp is the drain of the inp device and feeds outn; foldn is the drain of the inn device and feeds outp.
 * 20 uA a side, gm/ID 20 at L 0.5 (85 nA/um), n-well on the common source
 xmin1 foldp inp tail tail sg13_hv_pmos w=240u l=0.5u ng=24
 xmin2 foldn inn tail tail sg13_hv_pmos w=240u l=0.5u ng=24

@@ -1,4 +1,3 @@
-* 7-bit sign-magnitude offset-trim current DAC into the fold nodes of OTA1
 .subckt trimdac trim_s trim5 trim4 trim3 trim2 trim1 trim0 foldp foldn idac vbcp vdd vss
 
 * REFERENCE

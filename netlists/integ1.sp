@@ -1,4 +1,3 @@
-* First integrator: input and output feedback on CA, integrates in p1
 .subckt integ1 inp inn fbp fbn v1p v1n foldp foldn vcm cmref vbp vbcp vbcn vbn
 + p1 p1b p1e p1eb p2 p2b p2e p2eb rst rstb vdd vss
 

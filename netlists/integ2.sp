@@ -1,4 +1,3 @@
-* Second integrator: v1 on CB with delay-free damping C4, integrates in p2
 .subckt integ2 v1p v1n outp outn vcm cmref vbp vbcp vbcn vbn
 + p1 p1b p1e p1eb p2 p2b p2e p2eb rst rstb vdd vss
 
@@ -69,7 +68,7 @@ xcan15 vgn outp cap_cmim w={unit_um*1u} l={unit_um*1u}
 xcan16 vgn outp cap_cmim w={unit_um*1u} l={unit_um*1u}
 
 * RESET
-* clears CA for the settling bench; held off in the filter
+* clears CB for the settling bench; held off in the filter
 xrsp vgp outn rst rstb vdd vss tgate
 xrsn vgn outp rst rstb vdd vss tgate
 

@@ -1,4 +1,3 @@
-* vasbq: switched-capacitor low-pass biquad with offset trim
 .subckt vasbq inp inn outp outn clk ibias trim_s trim5 trim4 trim3 trim2 trim1 trim0 vcm vdd vss
 
 xclk clk p1 p1b p1e p1eb p2 p2b p2e p2eb vdd vss clkgen

@@ -1,0 +1,107 @@
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from . import common, response, settle, startup
+from .common import MeasureError
+
+ROOT = Path(__file__).resolve().parent.parent
+CELLS = ("ota", "cmfb", "bias", "trimdac", "clkgen", "tgate")
+POSTS = {"response": response.run, "settle": settle.run, "startup": startup.run}
+MINUTES = 90
+
+# SOLVER SETTINGS
+# The whole filter stalls ngspice now and then ("timestep too small") at a place that moves with every
+# tolerance, so a stalled run is repeated with the next setting. Each attempt is a complete run, and
+# every attempt's log is kept. The settling bench resolves 32 uV, so it starts at the tighter tolerance.
+FINE = ("method=trap reltol=1e-4", "method=gear reltol=1e-4", "method=trap reltol=3e-5", "method=gear reltol=3e-5")
+SETTINGS = {"response": ("method=trap reltol=1e-3",) + FINE[:3], "startup": ("method=trap reltol=1e-3",) + FINE[:3],
+            "settle": FINE}
+STALL = re.compile(r"timestep too small", re.IGNORECASE)
+ERRORS = re.compile(r"(?im)^\s*(error|fatal)\b(?!: incomplete or empty netlist)|simulation\(s\) aborted|"
+                    r"no such (command|vector)|undefined parameter|unable to open|can't evaluate|"
+                    r"too (few|many) parameters")
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+def defines(text, cell):
+    return bool(re.search(rf"(?im)^\s*\.subckt\s+{cell}\s", text))
+
+
+def deck_text(bench, header, netlist, setting):
+    """The bench's own deck behind the kit's header, with the cells that the netlist lacks."""
+    source = ROOT / "benches" / f"{bench}.sp"
+    lines = source.read_text().split("\n")[1:]
+    body = []
+    for line in lines:
+        if re.match(r"(?i)^\.param\s+vdd\s*=", line):
+            continue
+        include = re.match(r"(?i)^\.include\s+(\S+)", line)
+        if include:
+            line = f'.include "{(source.parent / include[1].strip(chr(34))).resolve()}"'
+        body.append(line)
+    if not re.search(r"(?im)^\.param\s+vdd\s*=", Path(header).read_text()):
+        raise MeasureError(f"{header} sets no vdd")
+    cells = Path(netlist).read_text()
+    own = [f'.include "{ROOT / "cells" / f"{cell}.sp"}"' for cell in CELLS if not defines(cells, cell)]
+    head = [f"* vasbq {bench} bench, solver {setting}", f'.include "{header}"', f'.include "{netlist}"', *own]
+    text = "\n".join(head + body)
+    # The deck's own option line comes first and this one overrides it, since the last value wins.
+    return text.replace("\n.control", f"\n.option {setting}\n.control", 1)
+
+
+def attempt(bench, folder, header, netlist, setting, index):
+    deck = folder / f"{bench}_{index}.sp"
+    deck.write_text(deck_text(bench, header, netlist, setting))
+    log = folder / f"{bench}_{index}.log"
+    with open(log, "w") as stream:
+        run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
+                             timeout=60 * MINUTES)
+    text = log.read_text(errors="replace")
+    if STALL.search(text):
+        return None, text
+    found = ERRORS.search(text)
+    if found or run.returncode not in (0, 1):
+        line = text[text.rfind("\n", 0, found.start()) + 1:].split("\n", 1)[0] if found else f"exit {run.returncode}"
+        raise MeasureError(f"ngspice ({setting}): {line.strip()}")
+    return setting, text
+
+
+def printed(text, name):
+    values = re.findall(rf"(?m)^\s*{name}\s*=\s*({NUMBER})\s*$", text)
+    if len(values) != 1:
+        raise MeasureError(f"{name} printed {len(values)} times")
+    return float(values[0])
+
+
+def run(argv):
+    if len(argv) != 1 or argv[0] not in POSTS:
+        raise MeasureError(f"usage: python3 -m measure.clocked {{{','.join(POSTS)}}}")
+    bench = argv[0]
+    folder = Path(common.run_dir())
+    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST") if not os.environ.get(name)]
+    if missing:
+        raise MeasureError(f"{', '.join(missing)} not set: run this bench through signoff")
+
+    for index, setting in enumerate(SETTINGS[bench], 1):
+        used, text = attempt(bench, folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], setting, index)
+        if used:
+            break
+        print(f"note: the run with {setting} stalled; see {bench}_{index}.log", file=sys.stderr)
+    else:
+        raise MeasureError(f"every solver setting stalled: {', '.join(SETTINGS[bench])}")
+
+    figures = POSTS[bench]([])
+    figures["solver_attempts"] = index
+    if bench == "response":
+        idd_ua = printed(text, "idd_ua")
+        if idd_ua < 0:
+            raise MeasureError(f"supply current reads negative, {idd_ua:g} uA")
+        figures["idd_ua"] = idd_ua
+    return figures
+
+
+if __name__ == "__main__":
+    raise SystemExit(common.main("measure.clocked", run))

@@ -1,0 +1,72 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from measure import clocked  # noqa: E402
+from measure.common import MeasureError  # noqa: E402
+
+
+@pytest.fixture
+def signoff_env(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 27\n.param vdd=3.0\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt ota inp inn outp outn cmc foldp foldn vbp vbcp vbcn vbn vdd vss\n.ends\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    return header, netlist
+
+
+def test_deck_keeps_the_corner_supply(signoff_env):
+    header, netlist = signoff_env
+    text = clocked.deck_text("response", header, netlist, "method=trap reltol=1e-3")
+    assert ".param vdd=3.3" not in text
+    assert text.index(f'.include "{header}"') < text.index("vdd vdd 0")
+    assert text.index(".option method=trap reltol=1e-3") > text.index(".option rshunt")
+    assert '.include "' + str(ROOT / "cells" / "ota.sp") not in text
+    assert '.include "' + str(ROOT / "cells" / "bias.sp") + '"' in text
+
+
+def test_header_without_supply_fails(signoff_env):
+    header, netlist = signoff_env
+    header.write_text(".temp 27\n")
+    with pytest.raises(MeasureError, match="sets no vdd"):
+        clocked.deck_text("startup", header, netlist, "method=trap reltol=1e-3")
+
+
+def test_stalled_run_is_repeated(signoff_env, monkeypatch):
+    calls = []
+
+    def attempt(bench, folder, header, netlist, setting, index):
+        calls.append(setting)
+        return (None, "Timestep too small") if index == 1 else (setting, "idd_ua = 221.4\n")
+
+    monkeypatch.setattr(clocked, "attempt", attempt)
+    monkeypatch.setitem(clocked.POSTS, "response", lambda argv: {"dev_db": 0.01})
+    figures = clocked.run(["response"])
+    assert figures == {"dev_db": 0.01, "solver_attempts": 2, "idd_ua": pytest.approx(221.4)}
+    assert calls == list(clocked.SETTINGS["response"][:2])
+
+
+def test_every_setting_stalled_fails(signoff_env, monkeypatch):
+    monkeypatch.setattr(clocked, "attempt", lambda *args: (None, "Timestep too small"))
+    with pytest.raises(MeasureError, match="every solver setting stalled"):
+        clocked.run(["startup"])
+
+
+@pytest.mark.parametrize("text", ["idd_ua = -3.1\n", "no current here\n", "idd_ua = 1\nidd_ua = 2\n"])
+def test_bad_supply_current_fails(signoff_env, monkeypatch, text):
+    monkeypatch.setattr(clocked, "attempt", lambda *args: ("method=trap reltol=1e-3", text))
+    monkeypatch.setitem(clocked.POSTS, "response", lambda argv: {"dev_db": 0.01})
+    with pytest.raises(MeasureError):
+        clocked.run(["response"])
+
+
+def test_unknown_bench_fails(signoff_env):
+    with pytest.raises(MeasureError, match="usage"):
+        clocked.run(["noise"])

@@ -3,8 +3,9 @@
 vasbq is a fully differential switched-capacitor low-pass biquad for sensor front ends. It filters at
 10 kHz with a Q of 0.707 and unity passband gain from a 1 MHz clock, and its input OTA carries a 7-bit
 sign-magnitude current DAC that trims the OTA's offset in production. The DAC's current is a fixed
-fraction of the input pair's current, so a trim step tracks the pair's gm. It is built on IHP SG13G2
-from sg13_hv MOS, cap_cmim and rppd, for a 3.0 to 3.6 V supply over -40 to 125 C.
+fraction of the input pair's current, because both are copies of the bench current, so a trim step
+tracks the pair's gm. It is built on IHP SG13G2 from sg13_hv MOS, cap_cmim and rppd, for a 3.0 to
+3.6 V supply over -40 to 125 C.
 
 ```
  clk ──► clkgen ──► p1 p1b p1e p1eb p2 p2b p2e p2eb ──► every switch
@@ -14,21 +15,40 @@ from sg13_hv MOS, cap_cmim and rppd, for a 3.0 to 3.6 V supply over -40 to 125 C
  inp/inn ──┤├──► OTA1 (CA) ──► v1p/v1n ──┤├──► OTA2 (CB, C4) ──┬──► outp/outn
                  │  ▲ CMFB1                      ▲ CMFB2       │
  trim_s, ──► trimdac into OTA1's fold nodes                    │
- trim[5:0]       ▲                                             │
+ trim5..0        ▲                                             │
                  └────────────── C2 feedback ◄─────────────────┘
 ```
 
 OTA1 integrates the input (C1) and the fed-back output (C2) on CA during p1. OTA2 integrates v1 (C3)
 on CB during p2 and is damped by C4, which lies across CB in p2 and is emptied in p1. With CA = CB =
 16 units of 0.8 pF, the bilinear match to the Butterworth target gives C1 = C2 = C3 = 1.028 units and
-C4 = 1.487 units (`tools/capsizes.py` writes `netlists/capsizes.inc`). The output is read once a clock
-at the end of p1.
+C4 = 1.487 units (`tools/capsizes.py` writes `netlists/capsizes.inc`). The output is read once a
+clock at the end of p1.
 
 ## Results
 
-| figure | limit | value | run | from |
-|---|---|---|---|---|
-| filter response deviation at tt | 0.25 dB | see below | `signoff sim signoff/vasbq.toml response --corner tt` | schematic |
+Every figure below comes from the schematic (no layout is drawn yet) with the kit's models, run by
+`signoff`. "sim" names the command that made it, "run" the whole `signoff run` of
+`signoff/vasbq.toml`.
+
+RESULTS_TABLE
+
+## Blocks
+
+| cell | file | first cut |
+|---|---|---|
+| ota | `cells/ota.sp` | folded cascode, PMOS pair at gm/ID 20 (L 0.5 um, 20 uA a side) with its n-well on the common source, NMOS fold sinks and cascodes, split PMOS loads of which half is driven by cmc |
+| cmfb | `cells/cmfb.sp` | 0.5 pF sense capacitors, 0.2 pF refresh capacitors charged to vcm - cmref in p1, small switches of its own |
+| bias | `cells/bias.sp` | diode reference at ibias, cascoded copies, wide-swing PMOS reference with a start-up device, vcm from an rppd divider |
+| trimdac | `cells/trimdac.sp` | PMOS unit of 1.2 by 10 um, bit k as two halves of 2^k fingers steered by sg13_hv gates, one PMOS cascode per fold node, a common-mode return of 2.5 uA a node |
+| clkgen | `cells/clkgen.sp` | input buffer, cross-coupled NOR with delay chains, early phases, a driver per output |
+| tgate | `cells/tgate.sp` | 4/0.45 um NMOS and 10/0.4 um PMOS, at most 1.22 kOhm at ss and 3.0 V |
+
+The integrators (`netlists/integ1.sp`, `netlists/integ2.sp`) and the filter (`netlists/vasbq.sp`)
+are parent netlists of these cells. Device sizes cite the gm/ID point that they were taken from. The
+tables come from `make gmid` (`gmid/sweep.py`, ngspice sweeps of sg13_hv_nmos and sg13_hv_pmos at L
+of 0.5, 1, 2, 5 and 10 um) and `gmid/lookup.py`. `make plots` draws `doc/img/gmid_nmos.png` and
+`doc/img/gmid_pmos.png`.
 
 ## Ports
 
@@ -39,7 +59,7 @@ at the end of p1.
 | outp, outn | output | sampled differential output at vcm, 2 pF or less a side, no DC load |
 | clk | input | 1 MHz CMOS clock, 0 to vdd, duty cycle 45 to 55% |
 | ibias | input | 10 uA into the pin, sunk by a diode-connected NMOS |
-| trim_s, trim5 to trim0 | input | static CMOS trim code, sign and magnitude |
+| trim_s, trim5 to trim0 | input | static CMOS trim code, sign and magnitude; a positive code moves the offset positive |
 | vcm | output | mid-supply reference for the driving stage, no DC load |
 
 ## Running
@@ -52,9 +72,15 @@ The tests (`.ci/run` calls this after the sign-off run):
 
     make test
 
-`signoff` is a required tool: it runs every bench at the corners of `signoff/vasbq.limits.toml` and
-judges the figures. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that
-every miss is on the list of open items, `signoff/pending`, which `.ci/run` prints.
+`signoff` is a required tool. It runs every bench at the corners of `signoff/vasbq.limits.toml` and
+judges the figures, and only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means
+that every miss is on the list of open items, `signoff/pending`, which `.ci/run` prints. The trim on
+the clocked filter is a long run of its own, `make filtrim` (`long/filtrim.toml`), and is not part of
+CI.
+
+## Simulation time
+
+TIMING
 
 ## Notes
 
@@ -62,3 +88,10 @@ every miss is on the list of open items, `signoff/pending`, which `.ci/run` prin
   standard cells are 1.2 V cells. The stock OpenROAD flow therefore has nothing to implement here.
 - The sg13_hv model card states a maximum drain-source voltage of 3.3 V, while the specification's
   supply reaches 3.6 V at the ff corners.
+- The clocked benches start with uic from a 100 ns supply ramp and set rshunt to 1 TOhm, gear and a
+  reltol of 1e-4. Without these the transient stalls (see `doc/failures.md`).
+- The unclocked AC benches hold each virtual ground and cmc at their DC levels through 1e13 H, because
+  the switches' junction leakage at 125 C makes a 1 TOhm path meaningless. Loop gains are taken by
+  Middlebrook's method with a voltage and a current injection at the same break.
+- The noise figure is an estimate from `.noise` of OTA1 plus the kT/C of C1 and C2, as ngspice has no
+  periodic noise analysis.
