@@ -28,10 +28,45 @@ clock at the end of p1.
 ## Results
 
 Every figure below comes from the schematic (no layout is drawn yet) with the kit's models, run by
-`signoff`. "sim" names the command that made it, "run" the whole `signoff run` of
-`signoff/vasbq.toml`.
+`signoff`. Figures marked "run 1" come from a whole `signoff run` of `signoff/vasbq.toml` in the working tree
+(schematic, every corner, 30 seeds where the row asks for them); "CI" marks the clean-clone run of
+`.ci/run` that closed this work. The limits are the specification's.
 
-RESULTS_TABLE
+| row | limit | worst figure | where | run | from |
+|---|---|---|---|---|---|
+| OTA offset after trim at 27 C, 30 seeds | 0.3 mV | 0.096 mV | ss_cold, seed 24 | run 1 | schematic |
+| drift of the trimmed offset, -40 to 125 C | 3 mV | 1.54 mV | ff_hot, seed 13 | run 1 | schematic |
+| largest trim step | 0.2 mV | 0.1991 mV | ss_cold, 27 C | run 1 | schematic |
+| smaller full-scale trim offset | 12 mV | 12.12 mV | ff_hot, 27 C | run 1 | schematic |
+| OTA DC gain | 70 dB | 77.9 dB | ss_hot | run 1 | schematic |
+| fold pole over unity-gain frequency | 3 | 4.03 | ff_cold, OTA2 holding, no port load | run 1 | schematic |
+| OTA phase margin | 60 deg | 71.0 deg | ff_cold, OTA2 holding, no port load | run 1 | schematic |
+| CMFB phase margin | 60 deg | 79.6 deg | ff_cold, OTA1 holding | run 1 | schematic |
+| integrator settling to 0.05% | 200 ns | 181.8 ns | ss_hot, OTA2 | run 1 | schematic |
+| start-up of both output common modes | 50 us | 13.5 us | ff_cold | run 1 | schematic |
+| response deviation at typical | 0.25 dB | RESP_TT | tt | CI | schematic |
+| response deviation at every corner | 0.25 dB | RESP_ALL | RESP_WHERE | CI | schematic |
+| supply current at typical | 500 uA | IDD_TT | tt | CI | schematic |
+| filter offset after trim | 0.5 mV | not measured | | | open, see `signoff/pending` |
+| model against transistors | 1 %FS | not built | | | open |
+| clock generator model bench and reset test | 0 | not built | | | open |
+| in-band input noise (stretch, estimate) | 40 uVrms | 41.2 uVrms, a miss | ff_hot | run 1 | schematic, estimate |
+| THD (stretch) | -70 dB | not built | | | open |
+
+### Trim window at 27 C
+
+The trim rows leave a narrow window, so the DAC was run at the three 27 C corners before any other
+tuning, and again in run 1 with the final cells:
+
+| corner | code-0 step | largest step | offset(+63) - offset(0) | offset(0) - offset(-63) |
+|---|---|---|---|---|
+| tt | 0.1941 mV | 0.1965 mV | 12.28 mV | 12.28 mV |
+| ss_cold | 0.1967 mV | 0.1991 mV | 12.44 mV | 12.44 mV |
+| ff_hot | 0.1917 mV | 0.1940 mV | 12.12 mV | 12.12 mV |
+
+All three meet both rows. The margins are 0.4% on the step at ss_cold and 1.0% on the range at
+ff_hot, and one reference finger moves the step by 1.5%. A first cut with 64 reference fingers gave
+11.94 mV of range at ff_hot, a miss, and 63 fingers meet both.
 
 ## Blocks
 

@@ -24,8 +24,16 @@ Each note gives what failed, the cause and the fix. Runs are named by bench and 
   single-finger devices, 2 pF on each bias line, and a smaller gmin.
 - Cause: the virtual grounds, cmc and the floating capacitor plates have no DC path, so the matrix is
   near-singular at the switching edges. ngspice names the node with the largest update, not the cause.
-- Fix: the clocked benches set rshunt to 1 TOhm, which gives every node a path of a few pA to ground.
-  The rppd RC was replaced by a vbn diode of its own, and the bias lines keep their 2 pF of decoupling.
+- Cause, as far as it was traced: the stall needs the DAC's unit current sources (a run without them
+  never stalled), yet it stays with other lengths, finger counts, an ideal copy of idac on their gates,
+  no steering switches, or the DAC's outputs on ideal sources. It moves with every tolerance, so no
+  single model operating point was found behind it.
+- Fix, a workaround at the bench: the clocked benches set rshunt to 1 TOhm (a path of a few pA a node)
+  and run as commands (`measure/clocked.py`) that repeat a stalled run with the next of a short list of
+  solver settings, keeping every attempt's log. A run is judged only when one setting runs to the end.
+  The rppd RC was also replaced by a vbn diode of its own, and the bias lines keep 2 pF of decoupling.
+- Still open: the root cause inside the DAC. The trim on the clocked filter needs about 1200 clocks
+  and is outside CI for this reason and for its run time.
 
 ## No operating point for the clocked filter
 - Seen at tt: gmin and source stepping fail and the transient operating point gives NaN on every
