@@ -4,14 +4,15 @@ vasbq integrator settling from reset on a full-scale input
 .include ../netlists/integ2.sp
 .param vdd=3.3
 
-* 1 TOhm from every node to ground, gear and a reltol of 1e-4. The floating switched-capacitor nodes
-* otherwise leave the matrix near-singular and the solver stalls (it names ibias). The leak is a few pA a node.
+* 1 TOhm from every node to ground, a few pA a node, for the floating switched-capacitor nodes; gear and
+* a reltol of 1e-4, since coarser settings stall the solver (timestep too small). measure/clocked.py
+* overrides the solver setting and repeats a stalled run with the next one.
 .option rshunt=1e12 reltol=1e-4 method=gear
 
-* 100 ns supply ramp; slower ramps stall the solver near 0.66 V of supply, inside the DAC
+* 100 ns supply ramp
 vdd vdd 0 pwl(0 0 0.1u {vdd})
 iref vdd ibias pwl(0 0 0.1u 10u)
-* output capacitance and resistance of the bench source; an ideal current source stalls the trapezoidal solver at ibias
+* output capacitance and resistance of the bench source
 cref ibias 0 1p
 rref ibias 0 100meg
 

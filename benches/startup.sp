@@ -5,15 +5,16 @@ vasbq start-up from a supply ramp with the clock running
 .include ../netlists/vasbq.sp
 .param vdd=3.3
 
-* 1 TOhm from every node to ground, gear and a reltol of 1e-4. The floating switched-capacitor nodes
-* otherwise leave the matrix near-singular and the solver stalls (it names ibias). The leak is a few pA a node.
+* 1 TOhm from every node to ground, a few pA a node, for the floating switched-capacitor nodes; gear and
+* a reltol of 1e-4, since coarser settings stall the solver (timestep too small). measure/clocked.py
+* overrides the solver setting and repeats a stalled run with the next one.
 .option rshunt=1e12 reltol=1e-4 method=gear
 
 * SUPPLY RAMP AND BENCH CURRENT
-* 100 ns supply ramp; slower ramps stall the solver near 0.66 V of supply, inside the DAC
+* 100 ns supply ramp
 vdd vdd 0 pwl(0 0 0.1u {vdd})
 iref vdd ibias pwl(0 0 0.1u 10u)
-* output capacitance and resistance of the bench source; an ideal current source stalls the trapezoidal solver at ibias
+* output capacitance and resistance of the bench source
 cref ibias 0 1p
 rref ibias 0 100meg
 
@@ -44,10 +45,11 @@ xdut inp inn outp outn clk ibias trim_s trim5 trim4 trim3 trim2 trim1 trim0 vcm 
 cloadp outp 0 2p
 cloadn outn 0 2p
 
+* The transient takes steps of 5 ns at most: with 20 ns the solver stalls in the bias start-up at ff.
 .control
 set num_threads=1
 save v(outp) v(outn) v(vcm) v(xdut.v1p) v(xdut.v1n) v(xdut.p1)
-tran 20n 62u 0 20n uic
+tran 5n 62u 0 5n uic
 let p1 = v(xdut.p1)
 let v1p = v(xdut.v1p)
 let v1n = v(xdut.v1n)

@@ -13,12 +13,15 @@ POSTS = {"response": response.run, "settle": settle.run, "startup": startup.run}
 MINUTES = 90
 
 # SOLVER SETTINGS
-# The whole filter stalls ngspice now and then ("timestep too small") at a place that moves with every
-# tolerance, so a stalled run is repeated with the next setting. Each attempt is a complete run, and
-# every attempt's log is kept. The settling bench resolves 32 uV, so it starts at the tighter tolerance.
+# The whole filter stalls ngspice now and then ("timestep too small") at a clock edge or in the bias
+# start-up, at a place that moves with every tolerance, so a stalled run is repeated with the next
+# setting. Each attempt is a complete run, and every attempt's log is kept. ngspice's defaults
+# (trapezoidal, reltol 1e-3, about 250 time points a clock) ran the response through at ss_hot and
+# stalled within 90 us at the other corners; gear at reltol 1e-4 takes about 800 points a clock.
+# The settling bench resolves 32 uV, so it starts at reltol 1e-4.
 FINE = ("method=trap reltol=1e-4", "method=gear reltol=1e-4", "method=trap reltol=3e-5", "method=gear reltol=3e-5")
-SETTINGS = {"response": ("method=trap reltol=1e-3",) + FINE[:3], "startup": ("method=trap reltol=1e-3",) + FINE[:3],
-            "settle": FINE}
+QUICK = ("method=trap reltol=1e-3", "method=gear reltol=1e-4", "method=trap reltol=1e-4")
+SETTINGS = {"response": QUICK, "startup": QUICK, "settle": FINE}
 STALL = re.compile(r"timestep too small", re.IGNORECASE)
 ERRORS = re.compile(r"(?im)^\s*(error|fatal)\b(?!: incomplete or empty netlist)|simulation\(s\) aborted|"
                     r"no such (command|vector)|undefined parameter|unable to open|can't evaluate|"

@@ -20,16 +20,19 @@ SAMPLES = 10          # clocks averaged in one read
 SAMPLE_AT = 0.48e-6   # within each clock, just before p1 ends
 DC_GAIN = 1.0         # the filter's nominal DC gain, C1 / C2
 STEP_MINUTES = 60
+# Solver settings, tried in order: a run that stalls ("timestep too small") starts the whole search
+# again with the next one, as in the other clocked benches. Gear holds where the trapezoidal rule stalls.
+SETTINGS = ("method=gear reltol=3e-4", "method=gear reltol=1e-4")
+STALL = re.compile(r"timestep too small", re.IGNORECASE)
 
 DECK = """* vasbq filter trim, inputs shorted
 .include "@HEADER@"
 .include "@NETLIST@"
 @CELLS@
 
-* 1 TOhm from every node to ground and a reltol of 3e-4. The floating switched-capacitor nodes otherwise
-* leave the matrix near-singular and the solver stalls (it names ibias). The leak is a few pA a node.
-* The other clocked benches take 1e-4; this one runs 1200 clocks and gets the coarsest setting that held.
-.option rshunt=1e12 reltol=3e-4
+* 1 TOhm from every node to ground. The floating switched-capacitor nodes otherwise leave the matrix
+* near-singular and the solver stalls (it names ibias). The leak is a few pA a node.
+.option rshunt=1e12 @SETTING@
 
 * SUPPLY AND BENCH CURRENT
 vdd vdd 0 pwl(0 0 0.1u {vdd})
@@ -74,7 +77,11 @@ def defines(text, cell):
     return bool(re.search(rf"(?im)^\s*\.subckt\s+{cell}\s", text))
 
 
-def deck_text(header, netlist):
+class Stalled(SimulationError):
+    pass
+
+
+def deck_text(header, netlist, setting=SETTINGS[0]):
     text = Path(netlist).read_text()
     lines = [f'.include "{(ROOT / path).resolve()}"' for path in PARENTS]
     for cell in (*CELLS, "trimdac"):
@@ -83,17 +90,17 @@ def deck_text(header, netlist):
             if not path.is_file():
                 raise SimulationError(f"{cell} is neither in the bench's netlist nor in {path}")
             lines.insert(0, f'.include "{path}"')
-    return DECK.replace("@HEADER@", str(header)).replace("@NETLIST@", str(netlist)).replace("@CELLS@", "\n".join(lines))
+    return DECK.replace("@SETTING@", setting).replace("@HEADER@", str(header)).replace("@NETLIST@", str(netlist)).replace("@CELLS@", "\n".join(lines))
 
 
 class Session:
     """One ngspice process in pipe mode, driven command by command."""
 
-    def __init__(self, deck, folder):
+    def __init__(self, deck, folder, log="filtrim.log"):
         self.process = subprocess.Popen(["ngspice", "-p", str(deck)], cwd=folder, stdin=subprocess.PIPE,
                                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, bufsize=0)
         self.count = 0
-        self.log = open(Path(folder) / "filtrim.log", "w")
+        self.log = open(Path(folder) / log, "w")
 
     def command(self, text, minutes=1):
         self.count += 1
@@ -114,6 +121,8 @@ class Session:
         reply = output.decode(errors="replace")
         self.log.write(reply)
         self.log.flush()
+        if STALL.search(reply):
+            raise Stalled(f"ngspice stalled during '{text}'")
         found = ERRORS.search(reply)
         if found:
             line = reply[reply.rfind("\n", 0, found.start()) + 1:].split("\n", 1)[0].strip()
@@ -146,7 +155,13 @@ class FilterTrim:
         self.running = False
 
     def run_to(self, stop_us):
-        self.session.command("delete all")
+        # The stops are deleted by number: "delete all" would also drop the save, and the run would
+        # then keep every node, about 20 GB over the trim.
+        status = self.session.command("status")
+        if not re.search(r"(?m)^\s*\d+\s+save\b", status):
+            raise SimulationError("ngspice no longer lists the save of the outputs")
+        for number in re.findall(r"(?m)^\s*(\d+)\s+stop when", status):
+            self.session.command(f"delete {number}")
         self.session.command(f"stop when time > {stop_us}u")
         if self.running:
             self.session.command("resume", STEP_MINUTES)
@@ -196,15 +211,24 @@ def main():
     if missing:
         raise SimulationError(f"{', '.join(missing)} not set: run this bench through signoff")
     folder = Path(os.environ["SIGNOFF_DIR"])
-    deck = folder / "filtrim.sp"
-    deck.write_text(deck_text(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]))
-    session = Session(deck, folder)
-    try:
-        session.command("set num_threads=1")
-        trim = FilterTrim(session, float(os.environ["SIGNOFF_VDD"]))
-        result = trim_search(trim.read)
-    finally:
-        session.close()
+    for index, setting in enumerate(SETTINGS, 1):
+        deck = folder / f"filtrim_{index}.sp"
+        deck.write_text(deck_text(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], setting))
+        session = Session(deck, folder, f"filtrim_{index}.log")
+        try:
+            session.command("set num_threads=1")
+            # only the outputs are kept: every node over 1200 clocks would fill the memory
+            session.command("save v(outp) v(outn)")
+            trim = FilterTrim(session, float(os.environ["SIGNOFF_VDD"]))
+            result = trim_search(trim.read)
+            break
+        except Stalled as error:
+            print(f"note: {error} with {setting}; see filtrim_{index}.log", file=sys.stderr)
+        finally:
+            session.close()
+    else:
+        raise SimulationError(f"every solver setting stalled: {', '.join(SETTINGS)}")
+    print(f"solver_attempts = {index}")
     clocks = trim.now_us * 1e-6 / PERIOD
     seconds = time.monotonic() - started
     print(f"{len(trim.cache)} reads over {clocks:.0f} clocks in {seconds:.0f} s ({seconds / clocks:.2f} s a clock)")

@@ -123,8 +123,9 @@ TIMING
   standard cells are 1.2 V cells. The stock OpenROAD flow therefore has nothing to implement here.
 - The sg13_hv model card states a maximum drain-source voltage of 3.3 V, while the specification's
   supply reaches 3.6 V at the ff corners.
-- The clocked benches start with uic from a 100 ns supply ramp and set rshunt to 1 TOhm, gear and a
-  reltol of 1e-4. Without these the transient stalls (see `doc/failures.md`).
+- The clocked benches start with uic from a 100 ns supply ramp, set rshunt to 1 TOhm and run through
+  `measure/clocked.py`, which repeats a run that stalls (timestep too small) with the next of a short
+  list of solver settings and keeps every attempt's log (see `doc/failures.md`).
 - The unclocked AC benches hold each virtual ground and cmc at their DC levels through 1e13 H, because
   the switches' junction leakage at 125 C makes a 1 TOhm path meaningless. Loop gains are taken by
   Middlebrook's method with a voltage and a current injection at the same break.

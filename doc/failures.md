@@ -16,24 +16,35 @@ Each note gives what failed, the cause and the fix. Runs are named by bench and 
 - Fix: the reference is a plain diode-connected NMOS. The copies keep their cascodes, so they run
   about 4% below the bench current, equally for the OTAs and the DAC.
 
-## Transient stalls named at ibias
-- Seen in `response`, `settle` and `startup` at tt, with both integration methods, at times from
-  1.4 us to 145 us that moved with every small change: timestep too small, trouble with node ibias.
-- Tried without a cure: an rppd RC between ibias and vbn (the stall moved to 1.5 us), 1 pF and
-  100 MOhm across the bench source (passed once, failed on the next deck), the reference diode as two
-  single-finger devices, 2 pF on each bias line, and a smaller gmin.
-- Cause: the virtual grounds, cmc and the floating capacitor plates have no DC path, so the matrix is
-  near-singular at the switching edges. ngspice names the node with the largest update, not the cause.
-- Cause, as far as it was traced: the stall needs the DAC's unit current sources (a run without them
-  never stalled), yet it stays with other lengths, finger counts, an ideal copy of idac on their gates,
-  no steering switches, or the DAC's outputs on ideal sources. It moves with every tolerance, so no
-  single model operating point was found behind it.
-- Fix, a workaround at the bench: the clocked benches set rshunt to 1 TOhm (a path of a few pA a node)
-  and run as commands (`measure/clocked.py`) that repeat a stalled run with the next of a short list of
-  solver settings, keeping every attempt's log. A run is judged only when one setting runs to the end.
-  The rppd RC was also replaced by a vbn diode of its own, and the bias lines keep 2 pF of decoupling.
-- Still open: the root cause inside the DAC. The trim on the clocked filter needs about 1200 clocks
-  and is outside CI for this reason and for its run time.
+## Transient stalls (timestep too small)
+- Seen in `response`, `settle` and `startup` at every corner, with both integration methods, at times
+  that move with every small change: timestep too small, "trouble with node ibias".
+- The named node is not the cause. ngspice names the first node in its list that has not converged,
+  and ibias is the first node of the deck after the supply. With the bench current replaced by a
+  voltage source (a diagnostic deck at ff_hot), the same stall named src_p, the next node in the deck.
+- Two places were seen in diagnostic decks of the response bench:
+  - In the bias start-up at ff, 0.74 to 0.82 us from the start of the supply ramp, when the fold sinks
+    turn on and the fold nodes fall 1.3 V within one 20 ns step. It stays with the DAC removed and with
+    ideal clock phases in place of the clock generator, and it goes with steps of 5 ns at most
+    (ff_cold and ff_hot, trapezoidal at reltol 1e-3, run to 3 us).
+  - A few ns after a clock edge, at 13 to 90 us, at reltol 1e-3 with either method and steps of 5 or
+    20 ns. There the clock generator's delay nodes sit 0.4 V above the supply and 0.7 V below ground,
+    and the series node of its NOR at -2 V. With ideal clock phases, tt ran 60 us without a stall
+    (one run).
+- Tried without a cure: an rppd RC between ibias and vbn, 1 pF and 100 MOhm across the bench source,
+  the reference diode as two single-finger devices, 2 pF on each bias line, gmin 1e-10, abstol 1e-10,
+  vntol 1e-5, itl4 100, xmu 0.4, chgtol 1e-15 and 1e-16 (1e-16 passed the start-up at ff_hot, not at
+  ff_cold), KLU, supply ramps of 1 and 10 us, and in diagnostic decks only: no DAC, ideal resistors for
+  the rppd divider, induced gate noise off in a copy of the model card, the NOR's series PMOS swapped,
+  and a current-starved delay stage.
+- Fix, a workaround at the bench: rshunt of 1 TOhm (a few pA a node), steps of 5 ns at most in
+  `response` and `startup`, and commands (`measure/clocked.py`) that repeat a stalled run with the
+  next setting of a short list, keeping every attempt's log. A run is judged only when one setting
+  runs to the end. The rppd RC was replaced by a vbn diode of its own, and the bias lines keep 2 pF.
+- Still open: the root cause. The delay nodes of the clock generator swing beyond the rails at every
+  edge, which forward-biases drain junctions; the delay stage needs a form whose input edge does not
+  kick its slow node (listed in `signoff/pending`). The trim on the clocked filter needs about 1300
+  clocks and is outside CI for its run time.
 
 ## No operating point for the clocked filter
 - Seen at tt: gmin and source stepping fail and the transient operating point gives NaN on every
@@ -48,9 +59,14 @@ Each note gives what failed, the cause and the fix. Runs are named by bench and 
 
 ## Whole-filter transients too slow for CI
 - Seen on the first integrator alone: 2.6 s a clock cycle with gear and reltol 1e-4, 1.3 s with gear
-  and reltol 1e-3, and 0.7 s with the default trapezoidal method.
-- Cause: about 900 time points a clock cycle at the switching edges.
-- Fix: the configuration uses ngspice's defaults (trapezoidal, reltol 1e-3).
+  and reltol 1e-3, and 0.7 s with the default trapezoidal method. On the whole filter at tt: 2.8 s a
+  clock with the defaults and 6.9 s with the trapezoidal method at reltol 1e-4 (42 min for the 350
+  clocks of `response`). Gear at reltol 1e-4 with trtol 70 took 5.6 s a clock but stalled at ss_cold,
+  ff_cold and ff_hot.
+- Cause: 250 to 800 time points a clock at the switching edges, about 10 ms each for 362 PSP devices.
+- Fix, in part: the runs start with ngspice's defaults and fall back to tighter settings only on a
+  stall (see above). The response needs 350 clocks (150 us to settle within 0.25% and a 200 us window of
+  whole cycles of every tone), so CI stays above 30 minutes when a corner falls back.
 
 ## OTA output common mode off by 45 mV in one clock phase
 - Seen in `startup` at tt: OTA2's output common mode sat 45 mV below vcm at the end of p1 and OTA1's
