@@ -28,35 +28,35 @@ clock at the end of p1.
 ## Results
 
 Every figure below comes from the schematic (no layout is drawn yet) with the kit's models, run by
-`signoff`. Figures marked "run 1" come from a whole `signoff run` of `signoff/vasbq.toml` in the working tree
-(schematic, every corner, 30 seeds where the row asks for them); "CI" marks the clean-clone run of
-`.ci/run` that closed this work. The limits are the specification's.
+`signoff`. "CI" is the clean-clone run of `.ci/run` on commit 6699489 (every corner, 30 seeds where
+the row asks for them; verdict SIGNOFF OPEN, every miss on `signoff/pending`). The limits are the
+specification's.
 
 | row | limit | worst figure | where | run | from |
 |---|---|---|---|---|---|
-| OTA offset after trim at 27 C, 30 seeds | 0.3 mV | 0.096 mV | ss_cold, seed 24 | run 1 | schematic |
-| drift of the trimmed offset, -40 to 125 C | 3 mV | 1.54 mV | ff_hot, seed 13 | run 1 | schematic |
-| largest trim step | 0.2 mV | 0.1991 mV | ss_cold, 27 C | run 1 | schematic |
-| smaller full-scale trim offset | 12 mV | 12.12 mV | ff_hot, 27 C | run 1 | schematic |
-| OTA DC gain | 70 dB | 77.9 dB | ss_hot | run 1 | schematic |
-| fold pole over unity-gain frequency | 3 | 4.03 | ff_cold, OTA2 holding, no port load | run 1 | schematic |
-| OTA phase margin | 60 deg | 71.0 deg | ff_cold, OTA2 holding, no port load | run 1 | schematic |
-| CMFB phase margin | 60 deg | 79.6 deg | ff_cold, OTA1 holding | run 1 | schematic |
-| integrator settling to 0.05% | 200 ns | 181.8 ns | ss_hot, OTA2 | run 1 | schematic |
-| start-up of both output common modes | 50 us | 13.5 us | ff_cold | run 1 | schematic |
-| response deviation at typical | 0.25 dB | RESP_TT | tt | CI | schematic |
-| response deviation at every corner | 0.25 dB | RESP_ALL | RESP_WHERE | CI | schematic |
-| supply current at typical | 500 uA | IDD_TT | tt | CI | schematic |
-| filter offset after trim | 0.5 mV | not measured | | | open, see `signoff/pending` |
+| OTA offset after trim at 27 C, 30 seeds | 0.3 mV | 0.096 mV | ss_cold, seed 24 | CI | schematic |
+| drift of the trimmed offset, -40 to 125 C | 3 mV | 1.54 mV | ff_hot, seed 13 | CI | schematic |
+| largest trim step | 0.2 mV | 0.1991 mV | ss_cold, 27 C | CI | schematic |
+| smaller full-scale trim offset | 12 mV | 12.12 mV | ff_hot, 27 C | CI | schematic |
+| OTA DC gain | 70 dB | 77.9 dB | ss_hot | CI | schematic |
+| fold pole over unity-gain frequency | 3 | 4.03 | ff_cold, OTA2 holding, no port load | CI | schematic |
+| OTA phase margin | 60 deg | 71.0 deg | ff_cold, OTA2 holding, no port load | CI | schematic |
+| CMFB phase margin | 60 deg | 79.6 deg | ff_cold, OTA1 holding | CI | schematic |
+| integrator settling to 0.05% | 200 ns | 182.0 ns | ss_hot, OTA2 | CI | schematic |
+| start-up of both output common modes | 50 us | 13.5 us | ff_cold | CI | schematic |
+| response deviation at typical | 0.25 dB | 0.0115 dB | tt | CI | schematic |
+| response deviation at every corner | 0.25 dB | 0.0119 dB | ff_cold (0.0109 to 0.0119 dB over the five corners) | CI | schematic |
+| supply current at typical | 500 uA | 227.9 uA | tt (219 to 239 uA over the five corners) | CI | schematic |
+| filter offset after trim | 0.5 mV | not measured in CI | see the filter trim below | | open, see `signoff/pending` |
 | model against transistors | 1 %FS | not built | | | open |
 | clock generator model bench and reset test | 0 | not built | | | open |
-| in-band input noise (stretch, estimate) | 40 uVrms | 41.2 uVrms, a miss | ff_hot | run 1 | schematic, estimate |
+| in-band input noise (stretch, estimate) | 40 uVrms | 41.2 uVrms, a miss | ff_hot | CI | schematic, estimate |
 | THD (stretch) | -70 dB | not built | | | open |
 
 ### Trim window at 27 C
 
 The trim rows leave a narrow window, so the DAC was run at the three 27 C corners before any other
-tuning, and again in run 1 with the final cells:
+tuning, and again in CI with the final cells:
 
 | corner | code-0 step | largest step | offset(+63) - offset(0) | offset(0) - offset(-63) |
 |---|---|---|---|---|
@@ -67,6 +67,15 @@ tuning, and again in run 1 with the final cells:
 All three meet both rows. The margins are 0.4% on the step at ss_cold and 1.0% on the range at
 ff_hot, and one reference finger moves the step by 1.5%. A first cut with 64 reference fingers gave
 11.94 mV of range at ff_hot, a miss, and 63 fingers meet both.
+
+### Filter trim on the clocked filter
+
+`make filtrim` trims the whole clocked filter at tt for the two mismatch samples of the filter offset
+row, with the inputs shorted: code 0 after 150 us, then the tester's search, each read averaging 10
+clocks at the end of p1 at least 125 us after a code change. It is too long for CI and no run has
+completed yet. The two samples read -0.90 and -1.09 mV at code 0, +11.94 and +11.43 mV at code +32,
+and +2.32 and +2.04 mV at code +8 (the run beside the CI run above), about 0.4 mV a code at the
+filter input.
 
 ## Blocks
 
@@ -115,7 +124,20 @@ CI.
 
 ## Simulation time
 
-TIMING
+Measured in the CI run of the results above, on 8 cores, with the filter trim running on 2 more
+cores beside it for the whole run:
+
+| what | time |
+|---|---|
+| whole filter (`response`, 350 clocks), ngspice's defaults | 2.9 s a clock at tt in a run alone (12 clocks in 35.5 s); 4.7 s a clock at ss_hot in CI (27.6 min), the one corner where the defaults ran through |
+| whole filter, gear at reltol 1e-4 after a stall | 13.3 s a clock at tt in CI (77.7 min), 12.1 to 13.4 s at ss_cold, ff_cold and ff_hot |
+| trim bench (`trim`), a mismatch sample | 16 ngspice DC runs, 24 to 56 s a sample (median 41 s) in CI, 90 samples |
+| filter trim on the clocked filter (`make filtrim`) | about 9 s a clock with gear at reltol 3e-4 beside CI; about 1370 clocks a sample |
+| `.ci/run` wall time | 100.5 min, of which `signoff run` 99.7 min |
+
+CI is over the 30 minutes that it aims at. The trapezoidal defaults stall at four of the five corners
+(always at the same instant for a given deck), and the fallback at reltol 1e-4 needs about 75 min for
+the 350 clocks of the response, which sets the run time (see `doc/failures.md`).
 
 ## Notes
 

@@ -86,3 +86,11 @@ Each note gives what failed, the cause and the fix. Runs are named by bench and 
 - Seen by reading the cells: the OTA's split loads had 10.5 um fingers and three bias cascodes 10.7 um,
   over the 10 um of the sg13_hv card.
 - Fix: one more finger on each.
+
+## Filter trim killed for lack of memory
+- Seen in `make filtrim` at tt: both samples grew to 12 GB after about 700 clocks, and the kernel
+  killed one of them.
+- Cause: the bench deleted its stop condition with `delete all` before each resume, which also dropped
+  the save of the two outputs, so ngspice kept every node of the filter.
+- Fix: the stops are deleted by number, and each step checks that the save is still listed (a test
+  with a stand-in session covers both). The same run now holds about 40 MB.
