@@ -23,7 +23,7 @@ response:
 	signoff sim $(CONFIG) response --corner tt
 
 # FILTER TRIM ON THE CLOCKED FILTER
-# About an hour of one core a sample, so it stays out of CI.
+# About 1370 clocks at 6 to 9 s a clock, 2 to 3.5 hours of one core a sample, so it stays out of CI.
 filtrim:
 	signoff sim long/filtrim.toml filtrim --corner tt
 
