@@ -50,8 +50,8 @@ cloadn outn 0 2p
 .control
 set num_threads=1
 save v(outp) v(outn) v(inp) v(inn) v(xdut.p1) i(vdd)
-tran 5n 350u 0 5n uic
-meas tran idd_avg avg i(vdd) from=150u to=350u
+tran 5n 230u 0 5n uic
+meas tran idd_avg avg i(vdd) from=30u to=230u
 let idd_ua = -idd_avg * 1e6
 print idd_ua
 if idd_ua < 0

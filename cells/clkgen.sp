@@ -1,4 +1,5 @@
 .subckt clkgen clk p1 p1b p1e p1eb p2 p2b p2e p2eb vdd vss
+
 * INPUT BUFFER
 xbuffer1 clk clock_b vdd vss clkgen_inv
 xbuffer2 clock_b clock vdd vss clkgen_inv
@@ -9,22 +10,20 @@ xlatch1 clock_b p2 request1 vdd vss clkgen_nor
 xlatch2 clock p1 request2 vdd vss clkgen_nor
 
 * PHASE 1
-xearly1a request1 early1_a vdd vss clkgen_delay
-xearly1b early1_a early1_b vdd vss clkgen_delay
-xearly1c early1_b early1 vdd vss clkgen_delay
-xlate1a early1 late1_a vdd vss clkgen_delay
-xlate1b late1_a late1 vdd vss clkgen_delay
-xdrive1e early1 p1e p1eb vdd vss clkgen_driver
-xdrive1 late1 p1 p1b vdd vss clkgen_driver
+xgap1 request1 early1_b early1 vdd vss clkgen_delay length=96u
+xlead1 early1 late1_b late1 vdd vss clkgen_delay length=48u
+xout1e early1_b p1e vdd vss clkgen_out
+xout1eb early1 p1eb vdd vss clkgen_out
+xout1 late1_b p1 vdd vss clkgen_out
+xout1b late1 p1b vdd vss clkgen_out
 
 * PHASE 2
-xearly2a request2 early2_a vdd vss clkgen_delay
-xearly2b early2_a early2_b vdd vss clkgen_delay
-xearly2c early2_b early2 vdd vss clkgen_delay
-xlate2a early2 late2_a vdd vss clkgen_delay
-xlate2b late2_a late2 vdd vss clkgen_delay
-xdrive2e early2 p2e p2eb vdd vss clkgen_driver
-xdrive2 late2 p2 p2b vdd vss clkgen_driver
+xgap2 request2 early2_b early2 vdd vss clkgen_delay length=96u
+xlead2 early2 late2_b late2 vdd vss clkgen_delay length=48u
+xout2e early2_b p2e vdd vss clkgen_out
+xout2eb early2 p2eb vdd vss clkgen_out
+xout2 late2_b p2 vdd vss clkgen_out
+xout2b late2 p2b vdd vss clkgen_out
 .ends clkgen
 
 .subckt clkgen_inv in out vdd vss
@@ -32,36 +31,34 @@ xn out in vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1 $ gm/ID 3, L 0.5, ss: 46 uA/u
 xp out in vdd vdd sg13_hv_pmos w=1.8u l=0.4u ng=1 $ gm/ID 3, L 0.5, ss: 12 uA/um, so 3 times wn
 .ends clkgen_inv
 
+* The phase feedback drives the PMOS at vdd. With it on the PMOS at the output instead, the series
+* node floated when the phase fell and was kicked to -4 V at ff 3.6 V -40 C.
 .subckt clkgen_nor a b out vdd vss
 xna out a vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1 $ as clkgen_inv
 xnb out b vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1 $ as clkgen_inv
-xpa mid a vdd vdd sg13_hv_pmos w=3.6u l=0.4u ng=1 $ twice clkgen_inv for the series pair
-xpb out b mid vdd sg13_hv_pmos w=3.6u l=0.4u ng=1 $ twice clkgen_inv for the series pair
+xpb mid b vdd vdd sg13_hv_pmos w=3.6u l=0.4u ng=1 $ twice clkgen_inv for the series pair
+xpa out a mid vdd sg13_hv_pmos w=3.6u l=0.4u ng=1 $ twice clkgen_inv for the series pair
 .ends clkgen_nor
 
-* About 1.9 ns a stage at ff 3.6 V -40 C and 4.3 ns at ss 3.0 V 125 C.
-.subckt clkgen_delay in out vdd vss
-xn slow in vss vss sg13_hv_nmos w=0.3u l=4u ng=1 $ L 4, 48 uA at ff 3.6 V -40 C
-xp slow in vdd vdd sg13_hv_pmos w=1u l=4u ng=1 $ L 4, 34 uA at ff 3.6 V -40 C
-xcap vss slow vss vss sg13_hv_nmos w=2u l=2u ng=1 $ MOS capacitor, 20 fF at vdd, 7 fF at 0 V
-xrestore slow out vdd vss clkgen_inv
+* RC DELAY
+* rppd at 260 Ohm/sq into 200 fF of cap_cmim, about 10 ns at 192 squares (50 kOhm). With the latch
+* and drivers this gives a gap of 8.7 ns at tt and 6.7 ns at ff 3.6 V -40 C, and half the length a
+* lead of 3.7 ns or more. Long-channel inverters did this before, but their channel charge kicked
+* the slow nodes up to 0.85 V below ground and 0.6 V above vdd at every edge.
+.subckt clkgen_delay in out_b out vdd vss length=96u
+xr in slow vss rppd w=0.5u l={length} b=0
+xc slow vss cap_cmim w=11.5u l=11.5u
+xrestore slow out_b vdd vss clkgen_pre
+xrestoreb out_b out vdd vss clkgen_pre
 .ends clkgen_delay
 
-* The complement takes one inverter more, so pb lags p by 0.2 to 0.4 ns.
-.subckt clkgen_driver in p pb vdd vss
-xsplit in in_b vdd vss clkgen_inv
-xprep in pre_p vdd vss clkgen_pre
-xprepb in_b pre_pb vdd vss clkgen_pre
-xoutp pre_p p vdd vss clkgen_out
-xoutpb pre_pb pb vdd vss clkgen_out
-.ends clkgen_driver
-
+* Each drives one clkgen_out and the next delay, about fan-out 4.
 .subckt clkgen_pre in out vdd vss
-xn out in vss vss sg13_hv_nmos w=0.8u l=0.45u ng=1 $ fan-out 4 into clkgen_out
-xp out in vdd vdd sg13_hv_pmos w=2.4u l=0.4u ng=1 $ 3 times wn
+xn out in vss vss sg13_hv_nmos w=1.2u l=0.45u ng=1
+xp out in vdd vdd sg13_hv_pmos w=3.6u l=0.4u ng=1 $ 3 times wn
 .ends clkgen_pre
 
 .subckt clkgen_out in out vdd vss
-xn out in vss vss sg13_hv_nmos w=3u l=0.45u ng=1 $ 2.1 ns 10-90% into 0.7 pF at ss 3.0 V 125 C
+xn out in vss vss sg13_hv_nmos w=3u l=0.45u ng=1 $ 4.4 ns 10-90% into 0.7 pF at ss 3.0 V 125 C
 xp out in vdd vdd sg13_hv_pmos w=9u l=0.4u ng=2 $ 3 times wn
 .ends clkgen_out

@@ -5,6 +5,7 @@ import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -33,8 +34,11 @@ class SimulationError(Exception):
 # RUNNING
 
 def wrapper(process, vdd, temp, includes):
-    models = KIT / "models" / "cornerMOShv.lib"
-    lines = [f"* clkgen_check at {process} {vdd} V {temp} C", f".lib {models} mos_{process}", f".temp {temp}", OPTIONS]
+    models = KIT / "models"
+    passive = {"tt": "typ", "ss": "wcs", "ff": "bcs"}[process]
+    lines = [f"* clkgen_check at {process} {vdd} V {temp} C", f".lib {models / 'cornerMOShv.lib'} mos_{process}",
+             f".lib {models / 'cornerRES.lib'} res_{passive}", f".lib {models / 'cornerCAP.lib'} cap_{passive}",
+             f".temp {temp}", OPTIONS]
     lines += [f".include {path}" for path in includes]
     # The last .param wins, which overrides the bench's own default.
     lines += [f".param vdd={vdd}", ".end", ""]
@@ -98,6 +102,60 @@ def test_targets(corners, name):
     assert 0 < result["edge_ns"] <= 5.0, result
     assert result["rail_mv"] <= 10.0, result
     assert result["idd_ua"] > 0, result
+
+
+# NODES PAST THE RAILS
+# Every node of the generator must stay within 300 mV of the rails, below where its drain junctions
+# conduct. The old long-channel delay stages reached 850 mV.
+
+INTERNAL = ("clock", "clock_b", "request1", "request2", "early1_b", "early1", "late1_b", "late1", "early2_b",
+            "early2", "late2_b", "late2", "xgap1.slow", "xlead1.slow", "xgap2.slow", "xlead2.slow",
+            "xlatch1.mid", "xlatch2.mid")
+OUTPUTS = ("p1", "p1b", "p1e", "p1eb", "p2", "p2b", "p2e", "p2eb")
+
+
+def swing_deck(vdd):
+    loads = "\n".join(f"c{node} {node} 0 0.7p" for node in OUTPUTS)
+    nodes = [f"xdut.{node}" for node in INTERNAL] + list(OUTPUTS)
+    return f"""* clkgen internal swing
+vdd vdd 0 {vdd}
+vclock source 0 pulse(0 {vdd} 50n 2n 2n 498n 1u)
+rclock source clk 1k
+xdut clk p1 p1b p1e p1eb p2 p2b p2e p2eb vdd 0 clkgen
+{loads}
+.control
+set num_threads=1
+save {' '.join(nodes)}
+tran 1n 3.05u 0 2n
+wrdata swing.dat {' '.join(f'v({node})' for node in nodes)}
+.endc
+"""
+
+
+def read_swing(path, vdd, count):
+    data = np.loadtxt(path)
+    if data.ndim != 2 or data.shape[1] != 2 * count:
+        raise SimulationError(f"{path} holds {data.shape} values, not {count} node columns")
+    values = data[:, 1::2]
+    return 1e3 * max(float(values.max()) - vdd, -float(values.min()))
+
+
+@pytest.mark.parametrize("name", ["ff_cold", "tt"])
+def test_internal_swing(tmp_path, name):
+    process, vdd, temp = CORNERS[name]
+    (tmp_path / "swing.sp").write_text(swing_deck(vdd))
+    simulate(tmp_path, wrapper(process, vdd, temp, [*CELLS, tmp_path / "swing.sp"]))
+    swing_mv = read_swing(tmp_path / "swing.dat", vdd, len(INTERNAL) + len(OUTPUTS))
+    assert swing_mv <= 300, f"{swing_mv:.0f} mV past a rail at {name}"
+
+
+def test_swing_reader(tmp_path):
+    path = tmp_path / "swing.dat"
+    np.savetxt(path, [[0, 0.1, 0, 3.45], [1e-9, -0.2, 1e-9, 3.3]])
+    assert read_swing(path, 3.3, 2) == pytest.approx(200)
+    np.savetxt(path, [[0, 0.1, 0], [1e-9, -0.2, 1e-9]])
+    with pytest.raises(SimulationError):
+        read_swing(path, 3.3, 2)
 
 
 # MEASUREMENT CHECKS

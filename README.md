@@ -84,8 +84,8 @@ filter input.
 | ota | `cells/ota.sp` | folded cascode, PMOS pair at gm/ID 20 (L 0.5 um, 20 uA a side) with its n-well on the common source, NMOS fold sinks and cascodes, split PMOS loads of which half is driven by cmc |
 | cmfb | `cells/cmfb.sp` | 0.5 pF sense capacitors, 0.2 pF refresh capacitors charged to vcm - cmref in p1, small switches of its own |
 | bias | `cells/bias.sp` | diode reference at ibias, cascoded copies, wide-swing PMOS reference with a start-up device, vcm from an rppd divider |
-| trimdac | `cells/trimdac.sp` | PMOS unit of 1.2 by 10 um, bit k as two halves of 2^k fingers steered by sg13_hv gates, one PMOS cascode per fold node, a common-mode return of 2.5 uA a node |
-| clkgen | `cells/clkgen.sp` | input buffer, cross-coupled NOR with delay chains, early phases, a driver per output |
+| trimdac | `cells/trimdac.sp` | PMOS unit of 1.2 by 10 um, bit k as two halves of 2^k fingers, each bit steered by one inverter and a shared sign stage of four switches, one PMOS cascode per fold node, a common-mode return of 2.5 uA a node |
+| clkgen | `cells/clkgen.sp` | input buffer, cross-coupled NOR latch, rppd and cap_cmim delays for the gap and the early phases, a driver per output |
 | tgate | `cells/tgate.sp` | 4/0.45 um NMOS and 10/0.4 um PMOS, at most 1.22 kOhm at ss and 3.0 V |
 
 The integrators (`netlists/integ1.sp`, `netlists/integ2.sp`) and the filter (`netlists/vasbq.sp`)

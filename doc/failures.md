@@ -37,14 +37,32 @@ Each note gives what failed, the cause and the fix. Runs are named by bench and 
   ff_cold), KLU, supply ramps of 1 and 10 us, and in diagnostic decks only: no DAC, ideal resistors for
   the rppd divider, induced gate noise off in a copy of the model card, the NOR's series PMOS swapped,
   and a current-starved delay stage.
+- The stall is a NaN. With `set ngdebug` the failing point reports "non-convergence, node ibias is
+  nan", and once it appears every smaller step fails too, down to 6e-21 s. At one such point (ff_cold,
+  1.511 us, trapezoidal at reltol 1e-3) the stall went away with the twelve rppd resistors replaced by
+  ideal ones in a diagnostic deck, but at tt, ss_cold and ff_hot the same deck still stalled at 12 to
+  17 us, so rppd is not the only source.
 - Fix, a workaround at the bench: rshunt of 1 TOhm (a few pA a node), steps of 5 ns at most in
   `response` and `startup`, and commands (`measure/clocked.py`) that repeat a stalled run with the
   next setting of a short list, keeping every attempt's log. A run is judged only when one setting
   runs to the end. The rppd RC was replaced by a vbn diode of its own, and the bias lines keep 2 pF.
-- Still open: the root cause. The delay nodes of the clock generator swing beyond the rails at every
-  edge, which forward-biases drain junctions; the delay stage needs a form whose input edge does not
-  kick its slow node (listed in `signoff/pending`). The trim on the clocked filter needs about 1300
-  clocks and is outside CI for its run time.
+- Still open: the source of the NaN. With the present cells the trapezoidal rule at reltol 1e-3
+  stalled within 26 us at four corners of five (response, 230 us), and gear at reltol 3e-4 within
+  43 us at tt, ss_cold and ff_cold. The trim on the clocked filter needs about 1300 clocks and is
+  outside CI for its run time.
+
+## Clock generator nodes past the rails
+- Seen in the whole filter at tt and in the clock generator alone into 0.7 pF loads: the slow nodes of
+  the delay stages reached 0.85 V below ground and 0.6 V above vdd at every edge, and the series node
+  of a NOR reached -2 V (-4 V at ff_cold once the delays were changed).
+- Cause: the delay stages were inverters of 4 um long devices. When the input switched, their channel
+  charge was dumped onto the slow node, which only a MOS capacitor and the next gate held. In the NOR,
+  the phase feedback drove the PMOS at the output, so the series node floated when the phase fell and
+  followed its gate down.
+- Fix: each delay is an rppd resistor into 200 fF of cap_cmim, restored by two inverters that also
+  drive the output stages, and the phase feedback drives the NOR's PMOS at vdd. Every node now stays
+  within 300 mV of the rails (`tests/test_clkgen.py`, tt and ff_cold). The generator has 44 devices
+  instead of 102.
 
 ## No operating point for the clocked filter
 - Seen at tt: gmin and source stepping fail and the transient operating point gives NaN on every
