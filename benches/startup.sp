@@ -48,9 +48,9 @@ cloadn outn 0 2p
 * The transient takes steps of 5 ns at most: with 20 ns the solver stalls in the bias start-up at ff.
 .control
 set num_threads=1
-save v(outp) v(outn) v(vcm) v(xdut.v1p) v(xdut.v1n) v(xdut.p1)
+save v(outp) v(outn) v(vcm) v(xdut.v1p) v(xdut.v1n) v(xdut.p1e)
 tran 5n 62u 0 5n uic
-let p1 = v(xdut.p1)
+let p1e = v(xdut.p1e)
 let v1p = v(xdut.v1p)
 let v1n = v(xdut.v1n)
 let outp = v(outp)
@@ -58,6 +58,6 @@ let outn = v(outn)
 let vcm = v(vcm)
 set wr_singlescale
 set wr_vecnames
-wrdata startup.dat p1 v1p v1n outp outn vcm
+wrdata startup.dat p1e v1p v1n outp outn vcm
 .endc
 .end

@@ -8,7 +8,7 @@ from .common import MeasureError
 BAND = 50e-3  # V, around the vcm sample
 HOLD = 10e-6  # s, in band after the last exit
 OTAS = (("v1", "v1p", "v1n"), ("out", "outp", "outn"))
-COLUMNS = ("time", "p1", "v1p", "v1n", "outp", "outn", "vcm")
+COLUMNS = ("time", "p1e", "v1p", "v1n", "outp", "outn", "vcm")
 
 
 def last_exit(instants, common_mode, reference, band=BAND):
@@ -20,9 +20,12 @@ def last_exit(instants, common_mode, reference, band=BAND):
 
 
 def measure(data, guard=1e-9):
+    # Each common mode is read as the early phase p1e falls, where the bottom plates open and the next
+    # stage's sample is frozen. Between that edge and the fall of p1 the opening switches kick the
+    # common mode by up to 30 mV, which no later stage sees.
     time = data["time"]
-    high = sampling.high_level(data["p1"])
-    instants = sampling.falling_edges(time, data["p1"], high / 2)
+    high = sampling.high_level(data["p1e"])
+    instants = sampling.falling_edges(time, data["p1e"], high / 2)
     instants = instants[instants - guard >= time[0]]
     reference = sampling.before(time, data["vcm"], instants, guard)
 

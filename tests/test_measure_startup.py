@@ -31,14 +31,14 @@ def record(v1_breaks, out_breaks, stop=60e-6, vcm=VCM):
         points, offsets = zip(*breaks)
         return reference + np.interp(time, points, offsets)
 
-    # Switching glitches while p1 is low must not count
+    # Switching glitches while p1e is low must not count
     clock = np.interp(time, corners, levels + [0.0])
     glitch = np.where(clock < 0.5, 0.2, 0.0)
     v1 = common_mode(v1_breaks) + glitch
     out = common_mode(out_breaks) - glitch
     return {
         "time": time,
-        "p1": 3.3 * supply * clock,
+        "p1e": 3.3 * supply * clock,
         "v1p": v1 + 0.3,
         "v1n": v1 - 0.3,
         "outp": out - 0.2,

@@ -79,12 +79,20 @@ Each note gives what failed, the cause and the fix. Runs are named by bench and 
 - Seen on the first integrator alone: 2.6 s a clock cycle with gear and reltol 1e-4, 1.3 s with gear
   and reltol 1e-3, and 0.7 s with the default trapezoidal method. On the whole filter at tt: 2.8 s a
   clock with the defaults and 6.9 s with the trapezoidal method at reltol 1e-4 (42 min for the 350
-  clocks of `response`). Gear at reltol 1e-4 with trtol 70 took 5.6 s a clock but stalled at ss_cold,
-  ff_cold and ff_hot.
-- Cause: 250 to 800 time points a clock at the switching edges, about 10 ms each for 362 PSP devices.
-- Fix, in part: the runs start with ngspice's defaults and fall back to tighter settings only on a
-  stall (see above). The response needs 350 clocks (150 us to settle within 0.25% and a 200 us window of
-  whole cycles of every tone), so CI stays above 30 minutes when a corner falls back.
+  clocks that `response` ran then). Gear at reltol 1e-4 took 13.3 s a clock in CI.
+- Cause: 250 to 800 time points a clock, most of them within 50 ns of each clock edge, at 4 to 6
+  Newton iterations a point, and device evaluation takes over 80% of the time. With ideal clock
+  phases in a diagnostic deck the filter needed 3 iterations a point, and a clock generator added to
+  the same deck, driving 0.7 pF dummy loads while the phases stayed ideal, tripled the run time (20 us
+  at tt). It had 102 devices, most of them in five delay stages a phase.
+- Fix: the clock generator was rebuilt with RC delays (44 devices), and the DAC steers each bit with
+  one inverter and a shared sign stage (55 devices instead of 117), so the filter has 242 PSP devices
+  instead of 362. Gear at reltol 1e-4 now takes 8.1 to 8.7 s a clock (five corners run side by side,
+  230 clocks each). `response` reads its 200 us window from 30 us and fits the decaying pole pair of
+  the start-up transient together with the tones (`measure/response.py`), which cut the run from 350
+  to 230 clocks. A plain transform of the same window would still hold the transient.
+- Still open: CI is over 30 minutes while the trapezoidal rule stalls, because the fallback at
+  reltol 1e-4 sets the run time (see above and the README).
 
 ## OTA output common mode off by 45 mV in one clock phase
 - Seen in `startup` at tt: OTA2's output common mode sat 45 mV below vcm at the end of p1 and OTA1's
@@ -93,6 +101,18 @@ Each note gives what failed, the cause and the fix. Runs are named by bench and 
   transmission gate, which is sized for 0.8 pF capacitors, on its 0.2 pF refresh capacitors.
 - Fix: the CMFB has switches of its own, small transmission gates at vcm and the outputs and a small
   PMOS alone at cmref and cmc. The phase-to-phase swing fell to about 4 mV.
+
+## Start-up row read on a switching glitch
+- Seen in CI at ff_cold and ff_hot after the clock generator was rebuilt: OTA1's output common mode
+  read 52 mV above vcm at every sample to the end of the run, just over the 50 mV band, while it sat
+  6 mV from vcm at the end of p2.
+- Cause: the bench read each common mode just before p1 fell. By then p1e had fallen 3.7 ns earlier
+  and the opening bottom-plate switches had kicked OTA1's common mode up by about 30 mV. With the
+  earlier clock generator the same reading was 43 mV against 53 mV at 18.5 us (ff_cold, one
+  diagnostic run of 20 us each).
+- Fix: the common modes are read just before p1e falls, where the bottom plates open and the next
+  stage's sample is frozen. Within each phase the common mode still jumps by 40 to 50 mV at the
+  switching and decays over about 300 ns, with either clock generator.
 
 ## OTA1 output common mode 70 mV high
 - Seen in `trimdac` (cmc 68 mV above cmref at code 0) and in the clocked filter at tt.
