@@ -28,13 +28,13 @@ clock at the end of p1.
 ## Results
 
 Every figure below comes from the schematic (no layout is drawn yet) with the kit's models, run by
-`signoff`. "CI" is the clean-clone run of `.ci/run` on commit 6699489 (every corner, 30 seeds where
+`signoff`. "CI" is the clean-clone run of `.ci/run` on commit c985927 (every corner, 30 seeds where
 the row asks for them; verdict SIGNOFF OPEN, every miss on `signoff/pending`). The limits are the
 specification's.
 
 | row | limit | worst figure | where | run | from |
 |---|---|---|---|---|---|
-| OTA offset after trim at 27 C, 30 seeds | 0.3 mV | 0.096 mV | ss_cold, seed 24 | CI | schematic |
+| OTA offset after trim at 27 C, 30 seeds | 0.3 mV | 0.099 mV | tt, seed 22 | CI | schematic |
 | drift of the trimmed offset, -40 to 125 C | 3 mV | 1.54 mV | ff_hot, seed 13 | CI | schematic |
 | largest trim step | 0.2 mV | 0.1991 mV | ss_cold, 27 C | CI | schematic |
 | smaller full-scale trim offset | 12 mV | 12.12 mV | ff_hot, 27 C | CI | schematic |
@@ -42,16 +42,20 @@ specification's.
 | fold pole over unity-gain frequency | 3 | 4.03 | ff_cold, OTA2 holding, no port load | CI | schematic |
 | OTA phase margin | 60 deg | 71.0 deg | ff_cold, OTA2 holding, no port load | CI | schematic |
 | CMFB phase margin | 60 deg | 79.6 deg | ff_cold, OTA1 holding | CI | schematic |
-| integrator settling to 0.05% | 200 ns | 182.0 ns | ss_hot, OTA2 | CI | schematic |
-| start-up of both output common modes | 50 us | 13.5 us | ff_cold | CI | schematic |
-| response deviation at typical | 0.25 dB | 0.0115 dB | tt | CI | schematic |
-| response deviation at every corner | 0.25 dB | 0.0119 dB | ff_cold (0.0109 to 0.0119 dB over the five corners) | CI | schematic |
-| supply current at typical | 500 uA | 227.9 uA | tt (219 to 239 uA over the five corners) | CI | schematic |
+| integrator settling to 0.05% | 200 ns | 179.0 ns | ss_hot, OTA2 | CI | schematic |
+| start-up of both output common modes | 50 us | 12.5 us | ss_hot (5.5 to 12.5 us over the five corners) | CI | schematic |
+| response deviation at typical | 0.25 dB | 0.0147 dB | tt, at 20 kHz | CI | schematic |
+| response deviation at every corner | 0.25 dB | 0.0151 dB | ff_cold (0.0135 to 0.0151 dB over the five corners, always at 20 kHz) | CI | schematic |
+| supply current at typical | 500 uA | 234.5 uA | tt (224 to 246 uA over the five corners) | CI | schematic |
 | filter offset after trim | 0.5 mV | not measured in CI | see the filter trim below | | open, see `signoff/pending` |
 | model against transistors | 1 %FS | not built | | | open |
 | clock generator model bench and reset test | 0 | not built | | | open |
 | in-band input noise (stretch, estimate) | 40 uVrms | 41.2 uVrms, a miss | ff_hot | CI | schematic, estimate |
 | THD (stretch) | -70 dB | not built | | | open |
+
+The response bench also fits the pole pair of the sampled output (bilinear map): 10.00 to 10.05 kHz
+with a Q of 0.706 to 0.707 over the five corners in CI. Every corner's largest deviation is at
+20 kHz, 0.013 to 0.015 dB above the target.
 
 ### Trim window at 27 C
 
@@ -66,16 +70,18 @@ tuning, and again in CI with the final cells:
 
 All three meet both rows. The margins are 0.4% on the step at ss_cold and 1.0% on the range at
 ff_hot, and one reference finger moves the step by 1.5%. A first cut with 64 reference fingers gave
-11.94 mV of range at ff_hot, a miss, and 63 fingers meet both.
+11.94 mV of range at ff_hot, a miss, and 63 fingers meet both. The DAC's steering was later rebuilt
+with one sign stage for all bits, and the step and range moved by less than 0.01% (0.19911 against
+0.19911 mV at ss_cold, in a run of each).
 
 ### Filter trim on the clocked filter
 
 `make filtrim` trims the whole clocked filter at tt for the two mismatch samples of the filter offset
 row, with the inputs shorted: code 0 after 150 us, then the tester's search, each read averaging 10
 clocks at the end of p1 at least 125 us after a code change. It is too long for CI and no run has
-completed yet. The two samples read -0.90 and -1.09 mV at code 0, +11.94 and +11.43 mV at code +32,
-and +2.32 and +2.04 mV at code +8 (the run beside the CI run above), about 0.4 mV a code at the
-filter input.
+completed yet. With the DAC steering and clock generator that came before the present ones, the two
+samples read -0.90 and -1.09 mV at code 0, +11.94 and +11.43 mV at code +32, and +2.32 and +2.04 mV
+at code +8, about 0.4 mV a code at the filter input. It has not been run on the present cells.
 
 ## Blocks
 
@@ -124,20 +130,22 @@ CI.
 
 ## Simulation time
 
-Measured in the CI run of the results above, on 8 cores, with the filter trim running on 2 more
-cores beside it for the whole run:
+Measured in the CI run of the results above, on 8 cores, from the times of each run's files:
 
 | what | time |
 |---|---|
-| whole filter (`response`, 350 clocks), ngspice's defaults | 2.9 s a clock at tt in a run alone (12 clocks in 35.5 s); 4.7 s a clock at ss_hot in CI (27.6 min), the one corner where the defaults ran through |
-| whole filter, gear at reltol 1e-4 after a stall | 13.3 s a clock at tt in CI (77.7 min), 12.1 to 13.4 s at ss_cold, ff_cold and ff_hot |
-| trim bench (`trim`), a mismatch sample | 16 ngspice DC runs, 24 to 56 s a sample (median 41 s) in CI, 90 samples |
-| filter trim on the clocked filter (`make filtrim`) | about 9 s a clock with gear at reltol 3e-4 beside CI; about 1370 clocks a sample |
-| `.ci/run` wall time | 100.5 min, of which `signoff run` 99.7 min |
+| whole filter (`response`, 230 clocks), ngspice's defaults | 2.7 s a clock at ss_hot (10.4 min), the one corner where the defaults ran through; the other four stalled after 4 to 218 s |
+| whole filter, gear at reltol 1e-4 after a stall | 7.0 to 8.0 s a clock (26.9 to 30.6 min) at tt, ss_cold, ff_cold and ff_hot |
+| start-up bench (`startup`, 62 clocks) | 3.0 to 4.0 s a clock with the defaults at tt, ss_cold and ss_hot, 7.8 to 8.3 s with gear at ff_cold and ff_hot |
+| settling bench (`settle`, 20 clocks at steps of 1 ns at most) | 209 to 244 s a corner |
+| trim bench (`trim`), a mismatch sample | 16 ngspice DC runs, 19 to 46 s a sample (median 28 s), 90 samples |
+| filter trim on the clocked filter (`make filtrim`) | about 9 s a clock with gear at reltol 3e-4 with the earlier cells, beside CI; about 1370 clocks a sample |
+| `.ci/run` wall time | 43.0 min, of which `signoff run` 42.4 min |
 
-CI is over the 30 minutes that it aims at. The trapezoidal defaults stall at four of the five corners
-(always at the same instant for a given deck), and the fallback at reltol 1e-4 needs about 75 min for
-the 350 clocks of the response, which sets the run time (see `doc/failures.md`).
+CI is over the 30 minutes that it aims at (listed in `signoff/pending`). The responses start about
+6 minutes into the run, after the trim samples, and the fallback at reltol 1e-4 then needs up to
+31 minutes for the 230 clocks. The run before the present clock generator, DAC steering and response
+window took 100.5 minutes, 13.3 s a clock with gear for 350 clocks (see `doc/failures.md`).
 
 ## Notes
 
@@ -148,6 +156,9 @@ the 350 clocks of the response, which sets the run time (see `doc/failures.md`).
 - The clocked benches start with uic from a 100 ns supply ramp, set rshunt to 1 TOhm and run through
   `measure/clocked.py`, which repeats a run that stalls (timestep too small) with the next of a short
   list of solver settings and keeps every attempt's log (see `doc/failures.md`).
+- The response is read from 30 us, while the start-up transient still decays. The fit takes the
+  tones and one decaying pole pair together, and it fails on a residual above 5e-4 of the smallest
+  tone, an ill-conditioned window or a pole at the edge of its search range.
 - The unclocked AC benches hold each virtual ground and cmc at their DC levels through 1e13 H, because
   the switches' junction leakage at 125 C makes a 1 TOhm path meaningless. Loop gains are taken by
   Middlebrook's method with a voltage and a current injection at the same break.

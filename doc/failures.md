@@ -28,9 +28,9 @@ Each note gives what failed, the cause and the fix. Runs are named by bench and 
     ideal clock phases in place of the clock generator, and it goes with steps of 5 ns at most
     (ff_cold and ff_hot, trapezoidal at reltol 1e-3, run to 3 us).
   - A few ns after a clock edge, at 13 to 90 us, at reltol 1e-3 with either method and steps of 5 or
-    20 ns. There the clock generator's delay nodes sit 0.4 V above the supply and 0.7 V below ground,
-    and the series node of its NOR at -2 V. With ideal clock phases, tt ran 60 us without a stall
-    (one run).
+    20 ns. There the delay nodes of the earlier clock generator sat 0.4 V above the supply and 0.7 V
+    below ground, and the series node of its NOR at -2 V. With ideal clock phases, tt ran 60 us
+    without a stall (one run).
 - Tried without a cure: an rppd RC between ibias and vbn, 1 pF and 100 MOhm across the bench source,
   the reference diode as two single-finger devices, 2 pF on each bias line, gmin 1e-10, abstol 1e-10,
   vntol 1e-5, itl4 100, xmu 0.4, chgtol 1e-15 and 1e-16 (1e-16 passed the start-up at ff_hot, not at
@@ -47,9 +47,11 @@ Each note gives what failed, the cause and the fix. Runs are named by bench and 
   next setting of a short list, keeping every attempt's log. A run is judged only when one setting
   runs to the end. The rppd RC was replaced by a vbn diode of its own, and the bias lines keep 2 pF.
 - Still open: the source of the NaN. With the present cells the trapezoidal rule at reltol 1e-3
-  stalled within 26 us at four corners of five (response, 230 us), and gear at reltol 3e-4 within
-  43 us at tt, ss_cold and ff_cold. The trim on the clocked filter needs about 1300 clocks and is
-  outside CI for its run time.
+  stalled in the response at four corners of five in CI (at 0.04 us at tt and ff_cold, 12 us at
+  ss_cold and 63 us at ff_hot), and in diagnostic runs gear at reltol 3e-4 stalled within 43 us at
+  tt, ss_cold and ff_cold. Gear at reltol 1e-4 ran through wherever it was used, at four corners in
+  CI and at all five in diagnostic runs of the same deck. The trim on the clocked filter needs about
+  1300 clocks and is outside CI for its run time.
 
 ## Clock generator nodes past the rails
 - Seen in the whole filter at tt and in the clock generator alone into 0.7 pF loads: the slow nodes of
