@@ -140,7 +140,7 @@ Measured in the CI run of the results above, on 8 cores, from the times of each 
 | settling bench (`settle`, 20 clocks at steps of 1 ns at most) | 209 to 244 s a corner |
 | trim bench (`trim`), a mismatch sample | 16 ngspice DC runs, 19 to 46 s a sample (median 28 s), 90 samples |
 | filter trim on the clocked filter (`make filtrim`) | about 9 s a clock with gear at reltol 3e-4 with the earlier cells, beside CI; about 1370 clocks a sample |
-| `.ci/run` wall time | 43.0 min, of which `signoff run` 42.4 min |
+| `.ci/run` wall time | 43.0 min, of which `signoff run` 42.4 min (47.4 and 46.6 min in a second clean-clone run, on 64282aa, with the same figures) |
 
 CI is over the 30 minutes that it aims at (listed in `signoff/pending`). The responses start about
 6 minutes into the run, after the trim samples, and the fallback at reltol 1e-4 then needs up to
