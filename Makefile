@@ -23,9 +23,8 @@ response:
 	signoff sim $(CONFIG) response --corner tt
 
 # FILTER TRIM ON THE CLOCKED FILTER
-# About 1370 clocks at 6 to 9 s a clock, 2 to 3.5 hours of one core a sample, so it stays out of CI.
 filtrim:
-	signoff sim long/filtrim.toml filtrim --corner tt
+	signoff sim $(CONFIG) filtrim --corner tt
 
 signoff:
 	signoff run $(CONFIG)
@@ -38,3 +37,22 @@ plots: gmid
 
 clean:
 	rm -rf build
+
+# LAYOUT
+# The kit's PCells are drawn by KLayout, one after another, inside each layout script.
+.PHONY: gds layout-png rules klvs
+
+gds: build/gds/ota.gds build/gds/cmfb.gds
+
+build/gds/%.gds: layout/%.py layout/draw.py layout/pcells.py
+	$(PYTHON) layout/$*.py $@
+
+layout-png: gds
+	$(PYTHON_EXE) layout/plot.py build/gds/ota.gds doc/img/ota_layout.png
+	$(PYTHON_EXE) layout/plot.py build/gds/cmfb.gds doc/img/cmfb_layout.png
+
+rules: gds
+	$(PYTHON) layout/rules.py build/gds/ota.gds build/gds/cmfb.gds
+
+klvs: gds
+	$(PYTHON) layout/klvs.py ota; ota=$$?; $(PYTHON) layout/klvs.py cmfb && test $$ota -eq 0

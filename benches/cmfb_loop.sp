@@ -1,11 +1,14 @@
 vasbq common-mode loop gain of both OTAs, broken at cmc
 .include ../netlists/capsizes.inc
+.include ../netlists/integ1.sp
+.include ../netlists/integ2.sp
 
 * OTA1 STAGE
-* OTA1 with its own bias, the DAC at code 0, the first integrator's capacitors and the C3 that
-* samples its output. Every switch is a static tgate, so the phase pins pick the capacitors seen.
-* Nodes that other stages drive in the filter (C2's feedback plate, OTA2's virtual ground) are
-* tied to vcm, and the filter input comes from 1 kOhm at vcm.
+* OTA1 with its own bias and the DAC at code 0, the first integrator's network, and the second
+* integrator's network as the load on v1 (C3). Every switch is a static tgate, so the phase pins
+* pick the capacitors seen, and the early phases follow the main ones. Nodes that other stages
+* drive in the filter (C2's feedback plate, OTA2's virtual ground and output) are tied to vcm, and
+* the filter input comes from 1 kOhm at vcm.
 .subckt stage1 gp gn vgp vgn v1p v1n cmc_gate cmc_sense foldp foldn vcm cmref
 + p1 p1b p2 p2b cp1 cp1b cp2 cp2b vdd vss
 
@@ -20,8 +23,6 @@ rt3 trim3 vss 1k
 rt2 trim2 vss 1k
 rt1 trim1 vss 1k
 rt0 trim0 vss 1k
-xwfoldp foldp vss cparasitic c=10f
-xwfoldn foldn vss cparasitic c=10f
 
 * OTA AND CMFB
 xota gp gn v1p v1n cmc_gate foldp foldn vbp vbcp vbcn vbn vdd vss ota
@@ -42,99 +43,24 @@ rdcn vgn v1p 1e8
 rsrcp inp vcm 1k
 rsrcn inn vcm 1k
 
-* INPUT BRANCH C1
-xc1p a1p b1p cap_cmim w={c1_um*1u} l={c1_um*1u}
-xs1pa a1p inp p2 p2b vdd vss tgate
-xs1pb a1p vcm p1 p1b vdd vss tgate
-xs1pc b1p vcm p2 p2b vdd vss tgate
-xs1pd b1p vgn p1 p1b vdd vss tgate
-xc1n a1n b1n cap_cmim w={c1_um*1u} l={c1_um*1u}
-xs1na a1n inn p2 p2b vdd vss tgate
-xs1nb a1n vcm p1 p1b vdd vss tgate
-xs1nc b1n vcm p2 p2b vdd vss tgate
-xs1nd b1n vgp p1 p1b vdd vss tgate
-
-* FEEDBACK BRANCH C2
-xc2p a2p b2p cap_cmim w={c2_um*1u} l={c2_um*1u}
-xs2pa a2p vcm p2 p2b vdd vss tgate
-xs2pb a2p vcm p1 p1b vdd vss tgate
-xs2pc b2p vcm p2 p2b vdd vss tgate
-xs2pd b2p vgp p1 p1b vdd vss tgate
-xc2n a2n b2n cap_cmim w={c2_um*1u} l={c2_um*1u}
-xs2na a2n vcm p2 p2b vdd vss tgate
-xs2nb a2n vcm p1 p1b vdd vss tgate
-xs2nc b2n vcm p2 p2b vdd vss tgate
-xs2nd b2n vgn p1 p1b vdd vss tgate
-
-* INTEGRATING CAPACITORS CA
-xcap01 vgp v1n cap_cmim w={unit_um*1u} l={unit_um*1u}
-xcap02 vgp v1n cap_cmim w={unit_um*1u} l={unit_um*1u}
-xcap03 vgp v1n cap_cmim w={unit_um*1u} l={unit_um*1u}
-xcap04 vgp v1n cap_cmim w={unit_um*1u} l={unit_um*1u}
-xcap05 vgp v1n cap_cmim w={unit_um*1u} l={unit_um*1u}
-xcap06 vgp v1n cap_cmim w={unit_um*1u} l={unit_um*1u}
-xcap07 vgp v1n cap_cmim w={unit_um*1u} l={unit_um*1u}
-xcap08 vgp v1n cap_cmim w={unit_um*1u} l={unit_um*1u}
-xcap09 vgp v1n cap_cmim w={unit_um*1u} l={unit_um*1u}
-xcap10 vgp v1n cap_cmim w={unit_um*1u} l={unit_um*1u}
-xcap11 vgp v1n cap_cmim w={unit_um*1u} l={unit_um*1u}
-xcap12 vgp v1n cap_cmim w={unit_um*1u} l={unit_um*1u}
-xcap13 vgp v1n cap_cmim w={unit_um*1u} l={unit_um*1u}
-xcap14 vgp v1n cap_cmim w={unit_um*1u} l={unit_um*1u}
-xcap15 vgp v1n cap_cmim w={unit_um*1u} l={unit_um*1u}
-xcap16 vgp v1n cap_cmim w={unit_um*1u} l={unit_um*1u}
-xcan01 vgn v1p cap_cmim w={unit_um*1u} l={unit_um*1u}
-xcan02 vgn v1p cap_cmim w={unit_um*1u} l={unit_um*1u}
-xcan03 vgn v1p cap_cmim w={unit_um*1u} l={unit_um*1u}
-xcan04 vgn v1p cap_cmim w={unit_um*1u} l={unit_um*1u}
-xcan05 vgn v1p cap_cmim w={unit_um*1u} l={unit_um*1u}
-xcan06 vgn v1p cap_cmim w={unit_um*1u} l={unit_um*1u}
-xcan07 vgn v1p cap_cmim w={unit_um*1u} l={unit_um*1u}
-xcan08 vgn v1p cap_cmim w={unit_um*1u} l={unit_um*1u}
-xcan09 vgn v1p cap_cmim w={unit_um*1u} l={unit_um*1u}
-xcan10 vgn v1p cap_cmim w={unit_um*1u} l={unit_um*1u}
-xcan11 vgn v1p cap_cmim w={unit_um*1u} l={unit_um*1u}
-xcan12 vgn v1p cap_cmim w={unit_um*1u} l={unit_um*1u}
-xcan13 vgn v1p cap_cmim w={unit_um*1u} l={unit_um*1u}
-xcan14 vgn v1p cap_cmim w={unit_um*1u} l={unit_um*1u}
-xcan15 vgn v1p cap_cmim w={unit_um*1u} l={unit_um*1u}
-xcan16 vgn v1p cap_cmim w={unit_um*1u} l={unit_um*1u}
-
-* RESET
-xrsp vgp v1n vss vdd vdd vss tgate
-xrsn vgn v1p vss vdd vdd vss tgate
-
-* SECOND INTEGRATOR INPUT C3
-xc3p a3p b3p cap_cmim w={c3_um*1u} l={c3_um*1u}
-xs3pa a3p v1p p1 p1b vdd vss tgate
-xs3pb a3p vcm p2 p2b vdd vss tgate
-xs3pc b3p vcm p1 p1b vdd vss tgate
-xs3pd b3p vcm p2 p2b vdd vss tgate
-xc3n a3n b3n cap_cmim w={c3_um*1u} l={c3_um*1u}
-xs3na a3n v1n p1 p1b vdd vss tgate
-xs3nb a3n vcm p2 p2b vdd vss tgate
-xs3nc b3n vcm p1 p1b vdd vss tgate
-xs3nd b3n vcm p2 p2b vdd vss tgate
-
-* WIRE LOADS
-xwvgp vgp vss cparasitic c=25f
-xwvgn vgn vss cparasitic c=25f
-xwv1p v1p vss cparasitic c=40f
-xwv1n v1n vss cparasitic c=40f
+* INTEGRATOR NETWORKS
+* resets held off; the load's fold and cmc wiring goes to ground, since it has no OTA here
+xint1 inp inn vcm vcm vgp vgn v1p v1n foldp foldn cmc_sense vcm
++ p1 p1b p1 p1b p2 p2b p2 p2b vss vdd vdd vss integ1_network
+xint2 v1p v1n vcm vcm vcm vcm vss vss vss vcm
++ p1 p1b p1 p1b p2 p2b p2 p2b vss vdd vdd vss integ2_network
 .ends stage1
 
 * OTA2 STAGE
-* OTA2 with its own bias, the second integrator's capacitors and the C2 that samples its output.
-* The bias cell's DAC branch has no DAC here, so it is tied to the supply. v1 and OTA1's
-* virtual ground are tied to vcm.
+* OTA2 with its own bias, the second integrator's network, and the first integrator's network as
+* the load on the output (C2). The bias cell's DAC branch has no DAC here, so it is tied to the
+* supply. v1, the filter input and OTA1's virtual ground are tied to vcm.
 .subckt stage2 gp gn vgp vgn outp outn cmc_gate cmc_sense foldp foldn vcm cmref
 + p1 p1b p2 p2b cp1 cp1b cp2 cp2b vdd vss
 
 * BIAS
 iref vdd ibias 10u
 xbias ibias vbn vbcn vbp vbcp cmref vdd vcm vdd vss bias
-xwfoldp foldp vss cparasitic c=5f
-xwfoldn foldn vss cparasitic c=5f
 
 * OTA AND CMFB
 xota gp gn outp outn cmc_gate foldp foldn vbp vbcp vbcn vbn vdd vss ota
@@ -146,85 +72,11 @@ ldcn vgn outp 1e13
 rdcp vgp outn 1e8
 rdcn vgn outp 1e8
 
-* INPUT BRANCH C3
-xc3p a3p b3p cap_cmim w={c3_um*1u} l={c3_um*1u}
-xs3pa a3p vcm p1 p1b vdd vss tgate
-xs3pb a3p vcm p2 p2b vdd vss tgate
-xs3pc b3p vcm p1 p1b vdd vss tgate
-xs3pd b3p vgn p2 p2b vdd vss tgate
-xc3n a3n b3n cap_cmim w={c3_um*1u} l={c3_um*1u}
-xs3na a3n vcm p1 p1b vdd vss tgate
-xs3nb a3n vcm p2 p2b vdd vss tgate
-xs3nc b3n vcm p1 p1b vdd vss tgate
-xs3nd b3n vgp p2 p2b vdd vss tgate
-
-* DAMPING BRANCH C4
-xc4p a4p b4p cap_cmim w={c4_um*1u} l={c4_um*1u}
-xs4pa a4p outn p2 p2b vdd vss tgate
-xs4pb a4p vcm p1 p1b vdd vss tgate
-xs4pc b4p vgp p2 p2b vdd vss tgate
-xs4pd b4p vcm p1 p1b vdd vss tgate
-xc4n a4n b4n cap_cmim w={c4_um*1u} l={c4_um*1u}
-xs4na a4n outp p2 p2b vdd vss tgate
-xs4nb a4n vcm p1 p1b vdd vss tgate
-xs4nc b4n vgn p2 p2b vdd vss tgate
-xs4nd b4n vcm p1 p1b vdd vss tgate
-
-* INTEGRATING CAPACITORS CB
-xcap01 vgp outn cap_cmim w={unit_um*1u} l={unit_um*1u}
-xcap02 vgp outn cap_cmim w={unit_um*1u} l={unit_um*1u}
-xcap03 vgp outn cap_cmim w={unit_um*1u} l={unit_um*1u}
-xcap04 vgp outn cap_cmim w={unit_um*1u} l={unit_um*1u}
-xcap05 vgp outn cap_cmim w={unit_um*1u} l={unit_um*1u}
-xcap06 vgp outn cap_cmim w={unit_um*1u} l={unit_um*1u}
-xcap07 vgp outn cap_cmim w={unit_um*1u} l={unit_um*1u}
-xcap08 vgp outn cap_cmim w={unit_um*1u} l={unit_um*1u}
-xcap09 vgp outn cap_cmim w={unit_um*1u} l={unit_um*1u}
-xcap10 vgp outn cap_cmim w={unit_um*1u} l={unit_um*1u}
-xcap11 vgp outn cap_cmim w={unit_um*1u} l={unit_um*1u}
-xcap12 vgp outn cap_cmim w={unit_um*1u} l={unit_um*1u}
-xcap13 vgp outn cap_cmim w={unit_um*1u} l={unit_um*1u}
-xcap14 vgp outn cap_cmim w={unit_um*1u} l={unit_um*1u}
-xcap15 vgp outn cap_cmim w={unit_um*1u} l={unit_um*1u}
-xcap16 vgp outn cap_cmim w={unit_um*1u} l={unit_um*1u}
-xcan01 vgn outp cap_cmim w={unit_um*1u} l={unit_um*1u}
-xcan02 vgn outp cap_cmim w={unit_um*1u} l={unit_um*1u}
-xcan03 vgn outp cap_cmim w={unit_um*1u} l={unit_um*1u}
-xcan04 vgn outp cap_cmim w={unit_um*1u} l={unit_um*1u}
-xcan05 vgn outp cap_cmim w={unit_um*1u} l={unit_um*1u}
-xcan06 vgn outp cap_cmim w={unit_um*1u} l={unit_um*1u}
-xcan07 vgn outp cap_cmim w={unit_um*1u} l={unit_um*1u}
-xcan08 vgn outp cap_cmim w={unit_um*1u} l={unit_um*1u}
-xcan09 vgn outp cap_cmim w={unit_um*1u} l={unit_um*1u}
-xcan10 vgn outp cap_cmim w={unit_um*1u} l={unit_um*1u}
-xcan11 vgn outp cap_cmim w={unit_um*1u} l={unit_um*1u}
-xcan12 vgn outp cap_cmim w={unit_um*1u} l={unit_um*1u}
-xcan13 vgn outp cap_cmim w={unit_um*1u} l={unit_um*1u}
-xcan14 vgn outp cap_cmim w={unit_um*1u} l={unit_um*1u}
-xcan15 vgn outp cap_cmim w={unit_um*1u} l={unit_um*1u}
-xcan16 vgn outp cap_cmim w={unit_um*1u} l={unit_um*1u}
-
-* RESET
-xrsp vgp outn vss vdd vdd vss tgate
-xrsn vgn outp vss vdd vdd vss tgate
-
-* FIRST INTEGRATOR FEEDBACK C2
-xc2p a2p b2p cap_cmim w={c2_um*1u} l={c2_um*1u}
-xs2pa a2p outp p2 p2b vdd vss tgate
-xs2pb a2p vcm p1 p1b vdd vss tgate
-xs2pc b2p vcm p2 p2b vdd vss tgate
-xs2pd b2p vcm p1 p1b vdd vss tgate
-xc2n a2n b2n cap_cmim w={c2_um*1u} l={c2_um*1u}
-xs2na a2n outn p2 p2b vdd vss tgate
-xs2nb a2n vcm p1 p1b vdd vss tgate
-xs2nc b2n vcm p2 p2b vdd vss tgate
-xs2nd b2n vcm p1 p1b vdd vss tgate
-
-* WIRE LOADS
-xwvgp vgp vss cparasitic c=25f
-xwvgn vgn vss cparasitic c=25f
-xwoutp outp vss cparasitic c=40f
-xwoutn outn vss cparasitic c=40f
+* INTEGRATOR NETWORKS
+xint2 vcm vcm vgp vgn outp outn foldp foldn cmc_sense vcm
++ p1 p1b p1 p1b p2 p2b p2 p2b vss vdd vdd vss integ2_network
+xint1 vcm vcm outp outn vcm vcm vcm vcm vss vss vss vcm
++ p1 p1b p1 p1b p2 p2b p2 p2b vss vdd vdd vss integ1_network
 .ends stage2
 
 * SUPPLY

@@ -1,11 +1,14 @@
 vasbq in-band input noise, an estimate from .noise plus kT/C
 .include ../netlists/capsizes.inc
+.include ../netlists/integ1.sp
+.include ../netlists/integ2.sp
 
 * OTA1 STAGE
-* OTA1 with its own bias, the DAC at code 0, the first integrator's capacitors and the C3 that
-* samples its output. Every switch is a static tgate, so the phase pins pick the capacitors seen.
-* Nodes that other stages drive in the filter (C2's feedback plate, OTA2's virtual ground) are
-* tied to vcm, and the filter input comes from 1 kOhm at vcm.
+* OTA1 with its own bias and the DAC at code 0, the first integrator's network, and the second
+* integrator's network as the load on v1 (C3). Every switch is a static tgate, so the phase pins
+* pick the capacitors seen, and the early phases follow the main ones. Nodes that other stages
+* drive in the filter (C2's feedback plate, OTA2's virtual ground and output) are tied to vcm, and
+* the filter input comes from 1 kOhm at vcm.
 .subckt stage1 gp gn vgp vgn v1p v1n cmc_gate cmc_sense foldp foldn vcm cmref
 + p1 p1b p2 p2b cp1 cp1b cp2 cp2b vdd vss
 
@@ -20,8 +23,6 @@ rt3 trim3 vss 1k
 rt2 trim2 vss 1k
 rt1 trim1 vss 1k
 rt0 trim0 vss 1k
-xwfoldp foldp vss cparasitic c=10f
-xwfoldn foldn vss cparasitic c=10f
 
 * OTA AND CMFB
 xota gp gn v1p v1n cmc_gate foldp foldn vbp vbcp vbcn vbn vdd vss ota
@@ -32,8 +33,8 @@ xcmfb v1p v1n cmc_sense vcm cmref cp1 cp1b cp2 cp2b vdd vss cmfb
 * turn into hundreds of volts, so an inductor of 1e13 H sets the DC level. The off switches also
 * shunt each virtual ground with about 10 GOhm at 125 C, which would drop the 1 Hz loop gain 6 dB
 * below the OTA's own. The 100 MOhm across each inductor holds the feedback at unity below its
-* corner with CA near 120 Hz, well under the OTA's dominant pole. It is
-* made noiseless here, because the filter has no such resistor.
+* corner with CA near 120 Hz, well under the OTA's dominant pole. It is made noiseless here,
+* because the filter has no such resistor.
 ldcp vgp v1n 1e13
 ldcn vgn v1p 1e13
 rdcp vgp v1n 1e8 noisy=0
@@ -43,85 +44,12 @@ rdcn vgn v1p 1e8 noisy=0
 rsrcp inp vcm 1k
 rsrcn inn vcm 1k
 
-* INPUT BRANCH C1
-xc1p a1p b1p cap_cmim w={c1_um*1u} l={c1_um*1u}
-xs1pa a1p inp p2 p2b vdd vss tgate
-xs1pb a1p vcm p1 p1b vdd vss tgate
-xs1pc b1p vcm p2 p2b vdd vss tgate
-xs1pd b1p vgn p1 p1b vdd vss tgate
-xc1n a1n b1n cap_cmim w={c1_um*1u} l={c1_um*1u}
-xs1na a1n inn p2 p2b vdd vss tgate
-xs1nb a1n vcm p1 p1b vdd vss tgate
-xs1nc b1n vcm p2 p2b vdd vss tgate
-xs1nd b1n vgp p1 p1b vdd vss tgate
-
-* FEEDBACK BRANCH C2
-xc2p a2p b2p cap_cmim w={c2_um*1u} l={c2_um*1u}
-xs2pa a2p vcm p2 p2b vdd vss tgate
-xs2pb a2p vcm p1 p1b vdd vss tgate
-xs2pc b2p vcm p2 p2b vdd vss tgate
-xs2pd b2p vgp p1 p1b vdd vss tgate
-xc2n a2n b2n cap_cmim w={c2_um*1u} l={c2_um*1u}
-xs2na a2n vcm p2 p2b vdd vss tgate
-xs2nb a2n vcm p1 p1b vdd vss tgate
-xs2nc b2n vcm p2 p2b vdd vss tgate
-xs2nd b2n vgn p1 p1b vdd vss tgate
-
-* INTEGRATING CAPACITORS CA
-xcap01 vgp v1n cap_cmim w={unit_um*1u} l={unit_um*1u}
-xcap02 vgp v1n cap_cmim w={unit_um*1u} l={unit_um*1u}
-xcap03 vgp v1n cap_cmim w={unit_um*1u} l={unit_um*1u}
-xcap04 vgp v1n cap_cmim w={unit_um*1u} l={unit_um*1u}
-xcap05 vgp v1n cap_cmim w={unit_um*1u} l={unit_um*1u}
-xcap06 vgp v1n cap_cmim w={unit_um*1u} l={unit_um*1u}
-xcap07 vgp v1n cap_cmim w={unit_um*1u} l={unit_um*1u}
-xcap08 vgp v1n cap_cmim w={unit_um*1u} l={unit_um*1u}
-xcap09 vgp v1n cap_cmim w={unit_um*1u} l={unit_um*1u}
-xcap10 vgp v1n cap_cmim w={unit_um*1u} l={unit_um*1u}
-xcap11 vgp v1n cap_cmim w={unit_um*1u} l={unit_um*1u}
-xcap12 vgp v1n cap_cmim w={unit_um*1u} l={unit_um*1u}
-xcap13 vgp v1n cap_cmim w={unit_um*1u} l={unit_um*1u}
-xcap14 vgp v1n cap_cmim w={unit_um*1u} l={unit_um*1u}
-xcap15 vgp v1n cap_cmim w={unit_um*1u} l={unit_um*1u}
-xcap16 vgp v1n cap_cmim w={unit_um*1u} l={unit_um*1u}
-xcan01 vgn v1p cap_cmim w={unit_um*1u} l={unit_um*1u}
-xcan02 vgn v1p cap_cmim w={unit_um*1u} l={unit_um*1u}
-xcan03 vgn v1p cap_cmim w={unit_um*1u} l={unit_um*1u}
-xcan04 vgn v1p cap_cmim w={unit_um*1u} l={unit_um*1u}
-xcan05 vgn v1p cap_cmim w={unit_um*1u} l={unit_um*1u}
-xcan06 vgn v1p cap_cmim w={unit_um*1u} l={unit_um*1u}
-xcan07 vgn v1p cap_cmim w={unit_um*1u} l={unit_um*1u}
-xcan08 vgn v1p cap_cmim w={unit_um*1u} l={unit_um*1u}
-xcan09 vgn v1p cap_cmim w={unit_um*1u} l={unit_um*1u}
-xcan10 vgn v1p cap_cmim w={unit_um*1u} l={unit_um*1u}
-xcan11 vgn v1p cap_cmim w={unit_um*1u} l={unit_um*1u}
-xcan12 vgn v1p cap_cmim w={unit_um*1u} l={unit_um*1u}
-xcan13 vgn v1p cap_cmim w={unit_um*1u} l={unit_um*1u}
-xcan14 vgn v1p cap_cmim w={unit_um*1u} l={unit_um*1u}
-xcan15 vgn v1p cap_cmim w={unit_um*1u} l={unit_um*1u}
-xcan16 vgn v1p cap_cmim w={unit_um*1u} l={unit_um*1u}
-
-* RESET
-xrsp vgp v1n vss vdd vdd vss tgate
-xrsn vgn v1p vss vdd vdd vss tgate
-
-* SECOND INTEGRATOR INPUT C3
-xc3p a3p b3p cap_cmim w={c3_um*1u} l={c3_um*1u}
-xs3pa a3p v1p p1 p1b vdd vss tgate
-xs3pb a3p vcm p2 p2b vdd vss tgate
-xs3pc b3p vcm p1 p1b vdd vss tgate
-xs3pd b3p vcm p2 p2b vdd vss tgate
-xc3n a3n b3n cap_cmim w={c3_um*1u} l={c3_um*1u}
-xs3na a3n v1n p1 p1b vdd vss tgate
-xs3nb a3n vcm p2 p2b vdd vss tgate
-xs3nc b3n vcm p1 p1b vdd vss tgate
-xs3nd b3n vcm p2 p2b vdd vss tgate
-
-* WIRE LOADS
-xwvgp vgp vss cparasitic c=25f
-xwvgn vgn vss cparasitic c=25f
-xwv1p v1p vss cparasitic c=40f
-xwv1n v1n vss cparasitic c=40f
+* INTEGRATOR NETWORKS
+* resets held off; the load's fold and cmc wiring goes to ground, since it has no OTA here
+xint1 inp inn vcm vcm vgp vgn v1p v1n foldp foldn cmc_sense vcm
++ p1 p1b p1 p1b p2 p2b p2 p2b vss vdd vdd vss integ1_network
+xint2 v1p v1n vcm vcm vcm vcm vss vss vss vcm
++ p1 p1b p1 p1b p2 p2b p2 p2b vss vdd vdd vss integ2_network
 .ends stage1
 
 * SUPPLY

@@ -5,10 +5,11 @@ vasbq response at DC, 5, 10 and 20 kHz
 .include ../netlists/vasbq.sp
 .param vdd=3.3
 
-* 1 TOhm from every node to ground, a few pA a node, for the floating switched-capacitor nodes; gear and
-* a reltol of 1e-4, since coarser settings stall the solver (timestep too small). measure/clocked.py
-* overrides the solver setting and repeats a stalled run with the next one.
-.option rshunt=1e12 reltol=1e-4 method=gear
+* 1 TOhm from every node to ground, a few pA a node, for the floating switched-capacitor nodes.
+* measure/clocked.py sets the solver method and tolerance, and repeats a stalled run with the next
+* setting of its list; the breakpoints keep the first setting from stalling.
+.option rshunt=1e12
+.include breakpoints.inc
 
 * SUPPLY AND BENCH CURRENT
 * 100 ns supply ramp
@@ -51,6 +52,7 @@ cloadn outn 0 2p
 set num_threads=1
 save v(outp) v(outn) v(inp) v(inn) v(xdut.p1) i(vdd)
 tran 5n 230u 0 5n uic
+rusage all
 meas tran idd_avg avg i(vdd) from=30u to=230u
 let idd_ua = -idd_avg * 1e6
 print idd_ua

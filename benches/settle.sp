@@ -4,10 +4,11 @@ vasbq integrator settling from reset on a full-scale input
 .include ../netlists/integ2.sp
 .param vdd=3.3
 
-* 1 TOhm from every node to ground, a few pA a node, for the floating switched-capacitor nodes; gear and
-* a reltol of 1e-4, since coarser settings stall the solver (timestep too small). measure/clocked.py
-* overrides the solver setting and repeats a stalled run with the next one.
-.option rshunt=1e12 reltol=1e-4 method=gear
+* 1 TOhm from every node to ground, a few pA a node, for the floating switched-capacitor nodes.
+* measure/clocked.py sets the solver method and tolerance, and repeats a stalled run with the next
+* setting of its list; the breakpoints keep the first setting from stalling.
+.option rshunt=1e12
+.include breakpoints.inc
 
 * 100 ns supply ramp
 vdd vdd 0 pwl(0 0 0.1u {vdd})
@@ -17,7 +18,18 @@ cref ibias 0 1p
 rref ibias 0 100meg
 
 * CLOCK
-vclk clk_src 0 pulse(0 {vdd} 0 2n 2n 498n 1u)
+* 1 MHz from a 1 kOhm driver with 2 ns edges, but for one long period: low from 17.5 to 23 us, which
+* holds the p2 that the second integrator is measured in, and high from 23 to 28.5 us, which holds
+* the first integrator's p1. The value at the end of each long phase is its final value. Every edge
+* starts on the 500 ns grid of the normal clock.
+vclk clk_src 0 pwl(0 0 0.002u {vdd} 0.5u {vdd} 0.502u 0 1u 0 1.002u {vdd} 1.5u {vdd} 1.502u 0 2u 0
++ 2.002u {vdd} 2.5u {vdd} 2.502u 0 3u 0 3.002u {vdd} 3.5u {vdd} 3.502u 0 4u 0 4.002u {vdd}
++ 4.5u {vdd} 4.502u 0 5u 0 5.002u {vdd} 5.5u {vdd} 5.502u 0 6u 0 6.002u {vdd} 6.5u {vdd} 6.502u 0
++ 7u 0 7.002u {vdd} 7.5u {vdd} 7.502u 0 8u 0 8.002u {vdd} 8.5u {vdd} 8.502u 0 9u 0 9.002u {vdd}
++ 9.5u {vdd} 9.502u 0 10u 0 10.002u {vdd} 10.5u {vdd} 10.502u 0 11u 0 11.002u {vdd} 11.5u {vdd}
++ 11.502u 0 12u 0 12.002u {vdd} 12.5u {vdd} 12.502u 0 13u 0 13.002u {vdd} 13.5u {vdd} 13.502u 0
++ 14u 0 14.002u {vdd} 14.5u {vdd} 14.502u 0 15u 0 15.002u {vdd} 15.5u {vdd} 15.502u 0 16u 0
++ 16.002u {vdd} 16.5u {vdd} 16.502u 0 17u 0 17.002u {vdd} 17.5u {vdd} 17.502u 0 23u 0 23.002u {vdd} 28.5u {vdd} 28.502u 0)
 rclk clk_src clk 1k
 
 * RESETS
@@ -49,6 +61,7 @@ rt1 tlow trim1 1k
 rt0 tlow trim0 1k
 
 * FILTER BLOCKS WITH RESET PINS AND PORT LOAD
+* as in the filter top, with the integrators' resets brought out
 xclk clk p1 p1b p1e p1eb p2 p2b p2e p2eb vdd 0 clkgen
 xbias ibias vbn vbcn vbp vbcp cmref idac vcm vdd 0 bias
 xint1 inp inn outp outn v1p v1n foldp foldn vcm cmref vbp vbcp vbcn vbn
@@ -59,22 +72,11 @@ xdac trim_s trim5 trim4 trim3 trim2 trim1 trim0 foldp foldn idac vbcp vdd 0 trim
 cloadp outp 0 2p
 cloadn outn 0 2p
 
-* WIRE LOADS AS IN THE FILTER TOP
-xwp1 p1 0 cparasitic c=60f
-xwp2 p2 0 cparasitic c=60f
-xwp1e p1e 0 cparasitic c=60f
-xwp2e p2e 0 cparasitic c=60f
-xwp1b p1b 0 cparasitic c=60f
-xwp2b p2b 0 cparasitic c=60f
-xwp1eb p1eb 0 cparasitic c=60f
-xwp2eb p2eb 0 cparasitic c=60f
-xwfoldp foldp 0 cparasitic c=10f
-xwfoldn foldn 0 cparasitic c=10f
-
 .control
 set num_threads=1
 save v(outp) v(outn) v(v1p) v(v1n) v(p1e) v(p2e)
-tran 1n 20u 0 1n uic
+tran 1n 29u 0 1n uic
+rusage all
 * the early phases bound the integration, since the samples freeze when their switches open
 let p1 = v(p1e)
 let p2 = v(p2e)

@@ -5,10 +5,11 @@ vasbq start-up from a supply ramp with the clock running
 .include ../netlists/vasbq.sp
 .param vdd=3.3
 
-* 1 TOhm from every node to ground, a few pA a node, for the floating switched-capacitor nodes; gear and
-* a reltol of 1e-4, since coarser settings stall the solver (timestep too small). measure/clocked.py
-* overrides the solver setting and repeats a stalled run with the next one.
-.option rshunt=1e12 reltol=1e-4 method=gear
+* 1 TOhm from every node to ground, a few pA a node, for the floating switched-capacitor nodes.
+* measure/clocked.py sets the solver method and tolerance, and repeats a stalled run with the next
+* setting of its list; the breakpoints keep the first setting from stalling.
+.option rshunt=1e12
+.include breakpoints.inc
 
 * SUPPLY RAMP AND BENCH CURRENT
 * 100 ns supply ramp
@@ -50,6 +51,7 @@ cloadn outn 0 2p
 set num_threads=1
 save v(outp) v(outn) v(vcm) v(xdut.v1p) v(xdut.v1n) v(xdut.p1e)
 tran 5n 62u 0 5n uic
+rusage all
 let p1e = v(xdut.p1e)
 let v1p = v(xdut.v1p)
 let v1n = v(xdut.v1n)

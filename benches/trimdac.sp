@@ -65,9 +65,12 @@ let c_last = 0
 let iter = 0
 let offset = 0
 let previous = 0
+let previous_code = 0
 let step = 0
 let cm_err_mv = 0
 let step_max_mv = 0
+let step_min_mv = 1e3
+let backward = 0
 let off_neg = 0
 let off_m1 = 0
 let off_0 = 0
@@ -173,10 +176,19 @@ while code < 64
   if abs(err) * 1e3 > cm_err_mv
     let cm_err_mv = abs(err) * 1e3
   end
+  * A positive code moves the offset positive, so every step up the codes must be positive. A step
+  * of zero or below is a non-monotonic DAC and fails the run, however small it is.
   if code > -63
-    let step = abs(offset - previous)
+    let step = offset - previous
     if step > step_max_mv
       let step_max_mv = step
+    end
+    if step < step_min_mv
+      let step_min_mv = step
+    end
+    if step <= 0
+      let backward = backward + 1
+      echo error: offset step from code $&previous_code to $&code is $&step mV, not positive
     end
   end
   if code = -63
@@ -195,6 +207,7 @@ while code < 64
     let off_pos = offset
   end
   let previous = offset
+  let previous_code = code
   let code = code + 1
 end
 
@@ -206,7 +219,10 @@ let range_min_mv = offset_pos_mv
 if offset_neg_mv < offset_pos_mv
   let range_min_mv = offset_neg_mv
 end
-print offset0_mv step0_mv step_max_mv offset_pos_mv offset_neg_mv range_min_mv cm_err_mv
+print offset0_mv step0_mv step_max_mv step_min_mv offset_pos_mv offset_neg_mv range_min_mv cm_err_mv
+if backward > 0
+  echo error: $&backward offset steps are zero or negative
+end
 if cm_err_mv > 20
   echo error: output common mode misses the CMFB condition by $&cm_err_mv mV
 end

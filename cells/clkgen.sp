@@ -5,9 +5,10 @@ xbuffer1 clk clock_b vdd vss clkgen_inv
 xbuffer2 clock_b clock vdd vss clkgen_inv
 
 * NON-OVERLAP LATCH
-* Each NOR waits for the other phase's late output itself, so the gap holds under any load.
-xlatch1 clock_b p2 request1 vdd vss clkgen_nor
-xlatch2 clock p1 request2 vdd vss clkgen_nor
+* Each gate waits for the other phase's late output itself, so the gap holds under any load.
+* request1 = NOR(clock_b, p2) and request2 = NOR(clock, p1), each made as a pass gate (below).
+xlatch1 clock p2 p2b request1 vdd vss clkgen_gate
+xlatch2 clock_b p1 p1b request2 vdd vss clkgen_gate
 
 * PHASE 1
 xgap1 request1 early1_b early1 vdd vss clkgen_delay length=96u
@@ -31,14 +32,15 @@ xn out in vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1 $ gm/ID 3, L 0.5, ss: 46 uA/u
 xp out in vdd vdd sg13_hv_pmos w=1.8u l=0.4u ng=1 $ gm/ID 3, L 0.5, ss: 12 uA/um, so 3 times wn
 .ends clkgen_inv
 
-* The phase feedback drives the PMOS at vdd. With it on the PMOS at the output instead, the series
-* node floated when the phase fell and was kicked to -4 V at ff 3.6 V -40 C.
-.subckt clkgen_nor a b out vdd vss
-xna out a vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1 $ as clkgen_inv
-xnb out b vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1 $ as clkgen_inv
-xpb mid b vdd vdd sg13_hv_pmos w=3.6u l=0.4u ng=1 $ twice clkgen_inv for the series pair
-xpa out a mid vdd sg13_hv_pmos w=3.6u l=0.4u ng=1 $ twice clkgen_inv for the series pair
-.ends clkgen_nor
+* NOR of the clock's complement and the other phase without a series stack: a transmission gate
+* passes the clock while the other phase is low, and an NMOS holds the output low while it is high.
+* The two-input CMOS NOR that came before left its series PMOS node floating between edges, and the
+* solver's first huge Newton iterates came from there (Design failures, "Transient stalls").
+.subckt clkgen_gate pass hold holdb out vdd vss
+xnh out hold vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1 $ as clkgen_inv
+xnt out holdb pass vss sg13_hv_nmos w=0.6u l=0.45u ng=1 $ as clkgen_inv
+xpt out hold pass vdd sg13_hv_pmos w=1.8u l=0.4u ng=1 $ as clkgen_inv
+.ends clkgen_gate
 
 * RC DELAY
 * rppd at 260 Ohm/sq into 200 fF of cap_cmim, about 10 ns at 192 squares (50 kOhm). With the latch

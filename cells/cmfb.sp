@@ -28,7 +28,4 @@ xp2p rbp p1b cmref vdd sg13_hv_pmos w=0.6u l=0.4u ng=1
 xp4p rbp p2b cmc vdd sg13_hv_pmos w=0.6u l=0.4u ng=1
 xp2n rbn p1b cmref vdd sg13_hv_pmos w=0.6u l=0.4u ng=1
 xp4n rbn p2b cmc vdd sg13_hv_pmos w=0.6u l=0.4u ng=1
-
-* WIRING
-xwcmc cmc vss cparasitic c=10f
 .ends cmfb

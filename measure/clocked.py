@@ -2,6 +2,7 @@ import os
 import re
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 from . import common, response, settle, startup
@@ -13,15 +14,16 @@ POSTS = {"response": response.run, "settle": settle.run, "startup": startup.run}
 MINUTES = 90
 
 # SOLVER SETTINGS
-# The whole filter stalls ngspice now and then ("timestep too small") at a clock edge or in the bias
-# start-up, at a place that moves with every tolerance, so a stalled run is repeated with the next
-# setting. Each attempt is a complete run, and every attempt's log is kept. ngspice's defaults
-# (trapezoidal, reltol 1e-3, about 250 time points a clock) ran the response through at ss_hot and
-# stalled within 90 us at the other corners; gear at reltol 1e-4 takes about 800 points a clock.
+# A stalled run ("timestep too small") is repeated with the next setting, each attempt a complete
+# run with its log kept. The decks' breakpoints (benches/breakpoints.inc) let the first setting run
+# at every corner; the rest are the fallback, and the attempts are printed, so a fallback shows.
 # The settling bench resolves 32 uV, so it starts at reltol 1e-4.
 FINE = ("method=trap reltol=1e-4", "method=gear reltol=1e-4", "method=trap reltol=3e-5", "method=gear reltol=3e-5")
 QUICK = ("method=trap reltol=1e-3", "method=gear reltol=1e-4", "method=trap reltol=1e-4")
 SETTINGS = {"response": QUICK, "startup": QUICK, "settle": FINE}
+DATA = {"response": "response.dat", "startup": "startup.dat", "settle": "settle.dat"}
+PERIOD = 1e-6  # s, the bench clock
+USAGE = {"points": "Transient timepoints", "iterations": "Transient iterations"}
 STALL = re.compile(r"timestep too small", re.IGNORECASE)
 ERRORS = re.compile(r"(?im)^\s*(error|fatal)\b(?!: incomplete or empty netlist)|simulation\(s\) aborted|"
                     r"no such (command|vector)|undefined parameter|unable to open|can't evaluate|"
@@ -59,10 +61,13 @@ def attempt(bench, folder, header, netlist, setting, index):
     deck = folder / f"{bench}_{index}.sp"
     deck.write_text(deck_text(bench, header, netlist, setting))
     log = folder / f"{bench}_{index}.log"
+    # The last attempt's record goes first, so that a run that writes none can't pass on it.
+    (folder / DATA[bench]).unlink(missing_ok=True)
+    started = time.monotonic()
     with open(log, "w") as stream:
         run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
                              timeout=60 * MINUTES)
-    text = log.read_text(errors="replace")
+    text = log.read_text(errors="replace") + f"\nwall_seconds = {time.monotonic() - started:.3f}\n"
     if STALL.search(text):
         return None, text
     found = ERRORS.search(text)
@@ -70,6 +75,40 @@ def attempt(bench, folder, header, netlist, setting, index):
         line = text[text.rfind("\n", 0, found.start()) + 1:].split("\n", 1)[0] if found else f"exit {run.returncode}"
         raise MeasureError(f"ngspice ({setting}): {line.strip()}")
     return setting, text
+
+
+def stop_time(bench):
+    """The transient's stop time in the bench's deck, in s."""
+    found = re.findall(rf"(?im)^\s*tran\s+\S+\s+({NUMBER})u\b", (ROOT / "benches" / f"{bench}.sp").read_text())
+    if len(found) != 1:
+        raise MeasureError(f"benches/{bench}.sp has {len(found)} tran lines with a stop time in us")
+    return float(found[0]) * 1e-6
+
+
+def record_end(path):
+    """Time of the last row of a data file written by wrdata, in s."""
+    if not path.is_file():
+        raise MeasureError(f"{path.name} was not written")
+    rows = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    try:
+        return float(rows[-1][0])
+    except (IndexError, ValueError):
+        raise MeasureError(f"{path.name} ends in a row that is not a time: {rows[-1:]!r}") from None
+
+
+def cost(text, stop):
+    """Time points a clock, Newton iterations a point and seconds a clock, from rusage and the wall time."""
+    counts = {}
+    for key, label in USAGE.items():
+        found = re.findall(rf"(?m)^\s*{label}\s*=\s*(\d+)\s*$", text)
+        if len(found) != 1:
+            raise MeasureError(f"rusage printed '{label}' {len(found)} times")
+        counts[key] = int(found[0])
+    if counts["points"] < 1:
+        raise MeasureError("rusage counts no transient time point")
+    clocks = stop / PERIOD
+    return {"points_per_clock": counts["points"] / clocks, "iterations_per_point": counts["iterations"] / counts["points"],
+            "seconds_per_clock": printed(text, "wall_seconds") / clocks}
 
 
 def printed(text, name):
@@ -96,8 +135,13 @@ def run(argv):
     else:
         raise MeasureError(f"every solver setting stalled: {', '.join(SETTINGS[bench])}")
 
+    stop = stop_time(bench)
+    end = record_end(folder / DATA[bench])
+    if end < stop * (1 - 1e-6):
+        raise MeasureError(f"{DATA[bench]} ends at {end * 1e6:.4g} us, before the bench's stop time of {stop * 1e6:.4g} us")
     figures = POSTS[bench]([])
     figures["solver_attempts"] = index
+    figures.update(cost(text, stop))
     if bench == "response":
         idd_ua = printed(text, "idd_ua")
         if idd_ua < 0:

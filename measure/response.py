@@ -7,8 +7,17 @@ from . import common, sampling, table
 from .common import MeasureError
 
 TONES = {"dc": 0.0, "5k": 5e3, "10k": 10e3, "20k": 20e3}
-CUTOFF = 10e3
 MIN_INPUT = 10e-3  # V, differential amplitude of each tone
+
+# TARGET
+# The 10 kHz, Q 0.707, unity-gain low-pass that the capacitor ratios match through the bilinear map,
+# as the output read once a clock at the end of p1 sees it. C1 takes the input at the end of p2, and
+# the output read at the end of the next p1 still holds the value made from the input before, so
+# the read trails its input by a clock and a half. The bilinear numerator (1 + 1/z)^2 / 4, which is
+# cos^2(pi f T) / z, accounts for one clock, and the target keeps the other half clock as a delay.
+CUTOFF = 10e3
+QUALITY = 1 / math.sqrt(2)
+READ_DELAY = 0.5  # clocks
 COLUMNS = ("time", "p1", "outp", "outn", "inp", "inn")
 
 # POLE SEARCH
@@ -24,8 +33,15 @@ MAX_CONDITION = 100  # design matrix with unit columns
 MAX_RESIDUAL = 5e-4  # RMS, as a share of the smallest tone's output amplitude
 
 
-def target(frequency):
-    return 1.0 / math.sqrt(1.0 + (frequency / CUTOFF) ** 4)
+def target(frequency, period):
+    s = 1j * frequency / CUTOFF
+    return np.exp(-2j * math.pi * frequency * READ_DELAY * period) / (s * s + s / QUALITY + 1)
+
+
+def deviation_db(ratio):
+    # Distance of the complex gain from the target, so that a phase error or a swapped sign counts.
+    # The magnitude's own deviation is the floor, because 1 + |r - 1| reads a loss of gain slightly low.
+    return max(abs(20 * math.log10(abs(ratio))), 20 * math.log10(1 + abs(ratio - 1)))
 
 
 def check_window(instants):
@@ -192,22 +208,24 @@ def measure_sampled(instants, inputs, outputs):
     if result["edge"]:
         raise MeasureError(f"best transient pole (r {result['radius']:.4f}, theta {result['angle']:.4f} rad) is on the edge of the search range")
 
-    # Gains against the target
+    # Complex gains against the target
+    period = (instants[-1] - instants[0]) / (instants.size - 1)
     gains = {}
+    phases = {}
     deviations = {}
     for name, frequency in TONES.items():
         gain = result["response"][name] / result["drive"][name]
         if gain == 0:
             raise MeasureError(f"no output at {name}")
-        gain_db = 20 * math.log10(abs(gain))
-        deviation = gain_db - 20 * math.log10(target(frequency))
-        gains[f"gain_{name}_db"] = gain_db
-        deviations[f"dev_{name}_db"] = deviation
+        ratio = gain / target(frequency, period)
+        gains[f"gain_{name}_db"] = 20 * math.log10(abs(gain))
+        phases[f"phase_{name}_deg"] = math.degrees(np.angle(ratio))
+        deviations[f"dev_{name}_db"] = deviation_db(ratio)
         if frequency == 0:
             sign = 1 if gain.real > 0 else -1
 
-    figures = {**gains, **deviations}
-    figures["dev_db"] = max(abs(value) for value in deviations.values())
+    figures = {**gains, **phases, **deviations}
+    figures["dev_db"] = max(deviations.values())
     figures["gain_dc_sign"] = sign
     figures["pole_f_khz"] = result["pole_hz"] / 1e3
     figures["pole_q"] = result["pole_q"]

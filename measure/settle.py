@@ -8,21 +8,40 @@ from .common import MeasureError
 AVERAGE = 5e-9  # s, final value window before the phase end
 GUARD = 2e-9  # s, the clock edge that ends the phase starts this far before its mid-point
 MIN_STEP = 50e-3  # V, differential
+# The bench holds each measured phase for one long clock, so that the value at its end is the final
+# value: a slow tail that a normal phase cuts short still counts against the band.
+MIN_HOLD = 4e-6  # s
 INTEGRATORS = (("v1", "p1", "v1p", "v1n"), ("out", "p2", "outp", "outn"))
 COLUMNS = ("time", "p1", "p2", "v1p", "v1n", "outp", "outn")
 
 
 def phase(time, clock, after):
+    """Start and end of the first phase after `after`, and the length of a normal phase before it."""
     threshold = sampling.high_level(clock[time >= after]) / 2
     rising = sampling.rising_edges(time, clock, threshold)
-    rising = rising[rising > after]
-    if rising.size == 0:
-        raise MeasureError(f"no rising edge after {after:.4g} s")
     falling = sampling.falling_edges(time, clock, threshold)
-    falling = falling[falling > rising[0]]
-    if falling.size == 0:
-        raise MeasureError(f"phase from {rising[0]:.4g} s never ends")
-    return rising[0], falling[0]
+    later = rising[rising > after]
+    if later.size == 0:
+        raise MeasureError(f"no rising edge after {after:.4g} s")
+    begin = later[0]
+    ends = falling[falling > begin]
+    if ends.size == 0:
+        raise MeasureError(f"phase from {begin:.4g} s never ends")
+    end = ends[0]
+
+    if end - begin < MIN_HOLD:
+        raise MeasureError(f"phase from {begin:.4g} s lasts {(end - begin) * 1e9:.4g} ns, not the {MIN_HOLD * 1e6:g} us "
+                           f"or more that the final value needs")
+
+    # Normal phases before the measured one
+    lengths = []
+    for start in rising[rising < begin]:
+        stop = falling[falling > start]
+        if stop.size and stop[0] < begin:
+            lengths.append(stop[0] - start)
+    if not lengths:
+        raise MeasureError(f"no complete phase before {begin:.4g} s to give the normal phase length")
+    return begin, end, float(np.median(lengths))
 
 
 def final_value(time, signal, end):
@@ -35,7 +54,9 @@ def final_value(time, signal, end):
     return np.trapezoid(values, points) / AVERAGE
 
 
-def settling_time(time, signal, start, end, band):
+def settling(time, signal, start, end, normal_end, band):
+    """Settling time from start, against the value at end, and the error left at normal_end as a
+    share of the step."""
     final = final_value(time, signal, end)
     initial = float(np.interp(start, time, signal))
     step = abs(final - initial)
@@ -54,7 +75,11 @@ def settling_time(time, signal, start, end, band):
     # Interpolate the last entry into the band
     level = final + tolerance if values[last] > final else final - tolerance
     fraction = (level - values[last]) / (values[last + 1] - values[last])
-    return points[last] + fraction * (points[last + 1] - points[last]) - start
+    settled = points[last] + fraction * (points[last + 1] - points[last]) - start
+
+    if not start < normal_end <= end:
+        raise MeasureError(f"normal phase end {normal_end:.4g} s lies outside the phase {start:.4g} to {end:.4g} s")
+    return settled, abs(float(np.interp(normal_end, time, signal)) - final) / step
 
 
 def measure(data, start, band):
@@ -62,17 +87,18 @@ def measure(data, start, band):
     if np.any(np.diff(time) < 0):
         raise MeasureError("time is not monotonic")
 
-    figures = {}
+    times = {}
+    errors = {}
     for name, clock, positive, negative in INTEGRATORS:
-        begin, end = phase(time, data[clock], start)
-        end -= GUARD
-        signal = data[positive] - data[negative]
         try:
-            figures[f"t_settle_{name}_ns"] = settling_time(time, signal, begin, end, band) * 1e9
+            begin, end, normal = phase(time, data[clock], start)
+            signal = data[positive] - data[negative]
+            settled, error = settling(time, signal, begin, end - GUARD, begin + normal - GUARD, band)
         except MeasureError as error:
-            raise MeasureError(f"{name} in {clock} from {begin:.4g} s: {error}") from None
-    figures["t_settle_ns"] = max(figures.values())
-    return figures
+            raise MeasureError(f"{name} in {clock} after {start:.4g} s: {error}") from None
+        times[f"t_settle_{name}_ns"] = settled * 1e9
+        errors[f"err_end_{name}_pct"] = error * 100
+    return {**times, "t_settle_ns": max(times.values()), **errors, "err_end_pct": max(errors.values())}
 
 
 def run(argv):

@@ -3,6 +3,14 @@
 
 xota vgp vgn v1p v1n cmc foldp foldn vbp vbcp vbcn vbn vdd vss ota
 xcmfb v1p v1n cmc vcm cmref p1 p1b p2 p2b vdd vss cmfb
+xnetwork inp inn fbp fbn vgp vgn v1p v1n foldp foldn cmc vcm
++ p1 p1b p1e p1eb p2 p2b p2e p2eb rst rstb vdd vss integ1_network
+.ends integ1
+
+* Everything of the first integrator but its OTA and CMFB, so that the loop benches can break
+* the loops at the OTA's gates and at cmc with the same capacitors, switches and wiring.
+.subckt integ1_network inp inn fbp fbn vgp vgn v1p v1n foldp foldn cmc vcm
++ p1 p1b p1e p1eb p2 p2b p2e p2eb rst rstb vdd vss
 
 * INPUT BRANCH C1
 * sampled in p2 and dumped in p1; crossed onto the opposite virtual ground for a positive gain
@@ -76,4 +84,17 @@ xwvgp vgp vss cparasitic c=25f
 xwvgn vgn vss cparasitic c=25f
 xwv1p v1p vss cparasitic c=40f
 xwv1n v1n vss cparasitic c=40f
-.ends integ1
+* fold nodes, with their run to the trim DAC
+xwfoldp foldp vss cparasitic c=10f
+xwfoldn foldn vss cparasitic c=10f
+xwcmc cmc vss cparasitic c=10f
+* each clock line along this array, half of its length in the filter
+xwp1 p1 vss cparasitic c=30f
+xwp1b p1b vss cparasitic c=30f
+xwp1e p1e vss cparasitic c=30f
+xwp1eb p1eb vss cparasitic c=30f
+xwp2 p2 vss cparasitic c=30f
+xwp2b p2b vss cparasitic c=30f
+xwp2e p2e vss cparasitic c=30f
+xwp2eb p2eb vss cparasitic c=30f
+.ends integ1_network

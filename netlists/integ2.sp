@@ -3,8 +3,13 @@
 
 xota vgp vgn outp outn cmc foldp foldn vbp vbcp vbcn vbn vdd vss ota
 xcmfb outp outn cmc vcm cmref p1 p1b p2 p2b vdd vss cmfb
-xwfoldp foldp vss cparasitic c=5f
-xwfoldn foldn vss cparasitic c=5f
+xnetwork v1p v1n vgp vgn outp outn foldp foldn cmc vcm
++ p1 p1b p1e p1eb p2 p2b p2e p2eb rst rstb vdd vss integ2_network
+.ends integ2
+
+* Everything of the second integrator but its OTA and CMFB, as in integ1_network
+.subckt integ2_network v1p v1n vgp vgn outp outn foldp foldn cmc vcm
++ p1 p1b p1e p1eb p2 p2b p2e p2eb rst rstb vdd vss
 
 * INPUT BRANCH C3
 * samples v1 while the first integrator settles in p1 and dumps in p2, crossed for a positive gain
@@ -78,4 +83,16 @@ xwvgp vgp vss cparasitic c=25f
 xwvgn vgn vss cparasitic c=25f
 xwoutp outp vss cparasitic c=40f
 xwoutn outn vss cparasitic c=40f
-.ends integ2
+xwfoldp foldp vss cparasitic c=5f
+xwfoldn foldn vss cparasitic c=5f
+xwcmc cmc vss cparasitic c=10f
+* each clock line along this array, half of its length in the filter
+xwp1 p1 vss cparasitic c=30f
+xwp1b p1b vss cparasitic c=30f
+xwp1e p1e vss cparasitic c=30f
+xwp1eb p1eb vss cparasitic c=30f
+xwp2 p2 vss cparasitic c=30f
+xwp2b p2b vss cparasitic c=30f
+xwp2e p2e vss cparasitic c=30f
+xwp2eb p2eb vss cparasitic c=30f
+.ends integ2_network

@@ -8,17 +8,4 @@ xint1 inp inn outp outn v1p v1n foldp foldn vcm cmref vbp vbcp vbcn vbn
 xint2 v1p v1n outp outn vcm cmref vbp vbcp vbcn vbn
 + p1 p1b p1e p1eb p2 p2b p2e p2eb vss vdd vdd vss integ2
 xdac trim_s trim5 trim4 trim3 trim2 trim1 trim0 foldp foldn idac vbcp vdd vss trimdac
-
-* WIRE LOADS
-* clock lines run the length of both capacitor arrays
-xwp1 p1 vss cparasitic c=60f
-xwp2 p2 vss cparasitic c=60f
-xwp1e p1e vss cparasitic c=60f
-xwp2e p2e vss cparasitic c=60f
-xwp1b p1b vss cparasitic c=60f
-xwp2b p2b vss cparasitic c=60f
-xwp1eb p1eb vss cparasitic c=60f
-xwp2eb p2eb vss cparasitic c=60f
-xwfoldp foldp vss cparasitic c=10f
-xwfoldn foldn vss cparasitic c=10f
 .ends vasbq

@@ -109,8 +109,7 @@ def test_targets(corners, name):
 # conduct. The old long-channel delay stages reached 850 mV.
 
 INTERNAL = ("clock", "clock_b", "request1", "request2", "early1_b", "early1", "late1_b", "late1", "early2_b",
-            "early2", "late2_b", "late2", "xgap1.slow", "xlead1.slow", "xgap2.slow", "xlead2.slow",
-            "xlatch1.mid", "xlatch2.mid")
+            "early2", "late2_b", "late2", "xgap1.slow", "xlead1.slow", "xgap2.slow", "xlead2.slow")
 OUTPUTS = ("p1", "p1b", "p1e", "p1eb", "p2", "p2b", "p2e", "p2eb")
 
 

@@ -1,3 +1,4 @@
+import subprocess
 import sys
 from pathlib import Path
 
@@ -39,18 +40,73 @@ def test_header_without_supply_fails(signoff_env):
         clocked.deck_text("startup", header, netlist, "method=trap reltol=1e-3")
 
 
-def test_stalled_run_is_repeated(signoff_env, monkeypatch):
+RUSAGE = "Transient iterations = 69000\nTransient timepoints = 23000\nwall_seconds = 460\n"
+
+
+def write_record(folder, bench, end_us):
+    (folder / clocked.DATA[bench]).write_text(f"time p1\n0 0\n{end_us}e-6 3.3\n")
+
+
+def test_stalled_run_is_repeated(signoff_env, monkeypatch, tmp_path):
     calls = []
 
     def attempt(bench, folder, header, netlist, setting, index):
         calls.append(setting)
-        return (None, "Timestep too small") if index == 1 else (setting, "idd_ua = 221.4\n")
+        if index == 1:
+            return None, "Timestep too small"
+        write_record(folder, bench, 230)
+        return setting, "idd_ua = 221.4\n" + RUSAGE
 
     monkeypatch.setattr(clocked, "attempt", attempt)
     monkeypatch.setitem(clocked.POSTS, "response", lambda argv: {"dev_db": 0.01})
     figures = clocked.run(["response"])
-    assert figures == {"dev_db": 0.01, "solver_attempts": 2, "idd_ua": pytest.approx(221.4)}
+    assert figures == {"dev_db": 0.01, "solver_attempts": 2, "idd_ua": pytest.approx(221.4),
+                       "points_per_clock": pytest.approx(100), "iterations_per_point": pytest.approx(3),
+                       "seconds_per_clock": pytest.approx(2)}
     assert calls == list(clocked.SETTINGS["response"][:2])
+
+
+def test_record_ending_early_fails(signoff_env, monkeypatch, tmp_path):
+    def attempt(bench, folder, header, netlist, setting, index):
+        write_record(folder, bench, 40)
+        return setting, RUSAGE
+
+    monkeypatch.setattr(clocked, "attempt", attempt)
+    monkeypatch.setitem(clocked.POSTS, "startup", lambda argv: {"t_start_us": 10.0})
+    with pytest.raises(MeasureError, match="before the bench's stop time"):
+        clocked.run(["startup"])
+
+
+def test_missing_rusage_fails(signoff_env, monkeypatch, tmp_path):
+    def attempt(bench, folder, header, netlist, setting, index):
+        write_record(folder, bench, 62)
+        return setting, "wall_seconds = 10\n"
+
+    monkeypatch.setattr(clocked, "attempt", attempt)
+    monkeypatch.setitem(clocked.POSTS, "startup", lambda argv: {"t_start_us": 10.0})
+    with pytest.raises(MeasureError, match="rusage"):
+        clocked.run(["startup"])
+
+
+def test_attempt_deletes_the_last_record(signoff_env, monkeypatch, tmp_path):
+    header, netlist = signoff_env
+    write_record(tmp_path, "startup", 62)
+
+    def ngspice(command, cwd, stdout, stderr, timeout):
+        stdout.write("Timestep too small\n")
+        return subprocess.CompletedProcess(command, 1)
+
+    monkeypatch.setattr(clocked.subprocess, "run", ngspice)
+    used, text = clocked.attempt("startup", tmp_path, header, netlist, "method=trap reltol=1e-3", 1)
+    assert used is None
+    assert not (tmp_path / "startup.dat").exists()
+
+
+def test_every_deck_has_breakpoints_and_rusage():
+    for bench in clocked.POSTS:
+        text = (ROOT / "benches" / f"{bench}.sp").read_text()
+        assert ".include breakpoints.inc" in text
+        assert text.index("rusage all") > text.index("\ntran ")
 
 
 def test_every_setting_stalled_fails(signoff_env, monkeypatch):
@@ -61,7 +117,11 @@ def test_every_setting_stalled_fails(signoff_env, monkeypatch):
 
 @pytest.mark.parametrize("text", ["idd_ua = -3.1\n", "no current here\n", "idd_ua = 1\nidd_ua = 2\n"])
 def test_bad_supply_current_fails(signoff_env, monkeypatch, text):
-    monkeypatch.setattr(clocked, "attempt", lambda *args: ("method=trap reltol=1e-3", text))
+    def attempt(bench, folder, header, netlist, setting, index):
+        write_record(folder, bench, 230)
+        return setting, text + RUSAGE
+
+    monkeypatch.setattr(clocked, "attempt", attempt)
     monkeypatch.setitem(clocked.POSTS, "response", lambda argv: {"dev_db": 0.01})
     with pytest.raises(MeasureError):
         clocked.run(["response"])

@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -25,6 +26,7 @@ BENCH_TONE = 0.2
 SLOW_MODE = 0.05  # V, start of the real mode that the fit lacks
 SLOW_RATIO = 0.99  # per clock
 DECAY = 2 * math.pi * 10e3 / math.sqrt(2)  # real and imaginary part of the Butterworth pole, 1/s
+HALF_CLOCK = PERIOD / 2  # the filter's read trails its input by this much beyond the low-pass
 
 
 def clock():
@@ -42,7 +44,7 @@ def butterworth(frequency):
     return 1 / (s * s + math.sqrt(2) * s + 1)
 
 
-def record(gains=None, delay=0.0, offset=0.0, amplitude=None, settling=SETTLING):
+def record(gains=None, delay=HALF_CLOCK, offset=0.0, amplitude=None, settling=SETTLING):
     # Grid holds every clock corner
     gains = gains or {}
     amplitude = amplitude or AMPLITUDE
@@ -76,6 +78,7 @@ def figures(data, start=30e-6, length=200e-6):
 def test_exact_target_gives_zero_deviation():
     result = figures(record())
     assert result["dev_db"] < 1e-3
+    assert abs(result["phase_20k_deg"]) < 0.01
     assert result["gain_10k_db"] == pytest.approx(-3.0103, abs=1e-3)
     assert result["gain_20k_db"] == pytest.approx(-12.304, abs=1e-3)
     assert result["gain_dc_sign"] == 1
@@ -91,11 +94,13 @@ def test_known_error_at_10k():
     assert abs(result["dev_5k_db"]) < 1e-3
 
 
-def test_factor_of_two_at_one_tone():
-    gains = {20e3: butterworth(20e3) / 2}
+@pytest.mark.parametrize("factor", [0.5, 2.0])
+def test_factor_of_two_at_one_tone(factor):
+    gains = {20e3: butterworth(20e3) * factor}
     result = figures(record(gains))
-    assert result["dev_20k_db"] == pytest.approx(-6.02, abs=0.01)
+    assert result["dev_20k_db"] == pytest.approx(6.02, abs=0.01)
     assert result["dev_db"] == pytest.approx(6.02, abs=0.01)
+    assert result["gain_20k_db"] == pytest.approx(-12.304 + 20 * math.log10(factor), abs=0.01)
 
 
 def test_known_dc_offset():
@@ -104,22 +109,71 @@ def test_known_dc_offset():
     assert abs(result["gain_5k_db"] - 20 * math.log10(abs(butterworth(5e3)))) < 1e-3
 
 
-def test_swapped_output_keeps_magnitude_and_flips_sign():
+def test_swapped_output_fails_wide():
+    # The gains keep their magnitudes and every tone reads 20 log10(3) dB, the distance of -1 from 1
     data = record()
     swapped = dict(data, outp=data["outn"], outn=data["outp"])
     straight = figures(data)
     crossed = figures(swapped)
-    assert crossed["dev_db"] == pytest.approx(straight["dev_db"], abs=1e-6)
+    for name in response.TONES:
+        assert crossed[f"gain_{name}_db"] == pytest.approx(straight[f"gain_{name}_db"], abs=1e-6)
+        assert crossed[f"dev_{name}_db"] == pytest.approx(20 * math.log10(3), abs=1e-3)
+        assert abs(crossed[f"phase_{name}_deg"]) == pytest.approx(180, abs=0.01)
+    assert crossed["dev_db"] > 9.5
+    assert straight["dev_db"] < 1e-3
     assert crossed["gain_dc_sign"] == -1
     assert straight["gain_dc_sign"] == 1
 
 
-def test_half_clock_delay_keeps_gain():
+@pytest.mark.parametrize("degrees", [1.0, 3.0, -3.0])
+def test_phase_error_at_10k(degrees):
+    gains = {10e3: butterworth(10e3) * np.exp(1j * math.radians(degrees))}
+    result = figures(record(gains))
+    expected = 20 * math.log10(1 + 2 * math.sin(math.radians(abs(degrees)) / 2))
+    assert result["phase_10k_deg"] == pytest.approx(degrees, abs=0.01)
+    assert result["dev_10k_db"] == pytest.approx(expected, abs=1e-3)
+    assert result["dev_db"] == pytest.approx(expected, abs=1e-3)
+    assert result["gain_10k_db"] == pytest.approx(-3.0103, abs=1e-3)
+    assert abs(result["dev_5k_db"]) < 1e-3 and abs(result["dev_20k_db"]) < 1e-3
+
+
+def test_three_degrees_fail_the_row():
+    result = figures(record({10e3: butterworth(10e3) * np.exp(-1j * math.radians(3))}))
+    assert result["dev_db"] > 0.25
+
+
+@pytest.mark.parametrize("phase_10k, loss_20k", [(2.0, -0.1), (0.5, -0.3)])
+def test_larger_of_phase_and_gain_error_wins(phase_10k, loss_20k):
+    gains = {10e3: butterworth(10e3) * np.exp(1j * math.radians(phase_10k)), 20e3: butterworth(20e3) * 10 ** (loss_20k / 20)}
+    result = figures(record(gains))
+    from_phase = 20 * math.log10(1 + 2 * math.sin(math.radians(phase_10k) / 2))
+    assert result["dev_10k_db"] == pytest.approx(from_phase, abs=1e-3)
+    assert result["dev_20k_db"] == pytest.approx(-loss_20k, abs=1e-3)
+    assert result["dev_db"] == pytest.approx(max(from_phase, -loss_20k), abs=1e-3)
+
+
+def test_read_a_clock_late_shows_as_phase():
+    # Reading a whole clock after the input, not half a clock, turns 20 kHz by 3.6 degrees more
+    result = figures(record(delay=PERIOD))
+    assert result["phase_20k_deg"] == pytest.approx(-3.6, abs=0.01)
+    assert result["phase_5k_deg"] == pytest.approx(-0.9, abs=0.01)
+    assert result["dev_20k_db"] == pytest.approx(20 * math.log10(1 + 2 * math.sin(math.radians(1.8))), abs=1e-3)
+    assert abs(result["gain_20k_db"] + 12.304) < 1e-3
+
+
+def test_arbitrary_gains_keep_their_magnitudes():
     gains = {0.0: 1.0, 5e3: 0.8 * np.exp(0.7j), 10e3: 0.5 * np.exp(-1.2j), 20e3: 0.25 * np.exp(2.5j)}
-    result = figures(record(gains, delay=PERIOD / 2))
+    result = figures(record(gains))
     assert result["gain_5k_db"] == pytest.approx(20 * math.log10(0.8), abs=1e-3)
     assert result["gain_10k_db"] == pytest.approx(20 * math.log10(0.5), abs=1e-3)
     assert result["gain_20k_db"] == pytest.approx(20 * math.log10(0.25), abs=1e-3)
+    assert result["phase_5k_deg"] == pytest.approx(math.degrees(0.7 - np.angle(butterworth(5e3))), abs=0.01)
+
+
+@pytest.mark.parametrize("ratio, expected", [(10 ** (0.1 / 20), 0.1), (10 ** (-0.1 / 20), 0.1), (-1.0, 9.542),
+                                             (2.0, 6.021), (0.5, 6.021), (1j, 7.656)])
+def test_deviation_of_a_known_ratio(ratio, expected):
+    assert response.deviation_db(ratio) == pytest.approx(expected, abs=1e-3)
 
 
 def test_small_tone_above_limit_is_measured():
@@ -147,7 +201,17 @@ def test_window_past_record_fails():
         figures(record(), start=200e-6)
 
 
-# DISCRETE BIQUAD FROM REST
+# SWITCHED-CAPACITOR BIQUAD FROM REST
+TAKEN = 0.95e-6  # C1 takes the input at the end of p2, this far into each clock
+CHANGED = 0.75e-6  # the output moves in p2, this far into the clock after its input was taken
+
+
+def capacitor_ratios():
+    # k1 to k4 of the present design, from the generated capacitor sizes (CA = CB = 16 units)
+    sizes = {name: float(value) for name, value in re.findall(r"\.param (\w+)_um=([\d.]+)", (ROOT / "netlists" / "capsizes.inc").read_text())}
+    return [sizes[f"c{branch}"] ** 2 / (16 * sizes["unit"] ** 2) for branch in (1, 2, 3, 4)]
+
+
 def bilinear():
     # 10 kHz, Q 0.707 low-pass through s = 2/T (z - 1)/(z + 1)
     natural = 2 * math.pi * 10e3
@@ -159,30 +223,42 @@ def bilinear():
     return numerator / denominator[0], denominator / denominator[0]
 
 
-def biquad_gain(frequency):
-    numerator, denominator = bilinear()
-    z = np.exp(-2j * math.pi * frequency * PERIOD * np.arange(3))
-    return (numerator @ z) / (denominator @ z)
+def denominator(ratios):
+    # (1 - 1/z)(1 + k4 - 1/z) + k2 k3 / z
+    k1, k2, k3, k4 = ratios
+    return np.array([1 + k4, -(2 + k4 - k2 * k3), 1.0])
 
 
-def biquad_record(noise=0.0, slow=0.0, ratio=0.99, seed=1):
-    # Filter starts from rest at t = 0 and holds each output for its whole clock, sampled at p1's fall
+def biquad_gain(frequency, ratios):
+    # From the input as read at the end of p1 to the output read there, a clock and a half later
+    k1, k2, k3, k4 = ratios
+    powers = np.exp(-2j * math.pi * frequency * PERIOD * np.arange(3))
+    return k1 * k3 / (denominator(ratios) @ powers) * np.exp(-2j * math.pi * frequency * 1.5 * PERIOD)
+
+
+def biquad_record(ratios, noise=0.0, slow=0.0, ratio=0.99, seed=1):
+    # First integrator in p1 and second in p2, from rest at t = 0, with the output held through p1
     corners, levels = clock()
     time = np.union1d(np.arange(0, STOP, 50e-9), corners)
     count = int(round(STOP / PERIOD))
+    k1, k2, k3, k4 = ratios
 
     def source(instants):
         return BENCH_DC + sum(BENCH_TONE * np.sin(2 * math.pi * frequency * instants) for frequency in (5e3, 10e3, 20e3))
 
-    numerator, denominator = bilinear()
-    inputs = np.concatenate((np.zeros(2), source(np.arange(count) * PERIOD + FALL)))
-    outputs = np.zeros(count + 2)
-    for n in range(2, count + 2):
-        outputs[n] = numerator @ inputs[n - 2:n + 1][::-1] - denominator[1:] @ outputs[n - 2:n][::-1]
-    outputs = outputs[2:] + slow * ratio ** np.arange(count)
+    taken = source(np.arange(count) * PERIOD + TAKEN)
+    v1 = 0.0
+    out = 0.0
+    outputs = np.zeros(count)
+    for n in range(count):
+        v1 += k1 * taken[n] - k2 * out
+        out = (out + k3 * v1) / (1 + k4)
+        outputs[n] = out
+    outputs += slow * ratio ** np.arange(count)
     outputs += noise * np.random.default_rng(seed).standard_normal(count)
 
-    held = outputs[np.minimum((time / PERIOD).astype(int), count - 1)]
+    index = np.floor((time - PERIOD - CHANGED) / PERIOD).astype(int)
+    held = np.where(index >= 0, outputs[np.clip(index, 0, count - 1)], 0.0)
     drive = source(time)
     return {
         "time": time,
@@ -200,48 +276,71 @@ def pole_of(denominator):
     return abs(s) / (2 * math.pi), abs(s) / (-2 * s.real)
 
 
-def check_biquad(result, tolerance):
+def check_biquad(result, ratios, tolerance):
     for name, frequency in response.TONES.items():
-        expected = 20 * math.log10(abs(biquad_gain(frequency)))
-        assert result[f"gain_{name}_db"] == pytest.approx(expected, abs=tolerance), name
+        expected = biquad_gain(frequency, ratios) / response.target(frequency, PERIOD)
+        assert result[f"gain_{name}_db"] == pytest.approx(20 * math.log10(abs(biquad_gain(frequency, ratios))), abs=tolerance), name
+        assert result[f"phase_{name}_deg"] == pytest.approx(math.degrees(np.angle(expected)), abs=20 * tolerance), name
 
 
-def test_biquad_from_rest_early_window():
-    result = figures(biquad_record())
-    check_biquad(result, 1e-3)
-    assert result["pole_f_khz"] == pytest.approx(10.0, rel=1e-3)
-    assert result["pole_q"] == pytest.approx(1 / math.sqrt(2), rel=1e-3)
+def test_present_design_reads_its_small_deviation():
+    # The ideal biquad with the present ratios sits 0.018 dB above the low-pass at 20 kHz, where
+    # the bilinear numerator's 1 / cos^2(pi f T) outweighs the frequency warping.
+    ratios = capacitor_ratios()
+    result = figures(biquad_record(ratios))
+    check_biquad(result, ratios, 1e-3)
+    assert 0.012 < result["dev_20k_db"] < 0.022
+    assert result["dev_db"] == result["dev_20k_db"]
+    assert abs(result["phase_20k_deg"]) < 0.1
+    assert 10.00 < result["pole_f_khz"] < 10.05
+    assert 0.706 < result["pole_q"] < 0.708
     assert result["gain_dc_sign"] == 1
+
+
+def test_present_design_with_swapped_output_fails_wide():
+    data = biquad_record(capacitor_ratios())
+    result = figures(dict(data, outp=data["outn"], outn=data["outp"]))
+    assert result["dev_db"] > 9.5
+    assert result["gain_dc_sign"] == -1
+
+
+def test_present_ratios_match_the_bilinear_poles():
+    frequency, quality = pole_of(denominator(capacitor_ratios()))
+    assert frequency == pytest.approx(10e3, rel=1e-3)
+    assert quality == pytest.approx(1 / math.sqrt(2), rel=1e-3)
+    numerator, reference = bilinear()
+    assert denominator(capacitor_ratios()) / denominator(capacitor_ratios())[0] == pytest.approx(reference, abs=2e-4)
 
 
 def test_reference_biquad_has_target_pole():
     numerator, denominator = bilinear()
-    assert biquad_gain(0.0) == pytest.approx(1.0, abs=1e-12)
     frequency, quality = pole_of(denominator)
+    assert numerator.sum() / denominator.sum() == pytest.approx(1.0, abs=1e-12)
     assert frequency == pytest.approx(10e3, rel=1e-9)
     assert quality == pytest.approx(1 / math.sqrt(2), rel=1e-9)
 
 
 def test_plain_dft_is_off_in_early_window():
     # The transient left at 30 us moves a plain DFT by far more than the fit's tolerance
-    time, inputs, outputs = response.sample(biquad_record(), 30e-6, 200e-6)
+    ratios = capacitor_ratios()
+    time, inputs, outputs = response.sample(biquad_record(ratios), 30e-6, 200e-6)
     elapsed = time - time[0]
     worst = 0.0
     for frequency in response.TONES.values():
         phase = np.exp(-2j * math.pi * frequency * elapsed)
         gain = np.mean(outputs * phase) / np.mean(inputs * phase)
-        worst = max(worst, abs(20 * math.log10(abs(gain / biquad_gain(frequency)))))
+        worst = max(worst, abs(20 * math.log10(abs(gain / biquad_gain(frequency, ratios)))))
     assert worst > 0.05
 
 
 def test_biquad_with_output_noise():
-    result = figures(biquad_record(noise=1e-5))
-    check_biquad(result, 0.01)
+    ratios = capacitor_ratios()
+    check_biquad(figures(biquad_record(ratios, noise=1e-5)), ratios, 0.01)
 
 
 def test_unmodelled_slow_mode_fails():
     with pytest.raises(MeasureError, match="uV RMS"):
-        figures(biquad_record(slow=SLOW_MODE, ratio=SLOW_RATIO))
+        figures(biquad_record(capacitor_ratios(), slow=SLOW_MODE, ratio=SLOW_RATIO))
 
 
 def test_real_transient_fails_on_search_edge():
@@ -263,8 +362,8 @@ def test_ill_conditioned_fit_fails(monkeypatch):
 def test_largest_deviation_wins(deviations):
     gains = {frequency: butterworth(frequency) * 10 ** (value / 20) for frequency, value in deviations.items()}
     result = figures(record(gains))
-    assert result["dev_5k_db"] == pytest.approx(deviations[5e3], abs=1e-3)
-    assert result["dev_20k_db"] == pytest.approx(deviations[20e3], abs=1e-3)
+    assert result["dev_5k_db"] == pytest.approx(abs(deviations[5e3]), abs=1e-3)
+    assert result["dev_20k_db"] == pytest.approx(abs(deviations[20e3]), abs=1e-3)
     assert result["dev_db"] == pytest.approx(0.3, abs=1e-3)
 
 

@@ -1,10 +1,14 @@
+import math
 import os
 import re
 import select
 import subprocess
 import sys
 import time
+from dataclasses import dataclass
 from pathlib import Path
+
+import numpy as np
 
 from .dcbench import ERRORS, NUMBER, SimulationError
 from .search import TrimError, code_bits, trim_search
@@ -12,18 +16,36 @@ from .search import TrimError, code_bits, trim_search
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ("ota", "cmfb", "bias", "clkgen", "tgate")
 PARENTS = ("netlists/capsizes.inc", "netlists/integ1.sp", "netlists/integ2.sp", "netlists/vasbq.sp")
+BREAKPOINTS = ROOT / "benches" / "breakpoints.inc"
 
 PERIOD = 1e-6
-START_US = 150.0      # power-up and first settling before code 0 is read
-WAIT_US = 125.0       # at least 5.5 filter time constants after every code change
-SAMPLES = 10          # clocks averaged in one read
 SAMPLE_AT = 0.48e-6   # within each clock, just before p1 ends
 DC_GAIN = 1.0         # the filter's nominal DC gain, C1 / C2
-STEP_MINUTES = 60
-# Solver settings, tried in order: a run that stalls ("timestep too small") starts the whole search
-# again with the next one, as in the other clocked benches. Gear holds where the trapezoidal rule stalls.
-SETTINGS = ("method=gear reltol=3e-4", "method=gear reltol=1e-4")
+
+# READ SCHEDULE
+# A read fits the filter's own step transient instead of waiting for it to die out. The pole pair is
+# the middle of the response bench's fits over the five corners (10.00 to 10.05 kHz, Q 0.706 to 0.707).
+POLE_HZ = 10.025e3
+POLE_Q = 0.7065
+START = 40            # clocks of power-up before the first window
+WINDOW = 24           # clocks fitted in one window
+SETTLE_MIN = 4        # clocks after a code change before its window, for the OTAs and the DAC pins
+SETTLE_PER_DOUBLING = 6
+MIN_SAMPLES = 8
+# A model pole at the edge of that spread leaves at most 2.2e-3 of the transient's amplitude (at the
+# window's first sample) in the fitted constant. A window whose bound exceeds the tolerance is
+# followed by another one, fitted alone.
+ERROR_SHARE = 3e-3
+TOLERANCE_MV = 0.02   # a tenth of half a trim step at the filter input
+MAX_RESIDUAL_MV = 0.01
+MAX_WINDOWS = 6
+MAX_CLOCKS = 1000     # the transient's stop time
+
+# SOLVER SETTINGS
+# Tried in order: a run that stalls ("timestep too small") starts the whole search again with the next.
+SETTINGS = ("method=trap reltol=1e-3", "method=gear reltol=1e-4")
 STALL = re.compile(r"timestep too small", re.IGNORECASE)
+USAGE = {"points": "Transient timepoints", "iterations": "Transient iterations", "rejected": "Rejected timepoints"}
 
 DECK = """* vasbq filter trim, inputs shorted
 .include "@HEADER@"
@@ -73,12 +95,58 @@ cloadn outn 0 2p
 """
 
 
-def defines(text, cell):
-    return bool(re.search(rf"(?im)^\s*\.subckt\s+{cell}\s", text))
-
-
 class Stalled(SimulationError):
     pass
+
+
+# READ ALGORITHM
+
+@dataclass
+class Fit:
+    constant: float   # V
+    amplitude: float  # V, of the pole pair at the first sample
+    residual: float   # V RMS
+
+    @property
+    def bound_mv(self):
+        return 1e3 * ERROR_SHARE * self.amplitude
+
+
+def sampled_pole(frequency=POLE_HZ, quality=POLE_Q, period=PERIOD):
+    """Pole of the sampled output for an analog pole pair, by the bilinear map of the capacitor design."""
+    s = 2 * math.pi * frequency * complex(-1 / (2 * quality), math.sqrt(1 - 1 / (4 * quality**2)))
+    return (1 + s * period / 2) / (1 - s * period / 2)
+
+
+def fit_read(values, pole=None):
+    """Constant under a decaying pole pair, from output samples one clock apart."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size < MIN_SAMPLES:
+        raise SimulationError(f"a read needs {MIN_SAMPLES} or more samples in a row, got shape {values.shape}")
+    if not np.all(np.isfinite(values)):
+        raise SimulationError("a read holds a sample that is not finite")
+    pole = sampled_pole() if pole is None else pole
+    step = np.arange(values.size)
+    envelope = abs(pole) ** step
+    angle = np.angle(pole) * step
+    matrix = np.column_stack((np.ones(values.size), envelope * np.cos(angle), envelope * np.sin(angle)))
+    coefficients = np.linalg.lstsq(matrix, values, rcond=None)[0]
+    residual = values - matrix @ coefficients
+    return Fit(float(coefficients[0]), math.hypot(coefficients[1], coefficients[2]),
+               math.sqrt(float(np.mean(residual**2))))
+
+
+def settle_clocks(change):
+    """Clocks from a code change of this many codes to the start of its window."""
+    if not isinstance(change, int) or change < 1:
+        raise TrimError(f"code change {change!r} is not a positive number of codes")
+    return SETTLE_MIN + SETTLE_PER_DOUBLING * int(math.log2(change))
+
+
+# DECK
+
+def defines(text, cell):
+    return bool(re.search(rf"(?im)^\s*\.subckt\s+{cell}\s", text))
 
 
 def deck_text(header, netlist, setting=SETTINGS[0]):
@@ -90,8 +158,50 @@ def deck_text(header, netlist, setting=SETTINGS[0]):
             if not path.is_file():
                 raise SimulationError(f"{cell} is neither in the bench's netlist nor in {path}")
             lines.insert(0, f'.include "{path}"')
-    return DECK.replace("@SETTING@", setting).replace("@HEADER@", str(header)).replace("@NETLIST@", str(netlist)).replace("@CELLS@", "\n".join(lines))
+    # the response bench's solver breakpoints
+    if not BREAKPOINTS.is_file():
+        raise SimulationError(f"{BREAKPOINTS} is missing")
+    lines.append(f'.include "{BREAKPOINTS.resolve()}"')
+    deck = DECK
+    for key, value in {"SETTING": setting, "HEADER": str(header), "NETLIST": str(netlist),
+                       "CELLS": "\n".join(lines)}.items():
+        deck = deck.replace(f"@{key}@", value)
+    return deck
 
+
+def environment():
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_SEED", "SIGNOFF_VDD")
+    missing = [name for name in names if name not in os.environ]
+    if missing:
+        raise SimulationError(f"{', '.join(missing)} not set: run this bench through signoff")
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not Path(os.environ[name]).is_file():
+            raise SimulationError(f"{name} names no file: {os.environ[name]}")
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except ValueError:
+        raise SimulationError("SIGNOFF_VDD must be a number") from None
+    seed = os.environ["SIGNOFF_SEED"].strip()
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    if seed and "_mismatch" not in header:
+        raise SimulationError(f"seed {seed} is set, but the header loads no mismatch models")
+    return Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd, seed
+
+
+def usage(reply):
+    """Time points, Newton iterations and rejected points from ngspice's rusage."""
+    figures = {}
+    for key, label in USAGE.items():
+        matches = re.findall(rf"(?m)^\s*{label}\s*=\s*(\S+)\s*$", reply)
+        if len(matches) != 1 or not re.fullmatch(r"\d+", matches[0]):
+            raise SimulationError(f"rusage printed '{label}' {len(matches)} times, as {matches}")
+        figures[key] = int(matches[0])
+    if figures["points"] < 1:
+        raise SimulationError("rusage counts no transient time point")
+    return figures
+
+
+# NGSPICE SESSION
 
 class Session:
     """One ngspice process in pipe mode, driven command by command."""
@@ -102,27 +212,24 @@ class Session:
         self.count = 0
         self.log = open(Path(folder) / log, "w")
 
-    def command(self, text, minutes=1):
+    def command(self, text):
         self.count += 1
         marker = f"@@done{self.count}"
         self.process.stdin.write(f"{text}\necho {marker}\n".encode())
         self.process.stdin.flush()
-        deadline = time.monotonic() + 60 * minutes
         output = b""
         while marker.encode() not in output.split(b"echo " + marker.encode())[-1]:
-            if time.monotonic() > deadline:
-                raise SimulationError(f"ngspice gave no answer to '{text}' within {minutes} minutes")
             ready, _, _ = select.select([self.process.stdout], [], [], 1.0)
             if ready:
                 chunk = os.read(self.process.stdout.fileno(), 65536)
                 if not chunk:
-                    raise SimulationError(f"ngspice ended during '{text}'")
+                    raise SimulationError(f"ngspice ended during '{text.splitlines()[0]}'")
                 output += chunk
         reply = output.decode(errors="replace")
         self.log.write(reply)
         self.log.flush()
         if STALL.search(reply):
-            raise Stalled(f"ngspice stalled during '{text}'")
+            raise Stalled(f"ngspice stalled during '{text.splitlines()[0]}'")
         found = ERRORS.search(reply)
         if found:
             line = reply[reply.rfind("\n", 0, found.start()) + 1:].split("\n", 1)[0].strip()
@@ -130,7 +237,7 @@ class Session:
         return reply
 
     def value(self, name, reply):
-        matches = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*({NUMBER})", reply)
+        matches = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*({NUMBER})\s*$", reply)
         if len(matches) != 1:
             raise SimulationError(f"{name} printed {len(matches)} times")
         return float(matches[0])
@@ -145,6 +252,8 @@ class Session:
         self.log.close()
 
 
+# TRIM ON THE CLOCKED FILTER
+
 class FilterTrim:
     def __init__(self, session, vdd):
         self.session = session
@@ -152,9 +261,13 @@ class FilterTrim:
         self.now_us = 0.0
         self.code = 0
         self.cache = {}
+        self.fits = []
         self.running = False
 
     def run_to(self, stop_us):
+        if stop_us > MAX_CLOCKS:
+            raise SimulationError(f"the trim needs {stop_us:.0f} clocks, over the {MAX_CLOCKS} of the transient")
+
         # The stops are deleted by number: "delete all" would also drop the save, and the run would
         # then keep every node, about 20 GB over the trim.
         status = self.session.command("status")
@@ -162,11 +275,12 @@ class FilterTrim:
             raise SimulationError("ngspice no longer lists the save of the outputs")
         for number in re.findall(r"(?m)^\s*(\d+)\s+stop when", status):
             self.session.command(f"delete {number}")
-        self.session.command(f"stop when time > {stop_us}u")
+        self.session.command(f"stop when time > {stop_us:.6f}u")
+
         if self.running:
-            self.session.command("resume", STEP_MINUTES)
+            self.session.command("resume")
         else:
-            self.session.command("tran 20n 20m 0 20n uic", STEP_MINUTES)
+            self.session.command(f"tran 5n {MAX_CLOCKS}u 0 5n uic")
             self.running = True
         reply = self.session.command("print time[length(time)-1]")
         self.now_us = 1e6 * self.session.value("time[length(time)-1]", reply)
@@ -180,58 +294,87 @@ class FilterTrim:
             self.session.command(f"alter {source} dc = {self.vdd if level else 0}")
         self.code = code
 
+    def samples(self, first, count):
+        """Differential output at the end of p1 of clocks first to first + count - 1, in V."""
+        names, lines = [], []
+        for clock in range(first, first + count):
+            at = clock * PERIOD + SAMPLE_AT
+            for node in ("outp", "outn"):
+                name = f"c{clock}_{node}"
+                names.append(name)
+                lines.append(f"meas tran {name} find v({node}) at={at:.9g}")
+        reply = self.session.command("\n".join(lines))
+        values = [self.session.value(name, reply) for name in names]
+        return [values[index] - values[index + 1] for index in range(0, len(values), 2)]
+
     def read(self, code):
-        """Filter offset referred to its input, in mV, sampled at the end of p1."""
+        """Filter offset referred to its input, in mV, from the fit of one window at the end of p1."""
         if code in self.cache:
             return self.cache[code]
         if self.running:
+            settle = settle_clocks(abs(code - self.code))
             self.set_code(code)
-            settle_us = WAIT_US
         else:
-            settle_us = START_US
-        first = int(self.now_us + settle_us) + 1
-        self.run_to(first + SAMPLES)
-        total = 0.0
-        for index in range(SAMPLES):
-            at = (first + index) * PERIOD + SAMPLE_AT
-            for node, weight in (("outp", 1.0), ("outn", -1.0)):
-                name = f"read{len(self.cache)}_{index}_{node}"
-                reply = self.session.command(f"meas tran {name} find v({node}) at={at:.9g}")
-                total += weight * self.session.value(name, reply)
-        offset_mv = 1e3 * total / SAMPLES / DC_GAIN
-        print(f"code {code:+d} read at {first} us: {offset_mv:.5f} mV", flush=True)
+            settle = START
+        first = math.floor(self.now_us) + 1 + settle
+
+        for window in range(1, MAX_WINDOWS + 1):
+            self.run_to(first + WINDOW - 1 + 1e6 * SAMPLE_AT)
+            fit = fit_read(self.samples(first, WINDOW))
+            if 1e3 * fit.residual > MAX_RESIDUAL_MV:
+                raise SimulationError(f"code {code:+d}: the fit leaves {1e3 * fit.residual:.4f} mV RMS, over "
+                                      f"{MAX_RESIDUAL_MV} mV, so the output is not the filter's step transient")
+            if fit.bound_mv <= TOLERANCE_MV:
+                break
+            first += WINDOW
+        else:
+            raise SimulationError(f"code {code:+d}: the transient left {1e3 * fit.amplitude:.3f} mV after "
+                                  f"{MAX_WINDOWS} windows")
+
+        offset_mv = 1e3 * fit.constant / DC_GAIN
+        print(f"code {code:+d}: {offset_mv:.5f} mV from clocks {first} to {first + WINDOW - 1}, transient "
+              f"{1e3 * fit.amplitude:.4f} mV, fit residual {1e3 * fit.residual:.5f} mV RMS", flush=True)
         self.cache[code] = offset_mv
+        self.fits.append(fit)
         return offset_mv
 
 
 def main():
-    started = time.monotonic()
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
-    missing = [name for name in names if name not in os.environ]
-    if missing:
-        raise SimulationError(f"{', '.join(missing)} not set: run this bench through signoff")
-    folder = Path(os.environ["SIGNOFF_DIR"])
+    folder, header, netlist, vdd, seed = environment()
+    print(f"filter trim of mismatch seed {seed}" if seed else "filter trim of the nominal circuit, no mismatch",
+          flush=True)
+
     for index, setting in enumerate(SETTINGS, 1):
+        started = time.monotonic()
         deck = folder / f"filtrim_{index}.sp"
-        deck.write_text(deck_text(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], setting))
+        deck.write_text(deck_text(header, netlist, setting))
         session = Session(deck, folder, f"filtrim_{index}.log")
         try:
             session.command("set num_threads=1")
-            # only the outputs are kept: every node over 1200 clocks would fill the memory
+            # only the outputs are kept: every node over the whole trim would fill the memory
             session.command("save v(outp) v(outn)")
-            trim = FilterTrim(session, float(os.environ["SIGNOFF_VDD"]))
+            trim = FilterTrim(session, vdd)
             result = trim_search(trim.read)
+            counts = usage(session.command("rusage all"))
             break
         except Stalled as error:
-            print(f"note: {error} with {setting}; see filtrim_{index}.log", file=sys.stderr)
+            print(f"note: {error} with {setting}; see filtrim_{index}.log", file=sys.stderr, flush=True)
         finally:
             session.close()
     else:
         raise SimulationError(f"every solver setting stalled: {', '.join(SETTINGS)}")
-    print(f"solver_attempts = {index}")
-    clocks = trim.now_us * 1e-6 / PERIOD
     seconds = time.monotonic() - started
-    print(f"{len(trim.cache)} reads over {clocks:.0f} clocks in {seconds:.0f} s ({seconds / clocks:.2f} s a clock)")
+
+    clocks = trim.now_us * 1e-6 / PERIOD
+    print(f"{len(trim.cache)} reads over {clocks:.0f} clocks with {setting}, {counts['rejected']} time points "
+          f"rejected", flush=True)
+    print(f"solver_attempts = {index}")
+    print(f"clocks = {clocks:.6g}")
+    print(f"points_per_clock = {counts['points'] / clocks:.6g}")
+    print(f"iterations_per_point = {counts['iterations'] / counts['points']:.6g}")
+    print(f"seconds_per_clock = {seconds / clocks:.6g}")
+    print(f"read_bound_max_mv = {max(fit.bound_mv for fit in trim.fits):.6g}")
+    print(f"fit_residual_max_mv = {1e3 * max(fit.residual for fit in trim.fits):.6g}")
     print(f"code = {result.code}")
     print(f"offset_untrimmed_mv = {result.reads[0][1]:.6g}")
     print(f"offset_mv = {result.residual_mv:.6g}")

@@ -9,6 +9,7 @@ from .search import TrimError, trim_search
 TRIM_TEMP = 27.0
 SWEEP_TEMPS = (-40.0, 0.0, 27.0, 85.0, 125.0)
 REPEAT_TOLERANCE_MV = 1e-9
+CARRIES = (16, 32)  # magnitudes where the most bits change at once
 
 
 def environment():
@@ -32,6 +33,20 @@ def environment():
     return Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd, seed
 
 
+def carry_steps(read, reads, code):
+    """Offset steps across the 15/16 and 31/32 carries on the side of the trim code, signed so that a
+    monotonic DAC gives positive steps. Codes that the search already read are not read again."""
+    sign = -1 if code < 0 else 1
+    known = dict(reads)
+
+    def offset(magnitude):
+        if sign * magnitude not in known:
+            known[sign * magnitude] = read(sign * magnitude)
+        return known[sign * magnitude]
+
+    return {carry: sign * (offset(carry) - offset(carry - 1)) for carry in CARRIES}
+
+
 def main():
     started = time.monotonic()
     folder, header, netlist, vdd, seed = environment()
@@ -51,6 +66,9 @@ def main():
     # TRIM AT 27 C
     result = trim_search(lambda code: reader.read(code, TRIM_TEMP))
 
+    # STEPS ACROSS THE CARRIES
+    steps = carry_steps(lambda code: reader.read(code, TRIM_TEMP), result.reads, result.code)
+
     # DRIFT WITH THE 27 C CODE
     trimmed = {TRIM_TEMP: result.residual_mv}
     for temp in SWEEP_TEMPS:
@@ -66,6 +84,8 @@ def main():
     print(f"residual_abs_mv = {abs(result.residual_mv):.6g}")
     print(f"drift_mv = {drift(trimmed.values()):.6g}")
     print(f"cm_err_mv = {reader.worst_cm_err_mv:.6g}")
+    for carry, step in steps.items():
+        print(f"step_carry{carry}_mv = {step:.6g}")
 
 
 if __name__ == "__main__":

@@ -46,12 +46,31 @@ Each note gives what failed, the cause and the fix. Runs are named by bench and 
   `response` and `startup`, and commands (`measure/clocked.py`) that repeat a stalled run with the
   next setting of a short list, keeping every attempt's log. A run is judged only when one setting
   runs to the end. The rppd RC was replaced by a vbn diode of its own, and the bias lines keep 2 pF.
-- Still open: the source of the NaN. With the present cells the trapezoidal rule at reltol 1e-3
-  stalled in the response at four corners of five in CI (at 0.04 us at tt and ff_cold, 12 us at
-  ss_cold and 63 us at ff_hot), and in diagnostic runs gear at reltol 3e-4 stalled within 43 us at
-  tt, ss_cold and ff_cold. Gear at reltol 1e-4 ran through wherever it was used, at four corners in
-  CI and at all five in diagnostic runs of the same deck. The trim on the clocked filter needs about
-  1300 clocks and is outside CI for its run time.
+- Cause, found with a diagnostic copy of the kit's PSP103 that prints every evaluation with a terminal
+  voltage above 50 V (not part of the project): ngspice's OSDI devices take each Newton step from the
+  last iterate with no limiting and no prediction, and a failed step does not restore it, so one NaN
+  iterate poisons every retry. The huge iterates (50 to 2500 V) came first from the series PMOS node of
+  the generator's NOR latch, a few ns after clock edges, and, once the NOR was gone, from the clock
+  buffer's output and the latch's pass gate 1.1 to 1.4 ns after every rising clock edge at ff_cold
+  (438 in 40 us), where the buffer drives little more than junctions and its edge is far shorter than
+  the solver's step.
+- Fix, in two parts. The latch's NORs are pass gates with no series stack (`cells/clkgen.sp`; gap
+  9.9, 7.7 and 13.2 ns at tt, ff_cold and ss_hot against 9.3, 7.4 and 12.2 ns before, from
+  `tests/test_clkgen.py`'s deck), and every clocked bench includes `benches/breakpoints.inc`:
+  unconnected pulse sources whose corners fall every 0.5 ns for 4 ns after each clock edge, every
+  2 ns up to 46 ns, and every 1 ns over the first 200 ns. Diagnostic runs of the response deck
+  (trapezoidal at reltol 1e-3, steps of 5 ns at most, five corners run side by side):
+  - NOR latch, comb of 2 ns teeth to 40 ns: two stalls in ten 40 us runs.
+  - Pass-gate latch without a comb: eight stalls in ten 40 us runs, at 0.5 to 14 us.
+  - Pass-gate latch, comb of 4 ns teeth: four stalls in ten 40 us runs (tt and ff_cold).
+  - Pass-gate latch, comb of 2 ns teeth: 35 of 35 runs of 40 us with step limits of 4 to 5.5 ns,
+    and 4 of 5 full 230 us runs; ss_hot stalled at 202.001 us, 1 ns after a clock edge.
+  - Pass-gate latch, 2 ns comb and 0.5 ns teeth for 4 ns after each edge: no huge iterate at any
+    corner in 40 us (diagnostic model), and the full 230 us at every corner (see the README for the
+    run time). A slower clock buffer (2 um channels) left 128 huge iterates at ff_cold, and trtol 3
+    or reltol 5e-4 left 66 and 138.
+- The fallback settings stay in `measure/clocked.py` and the filter trim, and every clocked run prints
+  its solver attempts, time points a clock, Newton iterations a point and seconds a clock.
 
 ## Clock generator nodes past the rails
 - Seen in the whole filter at tt and in the clock generator alone into 0.7 pF loads: the slow nodes of
@@ -62,7 +81,8 @@ Each note gives what failed, the cause and the fix. Runs are named by bench and 
   the phase feedback drove the PMOS at the output, so the series node floated when the phase fell and
   followed its gate down.
 - Fix: each delay is an rppd resistor into 200 fF of cap_cmim, restored by two inverters that also
-  drive the output stages, and the phase feedback drives the NOR's PMOS at vdd. Every node now stays
+  drive the output stages, and the phase feedback drives the NOR's PMOS at vdd. The NOR has since
+  become a pass gate with no series node (see the transient stalls above). Every node now stays
   within 300 mV of the rails (`tests/test_clkgen.py`, tt and ff_cold). The generator has 44 devices
   instead of 102.
 
