@@ -40,9 +40,13 @@ clean:
 
 # LAYOUT
 # The kit's PCells are drawn by KLayout, one after another, inside each layout script.
-.PHONY: gds layout-png rules klvs
+.PHONY: gds extracted layout-png rules klvs
 
 gds: build/gds/ota.gds build/gds/cmfb.gds
+
+extracted: gds
+	signoff extract signoff/ota.toml ota
+	$(PYTHON) tools/fingers.py build/extracted/ota.spice build/merged/ota.spice
 
 build/gds/%.gds: layout/%.py layout/draw.py layout/pcells.py
 	$(PYTHON) layout/$*.py $@

@@ -2,7 +2,7 @@
 
 * TAIL
 * 40 uA, gm/ID 8 at L 2 (0.36 uA/um), matches the bias copy of vbp
-xmtail tail vbp vdd vdd sg13_hv_pmos w=112u l=2u ng=12
+xmtail tail vbp vdd vdd sg13_hv_pmos w=111.96u l=2u ng=12 $ 12 drawn fingers of 9.33 um
 
 * INPUT PAIR
 * foldp is the drain of the inp device and feeds outn; foldn is the drain of the inn device and feeds outp.

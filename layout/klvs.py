@@ -19,6 +19,7 @@ def main(cell):
     # The deck's reader takes kit MOS and MIM devices as M and C cards, not as subcircuit calls.
     netlist = folder / f"{cell}.cdl"
     text = (ROOT / "cells" / f"{cell}.sp").read_text()
+    text = re.sub(r"(?m)\s+\$.*$", "", text)
     text = re.sub(r"(?im)^x(\S+)(\s.*\ssg13_hv_[np]mos\s)", r"M\1\2", text)
     text = re.sub(r"(?im)^x(\S+)(\s.*\scap_cmim\s)", r"C\1\2", text)
     netlist.write_text(text)

@@ -12,7 +12,7 @@ top = gdstk.Cell("ota")
 # fingers of one shared-diffusion row, so the kit draws each row as one multi-finger PCell.
 kit = pcells("ota", {
     "pair": mos_request("pmosHV", 500, 0.5, 50),
-    "tail": mos_request("pmosHV", 112, 2, 12),
+    "tail": mos_request("pmosHV", 111.96, 2, 12),
     "sinks": mos_request("nmosHV", 108, 2, 12),
     "ncasc": mos_request("nmosHV", 16, 1, 2),
     "pcasc": mos_request("pmosHV", 28, 0.5, 4),
