@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/vasbq.toml
 
-.PHONY: all gmid caps check-caps response filtrim signoff test plots clean
+.PHONY: all gmid caps check-caps response filtrim signoff crossings test plots clean
 
 all: gmid check-caps
 
@@ -28,6 +28,11 @@ filtrim:
 
 signoff:
 	signoff run $(CONFIG)
+
+# CROSSINGS OF THE SPECIFICATION'S RANGES
+# A sweep outside CI, recorded in doc/crossings.md.
+crossings: extracted
+	signoff run -j 2 sweeps/crossings.toml
 
 test:
 	$(PYTHON) -m pytest -q tests

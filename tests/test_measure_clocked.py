@@ -1,3 +1,4 @@
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -130,3 +131,29 @@ def test_bad_supply_current_fails(signoff_env, monkeypatch, text):
 def test_unknown_bench_fails(signoff_env):
     with pytest.raises(MeasureError, match="usage"):
         clocked.run(["noise"])
+
+
+def clock_source(text):
+    """The bench clock's source line, continuation lines joined."""
+    joined = re.sub(r"\n\+", " ", text)
+    found = re.findall(r"(?im)^vclk\s+\S+\s+\S+\s+(.*)$", joined)
+    assert len(found) == 1
+    return found[0].strip()
+
+
+def test_every_clock_edge_starts_on_the_breakpoint_grid():
+    # The breakpoint comb follows edges every 500 ns from t = 0, so a clock off that grid would lose it.
+    from trim import filter_bench
+
+    decks = {bench: (ROOT / "benches" / f"{bench}.sp").read_text() for bench in clocked.POSTS}
+    decks["filtrim"] = filter_bench.DECK
+    for bench, text in decks.items():
+        source = clock_source(text)
+        if source.lower().startswith("pulse"):
+            assert source.replace(" ", "") == "pulse(0{vdd}02n2n498n1u)", bench
+            continue
+        values = source[source.index("(") + 1:source.rindex(")")].split()
+        points = [(float(values[i].rstrip("u")), values[i + 1]) for i in range(0, len(values), 2)]
+        edges = [start for (start, low), (_, high) in zip(points, points[1:]) if low != high]
+        assert edges, bench
+        assert all(abs(edge / 0.5 - round(edge / 0.5)) < 1e-9 for edge in edges), (bench, edges)

@@ -3,9 +3,10 @@
 vasbq is a fully differential switched-capacitor low-pass biquad for sensor front ends. It filters at
 10 kHz with a Q of 0.707 and unity passband gain from a 1 MHz clock, and its input OTA carries a 7-bit
 sign-magnitude current DAC that trims the OTA's offset in production. The DAC's current is a fixed
-fraction of the input pair's current, because both are copies of the bench current, so a trim step
-tracks the pair's gm. It is built on IHP SG13G2 from sg13_hv MOS, cap_cmim and rppd, for a 3.0 to
-3.6 V supply over -40 to 125 C.
+fraction of the bench current, as is the input pair's, so a trim step tracks the pair's current. The
+specification asks it to track the pair's gm, and that is still open: the trim voltage at a fixed code
+grows by 44% from -40 to 125 C (see the trim below). It is built on IHP SG13G2 from sg13_hv MOS,
+cap_cmim and rppd, for a 3.0 to 3.6 V supply over -40 to 125 C.
 
 ```
  clk ──► clkgen ──► p1 p1b p1e p1eb p2 p2b p2e p2eb ──► every switch
@@ -27,61 +28,84 @@ clock at the end of p1.
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet) with the kit's models, run by
-`signoff`. "CI" is the clean-clone run of `.ci/run` on commit c985927 (every corner, 30 seeds where
-the row asks for them; verdict SIGNOFF OPEN, every miss on `signoff/pending`). The limits are the
+The OTAs and their CMFBs are simulated from their drawn layouts, extracted with capacitance only
+(OTA 254.9 fF and CMFB 81.6 fF of wiring), and the bias cell, DAC, clock generator and switches from
+their schematics. So every filter figure below is "extracted OTA and CMFB" and the rest schematic;
+signoff labels such mixed runs "met on the schematic". "CI" is the clean-clone run of `.ci/run` on
+commit 131279a, every corner and 30 seeds where a row asks for them. Its rows were as below, and
+its planted DAC fault was reported as not caught, because the DAC bench now stops on a negative step
+(the fault has since been aimed at the test of the same steps, see below). The limits are the
 specification's.
 
 | row | limit | worst figure | where | run | from |
 |---|---|---|---|---|---|
-| OTA offset after trim at 27 C, 30 seeds | 0.3 mV | 0.099 mV | tt, seed 22 | CI | schematic |
-| drift of the trimmed offset, -40 to 125 C | 3 mV | 1.54 mV | ff_hot, seed 13 | CI | schematic |
-| largest trim step | 0.2 mV | 0.1991 mV | ss_cold, 27 C | CI | schematic |
-| smaller full-scale trim offset | 12 mV | 12.12 mV | ff_hot, 27 C | CI | schematic |
-| OTA DC gain | 70 dB | 77.9 dB | ss_hot | CI | schematic |
-| fold pole over unity-gain frequency | 3 | 4.03 | ff_cold, OTA2 holding, no port load | CI | schematic |
-| OTA phase margin | 60 deg | 71.0 deg | ff_cold, OTA2 holding, no port load | CI | schematic |
-| CMFB phase margin | 60 deg | 79.6 deg | ff_cold, OTA1 holding | CI | schematic |
-| integrator settling to 0.05% | 200 ns | 179.0 ns | ss_hot, OTA2 | CI | schematic |
-| start-up of both output common modes | 50 us | 12.5 us | ss_hot (5.5 to 12.5 us over the five corners) | CI | schematic |
-| response deviation at typical | 0.25 dB | 0.0147 dB | tt, at 20 kHz | CI | schematic |
-| response deviation at every corner | 0.25 dB | 0.0151 dB | ff_cold (0.0135 to 0.0151 dB over the five corners, always at 20 kHz) | CI | schematic |
-| supply current at typical | 500 uA | 234.5 uA | tt (224 to 246 uA over the five corners) | CI | schematic |
-| filter offset after trim | 0.5 mV | not measured in CI | see the filter trim below | | open, see `signoff/pending` |
+| OTA offset after trim at 27 C, 30 seeds | 0.3 mV | 0.098 mV | tt, seed 22 | CI | extracted OTA |
+| drift of the trimmed offset, -40 to 125 C | 3 mV | 2.02 mV | ff_hot, seed 19 | CI | extracted OTA |
+| largest trim step | 0.2 mV | 0.1992 mV | ss_cold, 27 C | CI | extracted OTA |
+| smaller full-scale trim offset | 12 mV | 12.13 mV | ff_hot, 27 C | CI | extracted OTA |
+| filter offset after trim, both samples | 0.5 mV | 0.179 mV | tt, sample 1 (code +3; 0.178 mV at code -3 for sample 2) | CI | extracted OTA and CMFB |
+| OTA DC gain | 70 dB | 77.9 dB | ss_hot | CI | extracted OTA |
+| fold pole over unity-gain frequency | 3 | 3.42 | ff_cold | CI | extracted OTA |
+| OTA phase margin | 60 deg | 69.5 deg | ff_cold | CI | extracted OTA |
+| CMFB phase margin | 60 deg | 81.1 deg | ff_cold | CI | extracted OTA and CMFB |
+| integrator settling to 0.05% | 200 ns | 176.5 ns | ss_hot (101 to 177 ns over the five corners) | CI | extracted OTA and CMFB |
+| start-up of both output common modes | 50 us | 12.5 us | ss_hot (6.5 to 12.5 us over the five corners) | CI | extracted OTA and CMFB |
+| response deviation at typical | 0.25 dB | 0.0193 dB | tt, at 20 kHz | CI | extracted OTA and CMFB |
+| response deviation at every corner | 0.25 dB | 0.0215 dB | ss_cold (0.0186 to 0.0215 dB over the five corners, always at 20 kHz) | CI | extracted OTA and CMFB |
+| supply current at typical | 500 uA | 235.2 uA | tt (225 to 247 uA over the five corners) | CI | extracted OTA and CMFB |
 | model against transistors | 1 %FS | not built | | | open |
 | clock generator model bench and reset test | 0 | not built | | | open |
-| in-band input noise (stretch, estimate) | 40 uVrms | 41.2 uVrms, a miss | ff_hot | CI | schematic, estimate |
+| in-band input noise (stretch, estimate) | 40 uVrms | 41.2 uVrms, a miss | ff_hot (28.9 to 41.2 uVrms) | CI | extracted OTA, estimate |
 | THD (stretch) | -70 dB | not built | | | open |
 
-The response bench also fits the pole pair of the sampled output (bilinear map): 10.00 to 10.05 kHz
-with a Q of 0.706 to 0.707 over the five corners in CI. Every corner's largest deviation is at
-20 kHz, 0.013 to 0.015 dB above the target.
+The drawn blocks' own configurations passed in the same run: `signoff/ota.toml` (DRC, LVS, the
+planted layout fault caught by LVS, and the OTA's DC gain alone, 72.2 dB at ss_hot) and
+`signoff/cmfb.toml` (DRC, LVS and the CMFB loop's phase margin alone, 78.5 deg at ff_cold). Their
+benches hold only the drawn cells, with ideal bias servos that set the bias cell's currents and the
+least headroom that it leaves, so their gain reads up to 6 dB below the filter's own bench at the
+hot corners.
+
+The response bench judges the complex gain of each tone against the target, so a phase error or a
+swapped differential sign counts as a deviation (0.08 to 0.10 deg of phase at 20 kHz in CI). It also
+fits the pole pair of the sampled output (bilinear map): 9.99 to 10.06 kHz with a Q of 0.706 to
+0.708 over the five corners. Settling is judged against the value at the end of a 5.5 us phase, and
+the error left at the normal phase end was at most 0.0007% of the step (ff_hot).
 
 ### Trim window at 27 C
 
 The trim rows leave a narrow window, so the DAC was run at the three 27 C corners before any other
-tuning, and again in CI with the final cells:
+tuning. CI with the final cells and the drawn OTA:
 
 | corner | code-0 step | largest step | offset(+63) - offset(0) | offset(0) - offset(-63) |
 |---|---|---|---|---|
-| tt | 0.1941 mV | 0.1965 mV | 12.28 mV | 12.28 mV |
-| ss_cold | 0.1967 mV | 0.1991 mV | 12.44 mV | 12.44 mV |
-| ff_hot | 0.1917 mV | 0.1940 mV | 12.12 mV | 12.12 mV |
+| tt | 0.1942 mV | 0.1966 mV | 12.28 mV | 12.28 mV |
+| ss_cold | 0.1968 mV | 0.1992 mV | 12.45 mV | 12.45 mV |
+| ff_hot | 0.1917 mV | 0.1941 mV | 12.13 mV | 12.13 mV |
 
-All three meet both rows. The margins are 0.4% on the step at ss_cold and 1.0% on the range at
-ff_hot, and one reference finger moves the step by 1.5%. A first cut with 64 reference fingers gave
-11.94 mV of range at ff_hot, a miss, and 63 fingers meet both. The DAC's steering was later rebuilt
-with one sign stage for all bits, and the step and range moved by less than 0.01% (0.19911 against
-0.19911 mV at ss_cold, in a run of each).
+All three meet both rows, with margins of 0.4% on the step at ss_cold and 1.1% on the range at
+ff_hot. A first cut with 64 reference fingers gave 11.94 mV of range at ff_hot, a miss, and 63
+fingers meet both. Every step is positive (the bench fails on a step of zero or below). With
+mismatch the steps across the carries spread: over the 90 samples of `trim` in CI, 0.168 to
+0.234 mV across 15/16 and 0.145 to 0.236 mV across 31/32.
+
+The trim voltage follows the pair's current and not its gm. The `tracking` bench (nominal circuit,
+the trim bench's DC reader) reads 2.43, 2.91 and 3.72 mV at code +15 and 4.86, 5.83 and 7.45 mV at
+code +30 at -40, 27 and 125 C at tt (`signoff sim signoff/vasbq.toml tracking --corner tt`, one
+run). A part trimmed by more than about 6.8 mV would then miss the drift row. This stays open in
+`signoff/pending`.
 
 ### Filter trim on the clocked filter
 
-`make filtrim` trims the whole clocked filter at tt for the two mismatch samples of the filter offset
-row, with the inputs shorted: code 0 after 150 us, then the tester's search, each read averaging 10
-clocks at the end of p1 at least 125 us after a code change. It is too long for CI and no run has
-completed yet. With the DAC steering and clock generator that came before the present ones, the two
-samples read -0.90 and -1.09 mV at code 0, +11.94 and +11.43 mV at code +32, and +2.32 and +2.04 mV
-at code +8, about 0.4 mV a code at the filter input. It has not been run on the present cells.
+`filtrim` trims the whole clocked filter at tt for the two mismatch samples of the filter offset row,
+with the inputs shorted: code 0, the sign, a binary search of the magnitude and the final code with
+its neighbours, as a tester would. Each read fits the filter's own step transient (a constant under
+the pole pair of the sampled output, with the response bench's pole) to 24 clocks at the end of p1,
+4 to 34 clocks after the code change, so a trim takes about 360 clocks. A read whose fit leaves more
+than 0.01 mV RMS, or whose transient could still move the constant by more than 0.02 mV, fails or
+takes another window. `tests/test_filter_bench.py` checks the read error on a synthetic filter at
+the corners of the pole spread (10.00 to 10.05 kHz, Q 0.706 to 0.707). In CI the two samples read
+-0.96 and +1.01 mV at code 0 and trimmed to +0.179 mV at code +3 and -0.178 mV at code -3, about
+0.38 mV a code at the filter input, in 356 clocks each on the trapezoidal rule.
 
 ## Blocks
 
@@ -91,14 +115,47 @@ at code +8, about 0.4 mV a code at the filter input. It has not been run on the 
 | cmfb | `cells/cmfb.sp` | 0.5 pF sense capacitors, 0.2 pF refresh capacitors charged to vcm - cmref in p1, small switches of its own |
 | bias | `cells/bias.sp` | diode reference at ibias, cascoded copies, wide-swing PMOS reference with a start-up device, vcm from an rppd divider |
 | trimdac | `cells/trimdac.sp` | PMOS unit of 1.2 by 10 um, bit k as two halves of 2^k fingers, each bit steered by one inverter and a shared sign stage of four switches, one PMOS cascode per fold node, a common-mode return of 2.5 uA a node |
-| clkgen | `cells/clkgen.sp` | input buffer, cross-coupled NOR latch, rppd and cap_cmim delays for the gap and the early phases, a driver per output |
-| tgate | `cells/tgate.sp` | 4/0.45 um NMOS and 10/0.4 um PMOS, at most 1.22 kOhm at ss and 3.0 V |
+| clkgen | `cells/clkgen.sp` | input buffer, cross-coupled latch of two pass gates (a NOR each, with no series stack), rppd and cap_cmim delays for the gap and the early phases, a driver per output; gap 9.9, 7.7 and 13.2 ns at tt, ff_cold and ss_hot (`tests/test_clkgen.py`) |
+| tgate | `cells/tgate.sp` | 4/0.45 um NMOS and 10/0.4 um PMOS, at most 1.22 kOhm over 0.6 to 2.4 V at ss_hot (`tgate_ron`, one run) |
 
 The integrators (`netlists/integ1.sp`, `netlists/integ2.sp`) and the filter (`netlists/vasbq.sp`)
-are parent netlists of these cells. Device sizes cite the gm/ID point that they were taken from. The
+are parent netlists of these cells, and hold the estimated wire loads between them. The AC, noise,
+settling and clocked benches instantiate the parents' networks, so a change there reaches every
+bench. Device sizes cite the gm/ID point that they were taken from. The
 tables come from `make gmid` (`gmid/sweep.py`, ngspice sweeps of sg13_hv_nmos and sg13_hv_pmos at L
 of 0.5, 1, 2, 5 and 10 um) and `gmid/lookup.py`. `make plots` draws `doc/img/gmid_nmos.png` and
 `doc/img/gmid_pmos.png`.
+
+## Layout
+
+The OTA and its CMFB are drawn by `layout/ota.py` and `layout/cmfb.py` (gdstk, with the kit's
+PCells drawn one at a time by KLayout), and `make gds` writes `build/gds/ota.gds` and
+`build/gds/cmfb.gds`. The input pair is a common centroid (ABBA six times) with a dummy finger at
+each end, the fold sinks and the split loads are interdigitated, the fold nodes are routed
+symmetrically, and every device row sits in its own guard ring with substrate or well ties. Each port
+is labelled on metal in the top cell.
+
+| cell | area | wiring | drawn checks in CI |
+|---|---|---|---|
+| ota | 2376.9 um2 | 254.9 fF | DRC zero, LVS match, `dc_gain` alone 72.2 to 79.8 dB |
+| cmfb | 3430.0 um2 | 81.6 fF | DRC zero, LVS match, `pm_cmfb` alone 78.5 to 78.9 deg |
+
+![OTA layout](doc/img/ota_layout.png)
+
+![CMFB layout](doc/img/cmfb_layout.png)
+
+- `make rules` measures two of the kit's rules on both cells with `layout/rules.py`: LU.b (the
+  farthest N+ area outside a well reads 5.9 um from a tie in the OTA and 1.2 um in the CMFB, against
+  20 um) and the wide-line spacing of Metal1 to TopMetal2 (no violation). CI runs it, and its tests
+  use small cases made by `tests/cases/layout/cases.py`.
+- `make klvs` runs the kit's KLayout LVS deck on both cells. On 131279a both netlists match (one
+  run). Before that the OTA's tail was 112 um in the schematic and 12 fingers of 9.33 um as drawn,
+  which signoff's LVS accepts within 1% and KLayout's deck does not.
+- The filter's configuration simulates the OTA from Magic's netlist with its parallel fingers
+  merged (`make extracted`, `tools/fingers.py`), since the flat netlist's 98 devices against 13
+  made the clocked filter 1.7 times slower. The OTA's own configuration keeps the flat netlist.
+- The planted layout fault (`tests/faults/layout_fold_via.patch`, a missing via on a fold node) is
+  caught by LVS in `signoff/ota.toml`.
 
 ## Ports
 
@@ -124,28 +181,41 @@ The tests (`.ci/run` calls this after the sign-off run):
 
 `signoff` is a required tool. It runs every bench at the corners of `signoff/vasbq.limits.toml` and
 judges the figures, and only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means
-that every miss is on the list of open items, `signoff/pending`, which `.ci/run` prints. The trim on
-the clocked filter is a long run of its own, `make filtrim` (`long/filtrim.toml`), and is not part of
-CI.
+that every miss is on the list of open items, `signoff/pending`, which `.ci/run` prints. `.ci/run`
+builds the layouts and their merged extraction (`make extracted`), measures the layout rules
+(`make rules`), runs the three configurations in `signoff/` and then the tests.
+
+Other targets, outside CI:
+
+| target | what it runs |
+|---|---|
+| `make filtrim` | the filter trim at tt, both samples |
+| `make crossings` | the block benches at the crossings of the specification's ranges (`sweeps/crossings.toml`, results in `doc/crossings.md`) |
+| `make klvs` | the kit's KLayout LVS deck on both drawn cells |
+| `make layout-png` | the layout pictures in `doc/img/` |
 
 ## Simulation time
 
-Measured in the CI run of the results above, on 8 cores, from the times of each run's files:
+Every clocked run prints its solver attempts, time points a clock, Newton iterations a point and
+seconds a clock. In the CI run on 131279a (8 cores, every bench run side by side), every clocked
+bench ran at every corner on the first setting of its list, the trapezoidal rule at reltol 1e-3
+(reltol 1e-4 for `settle`), with no fallback. Times are from each run's printed figures and files:
 
 | what | time |
 |---|---|
-| whole filter (`response`, 230 clocks), ngspice's defaults | 2.7 s a clock at ss_hot (10.4 min), the one corner where the defaults ran through; the other four stalled after 4 to 218 s |
-| whole filter, gear at reltol 1e-4 after a stall | 7.0 to 8.0 s a clock (26.9 to 30.6 min) at tt, ss_cold, ff_cold and ff_hot |
-| start-up bench (`startup`, 62 clocks) | 3.0 to 4.0 s a clock with the defaults at tt, ss_cold and ss_hot, 7.8 to 8.3 s with gear at ff_cold and ff_hot |
-| settling bench (`settle`, 20 clocks at steps of 1 ns at most) | 209 to 244 s a corner |
-| trim bench (`trim`), a mismatch sample | 16 ngspice DC runs, 19 to 46 s a sample (median 28 s), 90 samples |
-| filter trim on the clocked filter (`make filtrim`) | about 9 s a clock with gear at reltol 3e-4 with the earlier cells, beside CI; about 1370 clocks a sample |
-| `.ci/run` wall time | 43.0 min, of which `signoff run` 42.4 min (47.4 and 46.6 min in a second clean-clone run, on 64282aa, with the same figures) |
+| whole filter, `response` at tt alone on an idle machine (one run, after CI) | 1.93 s a clock, 570 points a clock, 3.0 iterations a point |
+| whole filter (`response`, 230 clocks) | 2.16 to 2.23 s a clock, 552 to 570 points a clock, 2.9 to 3.0 iterations a point; 8.3 to 8.6 min a corner |
+| start-up bench (`startup`, 62 clocks) | 2.09 to 2.24 s a clock; 130 to 140 s a corner |
+| settling bench (`settle`, 29 us at steps of 1 ns at most) | 5.0 to 5.3 s a microsecond, 1470 to 1532 points; 145 to 154 s a corner |
+| filter trim (`filtrim`, both samples at tt) | 356 clocks a sample at 2.20 and 2.23 s a clock; 13.1 and 13.3 min |
+| trim bench (`trim`), a mismatch sample | 17 to 35 s, 90 samples |
+| `signoff run signoff/vasbq.toml` beside the two block configurations | 18.8 min |
+| `.ci/run` up to the end of the sign-off runs | 18.9 min (the tests then take about 2 min) |
 
-CI is over the 30 minutes that it aims at (listed in `signoff/pending`). The responses start about
-6 minutes into the run, after the trim samples, and the fallback at reltol 1e-4 then needs up to
-31 minutes for the 230 clocks. The run before the present clock generator, DAC steering and response
-window took 100.5 minutes, 13.3 s a clock with gear for 350 clocks (see `doc/failures.md`).
+The filter trim starts once the 90 trim samples have taken their turn on the cores, about 4 minutes
+into the run, and sets the run time. Before the clock generator's latch and the breakpoints, CI took
+43 to 48 min, with the response on gear at reltol 1e-4 at four corners of five (see
+`doc/failures.md`).
 
 ## Notes
 
@@ -153,9 +223,10 @@ window took 100.5 minutes, 13.3 s a clock with gear for 350 clocks (see `doc/fai
   standard cells are 1.2 V cells. The stock OpenROAD flow therefore has nothing to implement here.
 - The sg13_hv model card states a maximum drain-source voltage of 3.3 V, while the specification's
   supply reaches 3.6 V at the ff corners.
-- The clocked benches start with uic from a 100 ns supply ramp, set rshunt to 1 TOhm and run through
-  `measure/clocked.py`, which repeats a run that stalls (timestep too small) with the next of a short
-  list of solver settings and keeps every attempt's log (see `doc/failures.md`).
+- The clocked benches start with uic from a 100 ns supply ramp, set rshunt to 1 TOhm, include the
+  solver breakpoints of `benches/breakpoints.inc` (sources that connect to nothing of the filter),
+  and run through `measure/clocked.py`, which repeats a run that stalls (timestep too small) with the
+  next of a short list of solver settings and keeps every attempt's log (see `doc/failures.md`).
 - The response is read from 30 us, while the start-up transient still decays. The fit takes the
   tones and one decaying pole pair together, and it fails on a residual above 5e-4 of the smallest
   tone, an ill-conditioned window or a pole at the edge of its search range.

@@ -69,6 +69,10 @@ Each note gives what failed, the cause and the fix. Runs are named by bench and 
     corner in 40 us (diagnostic model), and the full 230 us at every corner (see the README for the
     run time). A slower clock buffer (2 um channels) left 128 huge iterates at ff_cold, and trtol 3
     or reltol 5e-4 left 66 and 138.
+- The NOR latch was not run with the final comb, so the gate change is not shown to be needed on its
+  own. The comb also moves figures that depend on step size: the generator's gap at ff_cold read
+  7.12 ns (trapezoidal) without it and 7.72 ns with it, as at 0.05 ns steps, so figures from before
+  and after the comb are not compared.
 - The fallback settings stay in `measure/clocked.py` and the filter trim, and every clocked run prints
   its solver attempts, time points a clock, Newton iterations a point and seconds a clock.
 
@@ -113,8 +117,8 @@ Each note gives what failed, the cause and the fix. Runs are named by bench and 
   230 clocks each). `response` reads its 200 us window from 30 us and fits the decaying pole pair of
   the start-up transient together with the tones (`measure/response.py`), which cut the run from 350
   to 230 clocks. A plain transform of the same window would still hold the transient.
-- Still open: CI is over 30 minutes while the trapezoidal rule stalls, because the fallback at
-  reltol 1e-4 sets the run time (see above and the README).
+- The stalls have since been cured (see the transient stalls above), so the clocked benches run on
+  the trapezoidal rule at reltol 1e-3. The README's simulation time table has the present figures.
 
 ## OTA output common mode off by 45 mV in one clock phase
 - Seen in `startup` at tt: OTA2's output common mode sat 45 mV below vcm at the end of p1 and OTA1's
@@ -154,3 +158,23 @@ Each note gives what failed, the cause and the fix. Runs are named by bench and 
   the save of the two outputs, so ngspice kept every node of the filter.
 - Fix: the stops are deleted by number, and each step checks that the save is still listed (a test
   with a stand-in session covers both). The same run now holds about 40 MB.
+
+## Clocked filter slower on the drawn OTA
+- Seen in the filter trim at tt once the OTA's layout key was set: 3.2 s a clock on Magic's netlist,
+  against 1.9 s a clock for `response` at ff_cold on the merged netlist below (both runs beside four
+  to six other simulations, from each run's printed `seconds_per_clock`).
+- Cause: Magic writes each finger as a device, so each OTA holds 98 PSP devices instead of 13, and
+  device evaluation takes about 80% of a transient's time.
+- Fix: `make extracted` merges the parallel fingers of Magic's netlist (`tools/fingers.py`: same
+  model, length and nets, widths, junction areas and perimeters summed, wiring capacitors kept), and
+  the filter's configuration simulates that netlist. The OTA's own configuration keeps Magic's flat
+  netlist for its row.
+
+## Planted DAC sign fault reported as not caught
+- Seen in the clean-clone CI run on 131279a: the planted sign swap of the DAC was reported as not
+  caught, since no item of `trim_range` went from pass to fail.
+- Cause: the DAC bench now fails on any step of zero or below, so with every step negative it stops
+  and gives the row no value, and signoff counts a run that gives no value as a crash, not a catch.
+- Fix: the fault runs `tests/test_dac_monotonic.py` on the patched copy, which runs the same bench at
+  tt from the schematics and fails with the bench's "not positive" errors. `signoff run --only
+  faults` then passed it.
