@@ -21,7 +21,7 @@ class FakeReader:
 @pytest.fixture
 def bench(tmp_path, monkeypatch):
     monkeypatch.setattr(tracking, "Reader", FakeReader)
-    monkeypatch.setattr(tracking, "environment", lambda: (tmp_path, "header", "netlist", 3.3, ""))
+    monkeypatch.setattr(tracking, "signoff_environment", lambda: (tmp_path, "header", "netlist", 3.3, ""))
     return monkeypatch
 
 
@@ -40,7 +40,7 @@ def test_trim_voltages_and_their_change(bench, capsys):
 
 
 def test_seeded_run_fails(bench):
-    bench.setattr(tracking, "environment", lambda: ("folder", "header", "netlist", 3.3, "4"))
+    bench.setattr(tracking, "signoff_environment", lambda: ("folder", "header", "netlist", 3.3, "4"))
     with pytest.raises(SimulationError, match="nominal"):
         tracking.main()
 

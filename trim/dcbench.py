@@ -1,4 +1,5 @@
 import math
+import os
 import re
 import subprocess
 from pathlib import Path
@@ -146,6 +147,26 @@ ERRORS = re.compile(
 class SimulationError(RuntimeError):
     pass
 
+
+
+def signoff_environment():
+    """Run folder, header, netlist, supply and seed that signoff gives a command bench."""
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_SEED", "SIGNOFF_VDD")
+    missing = [name for name in names if name not in os.environ]
+    if missing:
+        raise SimulationError(f"{', '.join(missing)} not set: run this bench through signoff")
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not Path(os.environ[name]).is_file():
+            raise SimulationError(f"{name} names no file: {os.environ[name]}")
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except ValueError:
+        raise SimulationError("SIGNOFF_VDD must be a number") from None
+    seed = os.environ["SIGNOFF_SEED"].strip()
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    if seed and "_mismatch" not in header:
+        raise SimulationError(f"seed {seed} is set, but the header loads no mismatch models")
+    return Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd, seed
 
 def defines(text, cell):
     return bool(re.search(rf"(?im)^\s*\.subckt\s+{cell}\s", text))

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .dcbench import ERRORS, NUMBER, SimulationError
+from .dcbench import ERRORS, NUMBER, SimulationError, signoff_environment
 from .search import TrimError, code_bits, trim_search
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -169,23 +169,7 @@ def deck_text(header, netlist, setting=SETTINGS[0]):
     return deck
 
 
-def environment():
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_SEED", "SIGNOFF_VDD")
-    missing = [name for name in names if name not in os.environ]
-    if missing:
-        raise SimulationError(f"{', '.join(missing)} not set: run this bench through signoff")
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if not Path(os.environ[name]).is_file():
-            raise SimulationError(f"{name} names no file: {os.environ[name]}")
-    try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except ValueError:
-        raise SimulationError("SIGNOFF_VDD must be a number") from None
-    seed = os.environ["SIGNOFF_SEED"].strip()
-    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    if seed and "_mismatch" not in header:
-        raise SimulationError(f"seed {seed} is set, but the header loads no mismatch models")
-    return Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd, seed
+environment = signoff_environment
 
 
 def usage(reply):

@@ -1,9 +1,8 @@
 import os
 import sys
 import time
-from pathlib import Path
 
-from .dcbench import Reader, SimulationError, drift
+from .dcbench import Reader, SimulationError, drift, signoff_environment
 from .search import TrimError, trim_search
 
 TRIM_TEMP = 27.0
@@ -13,24 +12,15 @@ CARRIES = (16, 32)  # magnitudes where the most bits change at once
 
 
 def environment():
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_SEED", "SIGNOFF_TEMP", "SIGNOFF_VDD")
-    missing = [name for name in names if name not in os.environ]
-    if missing:
-        raise SimulationError(f"{', '.join(missing)} not set: run this bench through signoff")
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if not Path(os.environ[name]).is_file():
-            raise SimulationError(f"{name} names no file: {os.environ[name]}")
+    if "SIGNOFF_TEMP" not in os.environ:
+        raise SimulationError("SIGNOFF_TEMP not set: run this bench through signoff")
     try:
-        temp, vdd = float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"])
+        temp = float(os.environ["SIGNOFF_TEMP"])
     except ValueError:
-        raise SimulationError("SIGNOFF_TEMP and SIGNOFF_VDD must be numbers") from None
+        raise SimulationError("SIGNOFF_TEMP must be a number") from None
     if abs(temp - TRIM_TEMP) > 1e-6:
         raise SimulationError(f"the trim is made at {TRIM_TEMP:g} C, and this run is at {temp:g} C")
-    seed = os.environ["SIGNOFF_SEED"].strip()
-    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    if seed and "_mismatch" not in header:
-        raise SimulationError(f"seed {seed} is set, but the header loads no mismatch models")
-    return Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd, seed
+    return signoff_environment()
 
 
 def carry_steps(read, reads, code):

@@ -1,14 +1,13 @@
 import sys
 
-from .dcbench import Reader, SimulationError
-from .ota_bench import environment
+from .dcbench import Reader, SimulationError, signoff_environment
 
 CODES = (15, 30, 45)
 TEMPS = {-40.0: "cold", 27.0: "room", 125.0: "hot"}
 
 
 def main():
-    folder, header, netlist, vdd, seed = environment()
+    folder, header, netlist, vdd, seed = signoff_environment()
     if seed:
         raise SimulationError(f"the tracking run takes the nominal circuit, and seed {seed} is set")
     reader = Reader(folder, header, netlist, vdd)
