@@ -32,9 +32,9 @@ The OTAs and their CMFBs are simulated from their drawn layouts, extracted with 
 (OTA 254.9 fF and CMFB 81.6 fF of wiring), and the bias cell, DAC, clock generator and switches from
 their schematics. So every filter figure below is "extracted OTA and CMFB" and the rest schematic;
 signoff labels such mixed runs "met on the schematic". "CI" is the clean-clone run of `.ci/run` on
-commit 131279a, every corner and 30 seeds where a row asks for them. Its rows were as below, and
-its planted DAC fault was reported as not caught, because the DAC bench now stops on a negative step
-(the fault has since been aimed at the test of the same steps, see below). The limits are the
+commit 0156e39, every corner and 30 seeds where a row asks for them: vasbq SIGNOFF OPEN with only
+the rows of `signoff/pending` open, the OTA and the CMFB SIGNOFF PASS, and 297 tests passed. An
+earlier clean-clone run on 131279a, with the same cells, read every row the same. The limits are the
 specification's.
 
 | row | limit | worst figure | where | run | from |
@@ -197,22 +197,22 @@ Other targets, outside CI:
 ## Simulation time
 
 Every clocked run prints its solver attempts, time points a clock, Newton iterations a point and
-seconds a clock. In the CI run on 131279a (8 cores, every bench run side by side), every clocked
-bench ran at every corner on the first setting of its list, the trapezoidal rule at reltol 1e-3
-(reltol 1e-4 for `settle`), with no fallback. Times are from each run's printed figures and files:
+seconds a clock. In CI (0156e39, 8 cores, every bench run side by side) every clocked bench ran at
+every corner on the first setting of its list, the trapezoidal rule at reltol 1e-3 (reltol 1e-4 for
+`settle`), with no fallback. Times are from each run's printed figures and files:
 
 | what | time |
 |---|---|
-| whole filter, `response` at tt alone on an idle machine (one run, after CI) | 1.93 s a clock, 570 points a clock, 3.0 iterations a point |
-| whole filter (`response`, 230 clocks) | 2.16 to 2.23 s a clock, 552 to 570 points a clock, 2.9 to 3.0 iterations a point; 8.3 to 8.6 min a corner |
-| start-up bench (`startup`, 62 clocks) | 2.09 to 2.24 s a clock; 130 to 140 s a corner |
-| settling bench (`settle`, 29 us at steps of 1 ns at most) | 5.0 to 5.3 s a microsecond, 1470 to 1532 points; 145 to 154 s a corner |
-| filter trim (`filtrim`, both samples at tt) | 356 clocks a sample at 2.20 and 2.23 s a clock; 13.1 and 13.3 min |
-| trim bench (`trim`), a mismatch sample | 17 to 35 s, 90 samples |
-| `signoff run signoff/vasbq.toml` beside the two block configurations | 18.8 min |
-| `.ci/run` up to the end of the sign-off runs | 18.9 min (the tests then take about 2 min) |
+| whole filter (`response`, 230 clocks) | 1.82 to 1.93 s a clock, 552 to 570 points a clock, 2.9 to 3.0 iterations a point; 7.0 to 7.4 min a corner |
+| whole filter, `response` at tt alone on an idle machine (`signoff sim`, one run) | 1.93 s a clock |
+| start-up bench (`startup`, 62 clocks) | 1.84 to 1.93 s a clock; 114 to 120 s a corner |
+| settling bench (`settle`, 29 us at steps of 1 ns at most) | 4.2 to 4.5 s a microsecond, 1470 to 1532 points; 122 to 130 s a corner |
+| filter trim (`filtrim`, both samples at tt) | 356 clocks a sample at 1.86 and 1.88 s a clock; 11.0 and 11.2 min |
+| trim bench (`trim`), a mismatch sample | 15 to 25 s, 90 samples |
+| `signoff run` of the filter beside the OTA's and the CMFB's | 16.8 min |
+| `.ci/run` in all, with the tests | 18.2 min |
 
-The filter trim starts once the 90 trim samples have taken their turn on the cores, about 4 minutes
+The filter trim starts once the 90 trim samples have taken their turn on the cores, about 3 minutes
 into the run, and sets the run time. Before the clock generator's latch and the breakpoints, CI took
 43 to 48 min, with the response on gear at reltol 1e-4 at four corners of five (see
 `doc/failures.md`).
