@@ -1,4 +1,4 @@
-.subckt bias ibias vbn vbcn vbp vbcp cmref idac vcm vdd vss
+.subckt bias ibias vbn vbcn vbp vbcp cmref vbn2 vbp2 cmref2 idac vcm vdd vss
 
 * NMOS REFERENCE
 * a plain diode, because a cascoded one has no path for ibias until vbcn is up; densities follow the fold sinks
@@ -42,6 +42,24 @@ xmnb4 nb4 ibias vss vss sg13_hv_nmos w=15.4u l=2u ng=2
 xmnc4 cmref vbcn nb4 vss sg13_hv_nmos w=10.7u l=1u ng=2
 xmpc4 cmref vbcp pc4 vdd sg13_hv_pmos w=18.7u l=0.5u ng=2
 xmpb4 pc4 cmref vdd vdd sg13_hv_pmos w=28u l=2u ng=4
+
+* OTA2 REFERENCES
+* The second integrator runs its OTA at 1.25 times the first one's current, for settling margin at
+* ss_hot. OTA1 keeps the ratio to the bench current that the trim DAC's step is sized on.
+xmnb7 nb7 ibias vss vss sg13_hv_nmos w=19.25u l=2u ng=5 $ 1.25 x xmnb2
+xmnc7 vbp2 vbcn nb7 vss sg13_hv_nmos w=13.4u l=1u ng=2
+xmpc7 vbp2 vbcp pc7 vdd sg13_hv_pmos w=18.7u l=0.5u ng=2
+xmpb7 pc7 vbp2 vdd vdd sg13_hv_pmos w=28u l=2u ng=4 $ as xmpb2, so the tail and loads copy 1.25 x
+xmpb8 pc8 vbp2 vdd vdd sg13_hv_pmos w=28u l=2u ng=4
+xmpc8 vbn2 vbcp pc8 vdd sg13_hv_pmos w=18.7u l=0.5u ng=2
+xmnv2 vbn2 vbn2 vss vss sg13_hv_nmos w=15.4u l=2u ng=2 $ as xmnv at 1.25 x its current
+xmnb9 nb9 ibias vss vss sg13_hv_nmos w=19.25u l=2u ng=5
+xmnc9 cmref2 vbcn nb9 vss sg13_hv_nmos w=13.4u l=1u ng=2
+xmpc9 cmref2 vbcp pc9 vdd sg13_hv_pmos w=18.7u l=0.5u ng=2
+xmpb9 pc9 cmref2 vdd vdd sg13_hv_pmos w=28u l=2u ng=4
+xcvbn2 vbn2 vss cap_cmim w=26u l=26u
+xcvbp2 vdd vbp2 cap_cmim w=36u l=36u
+xccmref2 vdd cmref2 cap_cmim w=36u l=36u
 
 * DAC REFERENCE
 * a quarter of the bench current, sunk from the DAC's diode
