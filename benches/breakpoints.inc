@@ -1,27 +1,23 @@
 * SOLVER BREAKPOINTS
-* Unconnected sources whose corners give the transient a time point every 0.5 ns for 4 ns after each
-* 500 ns clock edge, where the generator's input buffers switch, then every 2 ns up to 46 ns, where
+* Unconnected sources whose corners give the transient a time point every 0.5 ns for 2 ns after each
+* 500 ns clock edge, where the generator's input buffers switch, then every 2 ns up to 38 ns, where
 * its phases switch at every corner (8 to 36 ns after the clock input's edge), and every 1 ns over
 * the first 200 ns (the supply ramp and the bias start-up). The kit's MOS model limits no Newton
 * step, and a long trapezoidal step across a fast edge in the generator stalls the solver on a NaN
 * (Design failures, "Transient stalls"). Each source drives only its own 1 MOhm load, and its period
 * is the half clock, so the comb follows both clock edges.
 vbpfine0 bpfine0 0 pulse(0 1 0n 0.5n 0.5n 0.5n 500n)
-vbpfine1 bpfine1 0 pulse(0 1 2n 0.5n 0.5n 0.5n 500n)
 rbpfine0 bpfine0 0 1meg
-rbpfine1 bpfine1 0 1meg
 vbp0 bp0 0 pulse(0 1 0n 2n 2n 2n 500n)
 vbp1 bp1 0 pulse(0 1 8n 2n 2n 2n 500n)
 vbp2 bp2 0 pulse(0 1 16n 2n 2n 2n 500n)
 vbp3 bp3 0 pulse(0 1 24n 2n 2n 2n 500n)
 vbp4 bp4 0 pulse(0 1 32n 2n 2n 2n 500n)
-vbp5 bp5 0 pulse(0 1 40n 2n 2n 2n 500n)
 rbp0 bp0 0 1meg
 rbp1 bp1 0 1meg
 rbp2 bp2 0 1meg
 rbp3 bp3 0 1meg
 rbp4 bp4 0 1meg
-rbp5 bp5 0 1meg
 vbpramp bpramp 0 pwl(0n 0 1n 1 2n 0 3n 1 4n 0 5n 1 6n 0 7n 1 8n 0 9n 1 10n 0 11n 1
 + 12n 0 13n 1 14n 0 15n 1 16n 0 17n 1 18n 0 19n 1 20n 0 21n 1 22n 0 23n 1
 + 24n 0 25n 1 26n 0 27n 1 28n 0 29n 1 30n 0 31n 1 32n 0 33n 1 34n 0 35n 1

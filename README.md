@@ -32,27 +32,26 @@ The OTAs and their CMFBs are simulated from their drawn layouts, extracted with 
 (OTA 254.9 fF and CMFB 81.6 fF of wiring), and the bias cell, DAC, clock generator and switches from
 their schematics. So every filter figure below is "extracted OTA and CMFB" and the rest schematic;
 signoff labels such mixed runs "met on the schematic". "CI" is the clean-clone run of `.ci/run` on
-commit 0156e39, every corner and 30 seeds where a row asks for them: vasbq SIGNOFF OPEN with only
-the rows of `signoff/pending` open, the OTA and the CMFB SIGNOFF PASS, and 297 tests passed. An
-earlier clean-clone run on 131279a, with the same cells, read every row the same. The limits are the
-specification's.
+commit 543dca4, every corner and 30 seeds where a row asks for them: vasbq SIGNOFF OPEN with only
+the rows of `signoff/pending` open, the OTA and the CMFB SIGNOFF PASS, and 297 tests passed. The
+limits are the specification's.
 
 | row | limit | worst figure | where | run | from |
 |---|---|---|---|---|---|
-| OTA offset after trim at 27 C, 30 seeds | 0.3 mV | 0.098 mV | tt, seed 22 | CI | extracted OTA |
-| drift of the trimmed offset, -40 to 125 C | 3 mV | 2.02 mV | ff_hot, seed 19 | CI | extracted OTA |
+| OTA offset after trim at 27 C, 30 seeds | 0.3 mV | 0.091 mV | ff_hot, seed 30 | CI | extracted OTA |
+| drift of the trimmed offset, -40 to 125 C | 3 mV | 1.68 mV | ff_hot, seed 6 | CI | extracted OTA |
 | largest trim step | 0.2 mV | 0.1992 mV | ss_cold, 27 C | CI | extracted OTA |
 | smaller full-scale trim offset | 12 mV | 12.13 mV | ff_hot, 27 C | CI | extracted OTA |
-| filter offset after trim, both samples | 0.5 mV | 0.179 mV | tt, sample 1 (code +3; 0.178 mV at code -3 for sample 2) | CI | extracted OTA and CMFB |
-| OTA DC gain | 70 dB | 77.9 dB | ss_hot | CI | extracted OTA |
-| fold pole over unity-gain frequency | 3 | 3.42 | ff_cold | CI | extracted OTA |
-| OTA phase margin | 60 deg | 69.5 deg | ff_cold | CI | extracted OTA |
-| CMFB phase margin | 60 deg | 81.1 deg | ff_cold | CI | extracted OTA and CMFB |
-| integrator settling to 0.05% | 200 ns | 176.5 ns | ss_hot (101 to 177 ns over the five corners) | CI | extracted OTA and CMFB |
-| start-up of both output common modes | 50 us | 12.5 us | ss_hot (6.5 to 12.5 us over the five corners) | CI | extracted OTA and CMFB |
+| filter offset after trim, both samples | 0.5 mV | 0.059 mV | tt, sample 1 (code -5; 0.042 mV at code 0 for sample 2) | CI | extracted OTA and CMFB |
+| OTA DC gain | 70 dB | 75.7 dB | ss_hot, OTA2 in p2 | CI | extracted OTA |
+| fold pole over unity-gain frequency | 3 | 3.30 | ff_cold, OTA2 holding, no port load | CI | extracted OTA |
+| OTA phase margin | 60 deg | 68.8 deg | ff_cold, OTA2 holding, no port load | CI | extracted OTA |
+| CMFB phase margin | 60 deg | 81.1 deg | ff_cold, OTA1 holding | CI | extracted OTA and CMFB |
+| integrator settling to 0.05% | 200 ns | 157.0 ns | ss_hot, OTA1 (85 to 157 ns over the five corners; OTA2 149 ns at ss_hot) | CI | extracted OTA and CMFB |
+| start-up of both output common modes | 50 us | 13.5 us | ss_hot (1.5 to 13.5 us over the five corners) | CI | extracted OTA and CMFB |
 | response deviation at typical | 0.25 dB | 0.0193 dB | tt, at 20 kHz | CI | extracted OTA and CMFB |
-| response deviation at every corner | 0.25 dB | 0.0215 dB | ss_cold (0.0186 to 0.0215 dB over the five corners, always at 20 kHz) | CI | extracted OTA and CMFB |
-| supply current at typical | 500 uA | 235.2 uA | tt (225 to 247 uA over the five corners) | CI | extracted OTA and CMFB |
+| response deviation at every corner | 0.25 dB | 0.0213 dB | ss_cold (0.0182 to 0.0213 dB over the five corners, always at 20 kHz) | CI | extracted OTA and CMFB |
+| supply current at typical | 500 uA | 287.9 uA | tt (277 to 300 uA over the five corners) | CI | extracted OTA and CMFB |
 | model against transistors | 1 %FS | not built | | | open |
 | clock generator model bench and reset test | 0 | not built | | | open |
 | in-band input noise (stretch, estimate) | 40 uVrms | 41.2 uVrms, a miss | ff_hot (28.9 to 41.2 uVrms) | CI | extracted OTA, estimate |
@@ -67,9 +66,13 @@ hot corners.
 
 The response bench judges the complex gain of each tone against the target, so a phase error or a
 swapped differential sign counts as a deviation (0.08 to 0.10 deg of phase at 20 kHz in CI). It also
-fits the pole pair of the sampled output (bilinear map): 9.99 to 10.06 kHz with a Q of 0.706 to
+fits the pole pair of the sampled output (bilinear map): 9.99 to 10.07 kHz with a Q of 0.706 to
 0.708 over the five corners. Settling is judged against the value at the end of a 5.5 us phase, and
-the error left at the normal phase end was at most 0.0007% of the step (ff_hot).
+the error left at the normal phase end was at most 0.0006% of the step (ss_cold).
+
+OTA2 runs at 1.25 times OTA1's current (50 uA of tail), from references of its own in the bias cell,
+which took its settling at ss_hot from 176.5 to 148.7 ns (CI on 0156e39 and on 543dca4). OTA1 keeps
+the ratio to the bench current that the trim DAC's step is sized on.
 
 ### Trim window at 27 C
 
@@ -85,8 +88,8 @@ tuning. CI with the final cells and the drawn OTA:
 All three meet both rows, with margins of 0.4% on the step at ss_cold and 1.1% on the range at
 ff_hot. A first cut with 64 reference fingers gave 11.94 mV of range at ff_hot, a miss, and 63
 fingers meet both. Every step is positive (the bench fails on a step of zero or below). With
-mismatch the steps across the carries spread: over the 90 samples of `trim` in CI, 0.168 to
-0.234 mV across 15/16 and 0.145 to 0.236 mV across 31/32.
+mismatch the steps across the carries spread: over the 90 samples of `trim` in CI, 0.152 to
+0.229 mV across 15/16 and 0.142 to 0.243 mV across 31/32.
 
 The trim voltage follows the pair's current and not its gm. The `tracking` bench (nominal circuit,
 the trim bench's DC reader) reads 2.43, 2.91 and 3.72 mV at code +15 and 4.86, 5.83 and 7.45 mV at
@@ -104,16 +107,16 @@ the pole pair of the sampled output, with the response bench's pole) to 24 clock
 than 0.01 mV RMS, or whose transient could still move the constant by more than 0.02 mV, fails or
 takes another window. `tests/test_filter_bench.py` checks the read error on a synthetic filter at
 the corners of the pole spread (10.00 to 10.05 kHz, Q 0.706 to 0.707). In CI the two samples read
--0.96 and +1.01 mV at code 0 and trimmed to +0.179 mV at code +3 and -0.178 mV at code -3, about
-0.38 mV a code at the filter input, in 356 clocks each on the trapezoidal rule.
++1.91 and +0.04 mV at code 0 and trimmed to -0.059 mV at code -5 and +0.042 mV at code 0, about
+0.38 mV a code at the filter input, in 356 and 322 clocks on the trapezoidal rule.
 
 ## Blocks
 
 | cell | file | first cut |
 |---|---|---|
-| ota | `cells/ota.sp` | folded cascode, PMOS pair at gm/ID 20 (L 0.5 um, 20 uA a side) with its n-well on the common source, NMOS fold sinks and cascodes, split PMOS loads of which half is driven by cmc |
+| ota | `cells/ota.sp` | folded cascode, PMOS pair at gm/ID 20 in OTA1 (L 0.5 um, 20 uA a side; 25 uA in OTA2) with its n-well on the common source, NMOS fold sinks and cascodes, split PMOS loads of which half is driven by cmc |
 | cmfb | `cells/cmfb.sp` | 0.5 pF sense capacitors, 0.2 pF refresh capacitors charged to vcm - cmref in p1, small switches of its own |
-| bias | `cells/bias.sp` | diode reference at ibias, cascoded copies, wide-swing PMOS reference with a start-up device, vcm from an rppd divider |
+| bias | `cells/bias.sp` | diode reference at ibias, cascoded copies, wide-swing PMOS reference with a start-up device, vcm from an rppd divider, and OTA2's references at 1.25 times OTA1's current |
 | trimdac | `cells/trimdac.sp` | PMOS unit of 1.2 by 10 um, bit k as two halves of 2^k fingers, each bit steered by one inverter and a shared sign stage of four switches, one PMOS cascode per fold node, a common-mode return of 2.5 uA a node |
 | clkgen | `cells/clkgen.sp` | input buffer, cross-coupled latch of two pass gates (a NOR each, with no series stack), rppd and cap_cmim delays for the gap and the early phases, a driver per output; gap 9.9, 7.7 and 13.2 ns at tt, ff_cold and ss_hot (`tests/test_clkgen.py`) |
 | tgate | `cells/tgate.sp` | 4/0.45 um NMOS and 10/0.4 um PMOS, at most 1.22 kOhm over 0.6 to 2.4 V at ss_hot (`tgate_ron`, one run) |
@@ -197,25 +200,26 @@ Other targets, outside CI:
 ## Simulation time
 
 Every clocked run prints its solver attempts, time points a clock, Newton iterations a point and
-seconds a clock. In CI (0156e39, 8 cores, every bench run side by side) every clocked bench ran at
+seconds a clock. In CI (543dca4, 8 cores, every bench run side by side) every clocked bench ran at
 every corner on the first setting of its list, the trapezoidal rule at reltol 1e-3 (reltol 1e-4 for
 `settle`), with no fallback. Times are from each run's printed figures and files:
 
 | what | time |
 |---|---|
-| whole filter (`response`, 230 clocks) | 1.82 to 1.93 s a clock, 552 to 570 points a clock, 2.9 to 3.0 iterations a point; 7.0 to 7.4 min a corner |
-| whole filter, `response` at tt alone on an idle machine (`signoff sim`, one run) | 1.93 s a clock |
-| start-up bench (`startup`, 62 clocks) | 1.84 to 1.93 s a clock; 114 to 120 s a corner |
-| settling bench (`settle`, 29 us at steps of 1 ns at most) | 4.2 to 4.5 s a microsecond, 1470 to 1532 points; 122 to 130 s a corner |
-| filter trim (`filtrim`, both samples at tt) | 356 clocks a sample at 1.86 and 1.88 s a clock; 11.0 and 11.2 min |
-| trim bench (`trim`), a mismatch sample | 15 to 25 s, 90 samples |
-| `signoff run` of the filter beside the OTA's and the CMFB's | 16.8 min |
-| `.ci/run` in all, with the tests | 18.2 min |
+| whole filter (`response`, 230 clocks) | 2.08 to 2.26 s a clock, 552 to 571 points a clock, 2.9 to 3.0 iterations a point; 8.0 to 8.7 min a corner |
+| whole filter, `response` at tt alone on an idle machine (`signoff sim`, one run) | IDLE_FIGURE |
+| start-up bench (`startup`, 62 clocks) | 2.03 to 2.24 s a clock; 126 to 139 s a corner |
+| settling bench (`settle`, 29 us at steps of 1 ns at most) | 4.8 to 5.0 s a microsecond, 1471 to 1533 points; 139 to 144 s a corner |
+| filter trim (`filtrim`, both samples at tt) | 356 and 322 clocks at 2.17 s a clock; 12.9 and 11.7 min |
+| trim bench (`trim`), a mismatch sample | 16 to 38 s, 90 samples |
+| `signoff run` of the filter beside the OTA's and the CMFB's | 20.2 min |
+| `.ci/run` in all, with the tests | 22.2 min |
 
-The filter trim starts once the 90 trim samples have taken their turn on the cores, about 3 minutes
-into the run, and sets the run time. Before the clock generator's latch and the breakpoints, CI took
-43 to 48 min, with the response on gear at reltol 1e-4 at four corners of five (see
-`doc/failures.md`).
+The filter trim starts once the 90 trim samples have taken their turn on the cores, about 4 minutes
+into the run, and sets the run time. The same cells before OTA2's bias change ran at 1.82 to 1.93 s a
+clock in the clean-clone run on 0156e39 (18.2 min in all), so these figures move by about 15% with
+the machine's other load. Before the clock generator's latch and the breakpoints, CI took 43 to
+48 min, with the response on gear at reltol 1e-4 at four corners of five (see `doc/failures.md`).
 
 ## Notes
 

@@ -57,8 +57,8 @@ Each note gives what failed, the cause and the fix. Runs are named by bench and 
 - Fix, in two parts. The latch's NORs are pass gates with no series stack (`cells/clkgen.sp`; gap
   9.9, 7.7 and 13.2 ns at tt, ff_cold and ss_hot against 9.3, 7.4 and 12.2 ns before, from
   `tests/test_clkgen.py`'s deck), and every clocked bench includes `benches/breakpoints.inc`:
-  unconnected pulse sources whose corners fall every 0.5 ns for 4 ns after each clock edge, every
-  2 ns up to 46 ns, and every 1 ns over the first 200 ns. Diagnostic runs of the response deck
+  unconnected pulse sources whose corners fall every 0.5 ns for 2 ns after each clock edge, every
+  2 ns up to 38 ns, and every 1 ns over the first 200 ns. Diagnostic runs of the response deck
   (trapezoidal at reltol 1e-3, steps of 5 ns at most, five corners run side by side):
   - NOR latch, comb of 2 ns teeth to 40 ns: two stalls in ten 40 us runs.
   - Pass-gate latch without a comb: eight stalls in ten 40 us runs, at 0.5 to 14 us.
@@ -68,7 +68,11 @@ Each note gives what failed, the cause and the fix. Runs are named by bench and 
   - Pass-gate latch, 2 ns comb and 0.5 ns teeth for 4 ns after each edge: no huge iterate at any
     corner in 40 us (diagnostic model), and the full 230 us at every corner (see the README for the
     run time). A slower clock buffer (2 um channels) left 128 huge iterates at ff_cold, and trtol 3
-    or reltol 5e-4 left 66 and 138.
+    or reltol 5e-4 left 66 and 138. This comb ran every clocked bench at every corner on the first
+    setting in two clean-clone CI runs (0156e39 and 543dca4).
+  - The final comb, 0.5 ns teeth for 2 ns and 2 ns teeth to 38 ns: no huge iterate at any corner in
+    40 us (diagnostic model), the full 230 us response at every corner and the start-up at ff_cold
+    on the first setting (one run each), with 499 to 518 points a clock against 552 to 571.
 - The NOR latch was not run with the final comb, so the gate change is not shown to be needed on its
   own. The comb also moves figures that depend on step size: the generator's gap at ff_cold read
   7.12 ns (trapezoidal) without it and 7.72 ns with it, as at 0.05 ns steps, so figures from before
