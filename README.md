@@ -32,7 +32,7 @@ The OTAs and their CMFBs are simulated from their drawn layouts, extracted with 
 (OTA 254.9 fF and CMFB 81.6 fF of wiring), and the bias cell, DAC, clock generator and switches from
 their schematics. So every filter figure below is "extracted OTA and CMFB" and the rest schematic;
 signoff labels such mixed runs "met on the schematic". "CI" is the clean-clone run of `.ci/run` on
-commit 543dca4, every corner and 30 seeds where a row asks for them: vasbq SIGNOFF OPEN with only
+commit 1e8f670, every corner and 30 seeds where a row asks for them: vasbq SIGNOFF OPEN with only
 the rows of `signoff/pending` open, the OTA and the CMFB SIGNOFF PASS, and 297 tests passed. The
 limits are the specification's.
 
@@ -42,15 +42,15 @@ limits are the specification's.
 | drift of the trimmed offset, -40 to 125 C | 3 mV | 1.68 mV | ff_hot, seed 6 | CI | extracted OTA |
 | largest trim step | 0.2 mV | 0.1992 mV | ss_cold, 27 C | CI | extracted OTA |
 | smaller full-scale trim offset | 12 mV | 12.13 mV | ff_hot, 27 C | CI | extracted OTA |
-| filter offset after trim, both samples | 0.5 mV | 0.059 mV | tt, sample 1 (code -5; 0.042 mV at code 0 for sample 2) | CI | extracted OTA and CMFB |
+| filter offset after trim, both samples | 0.5 mV | 0.058 mV | tt, sample 1 (code -5; 0.048 mV at code 0 for sample 2) | CI | extracted OTA and CMFB |
 | OTA DC gain | 70 dB | 75.7 dB | ss_hot, OTA2 in p2 | CI | extracted OTA |
 | fold pole over unity-gain frequency | 3 | 3.30 | ff_cold, OTA2 holding, no port load | CI | extracted OTA |
 | OTA phase margin | 60 deg | 68.8 deg | ff_cold, OTA2 holding, no port load | CI | extracted OTA |
 | CMFB phase margin | 60 deg | 81.1 deg | ff_cold, OTA1 holding | CI | extracted OTA and CMFB |
 | integrator settling to 0.05% | 200 ns | 157.0 ns | ss_hot, OTA1 (85 to 157 ns over the five corners; OTA2 149 ns at ss_hot) | CI | extracted OTA and CMFB |
 | start-up of both output common modes | 50 us | 13.5 us | ss_hot (1.5 to 13.5 us over the five corners) | CI | extracted OTA and CMFB |
-| response deviation at typical | 0.25 dB | 0.0193 dB | tt, at 20 kHz | CI | extracted OTA and CMFB |
-| response deviation at every corner | 0.25 dB | 0.0213 dB | ss_cold (0.0182 to 0.0213 dB over the five corners, always at 20 kHz) | CI | extracted OTA and CMFB |
+| response deviation at typical | 0.25 dB | 0.0194 dB | tt, at 20 kHz | CI | extracted OTA and CMFB |
+| response deviation at every corner | 0.25 dB | 0.0215 dB | ss_cold (0.0183 to 0.0215 dB over the five corners, always at 20 kHz) | CI | extracted OTA and CMFB |
 | supply current at typical | 500 uA | 287.9 uA | tt (277 to 300 uA over the five corners) | CI | extracted OTA and CMFB |
 | model against transistors | 1 %FS | not built | | | open |
 | clock generator model bench and reset test | 0 | not built | | | open |
@@ -66,12 +66,13 @@ hot corners.
 
 The response bench judges the complex gain of each tone against the target, so a phase error or a
 swapped differential sign counts as a deviation (0.08 to 0.10 deg of phase at 20 kHz in CI). It also
-fits the pole pair of the sampled output (bilinear map): 9.99 to 10.07 kHz with a Q of 0.706 to
+fits the pole pair of the sampled output (bilinear map): 10.00 to 10.05 kHz with a Q of 0.706 to
 0.708 over the five corners. Settling is judged against the value at the end of a 5.5 us phase, and
 the error left at the normal phase end was at most 0.0006% of the step (ss_cold).
 
 OTA2 runs at 1.25 times OTA1's current (50 uA of tail), from references of its own in the bias cell,
-which took its settling at ss_hot from 176.5 to 148.7 ns (CI on 0156e39 and on 543dca4). OTA1 keeps
+which took its settling at ss_hot from 176.5 to 148.7 ns (CI on 0156e39 and on 543dca4, and
+148.7 ns again in CI on 1e8f670). OTA1 keeps
 the ratio to the bench current that the trim DAC's step is sized on.
 
 ### Trim window at 27 C
@@ -107,7 +108,7 @@ the pole pair of the sampled output, with the response bench's pole) to 24 clock
 than 0.01 mV RMS, or whose transient could still move the constant by more than 0.02 mV, fails or
 takes another window. `tests/test_filter_bench.py` checks the read error on a synthetic filter at
 the corners of the pole spread (10.00 to 10.05 kHz, Q 0.706 to 0.707). In CI the two samples read
-+1.91 and +0.04 mV at code 0 and trimmed to -0.059 mV at code -5 and +0.042 mV at code 0, about
++1.90 and +0.05 mV at code 0 and trimmed to -0.058 mV at code -5 and +0.048 mV at code 0, about
 0.38 mV a code at the filter input, in 356 and 322 clocks on the trapezoidal rule.
 
 ## Blocks
@@ -200,26 +201,27 @@ Other targets, outside CI:
 ## Simulation time
 
 Every clocked run prints its solver attempts, time points a clock, Newton iterations a point and
-seconds a clock. In CI (543dca4, 8 cores, every bench run side by side) every clocked bench ran at
+seconds a clock. In CI (1e8f670, 8 cores, every bench run side by side) every clocked bench ran at
 every corner on the first setting of its list, the trapezoidal rule at reltol 1e-3 (reltol 1e-4 for
 `settle`), with no fallback. Times are from each run's printed figures and files:
 
 | what | time |
 |---|---|
-| whole filter (`response`, 230 clocks) | 2.08 to 2.26 s a clock, 552 to 571 points a clock, 2.9 to 3.0 iterations a point; 8.0 to 8.7 min a corner |
-| whole filter, `response` at tt alone on an idle machine (`signoff sim`, one run) | IDLE_FIGURE |
-| start-up bench (`startup`, 62 clocks) | 2.03 to 2.24 s a clock; 126 to 139 s a corner |
-| settling bench (`settle`, 29 us at steps of 1 ns at most) | 4.8 to 5.0 s a microsecond, 1471 to 1533 points; 139 to 144 s a corner |
-| filter trim (`filtrim`, both samples at tt) | 356 and 322 clocks at 2.17 s a clock; 12.9 and 11.7 min |
-| trim bench (`trim`), a mismatch sample | 16 to 38 s, 90 samples |
-| `signoff run` of the filter beside the OTA's and the CMFB's | 20.2 min |
-| `.ci/run` in all, with the tests | 22.2 min |
+| whole filter, `response` at tt alone on an idle machine (`signoff sim` on 1e8f670, one run) | 1.84 s a clock, 509 points a clock, 3.0 iterations a point |
+| whole filter (`response`, 230 clocks) | 2.08 to 2.25 s a clock, 499 to 518 points a clock, 2.9 to 3.0 iterations a point; 8.0 to 8.7 min a corner |
+| start-up bench (`startup`, 62 clocks) | 2.10 to 2.35 s a clock; 130 to 146 s a corner |
+| settling bench (`settle`, 29 us at steps of 1 ns at most) | 5.3 to 6.9 s a microsecond, 1422 to 1483 points; 154 to 200 s a corner |
+| filter trim (`filtrim`, both samples at tt) | 356 and 322 clocks at 2.17 and 2.20 s a clock; 12.9 and 11.8 min |
+| trim bench (`trim`), a mismatch sample | 17 to 35 s, 90 samples |
+| `signoff run` of the filter beside the OTA's and the CMFB's | 21.5 min |
+| `.ci/run` in all, with the tests | 23.5 min |
 
-The filter trim starts once the 90 trim samples have taken their turn on the cores, about 4 minutes
-into the run, and sets the run time. The same cells before OTA2's bias change ran at 1.82 to 1.93 s a
-clock in the clean-clone run on 0156e39 (18.2 min in all), so these figures move by about 15% with
-the machine's other load. Before the clock generator's latch and the breakpoints, CI took 43 to
-48 min, with the response on gear at reltol 1e-4 at four corners of five (see `doc/failures.md`).
+A clock costs 13 to 22% more in CI than alone, since every core is busy. The filter trim starts once
+the 90 trim samples have taken their turn on the cores, about 4 minutes into the run, and with the
+responses sets the run time. The planted fault's run follows the benches (3.4 min). Earlier
+clean-clone runs took 18.2 min (0156e39, before OTA2's bias change and the shorter comb) and
+22.2 min (543dca4). Before the clock generator's latch and the breakpoints, CI took 43 to 48 min,
+with the response on gear at reltol 1e-4 at four corners of five (see `doc/failures.md`).
 
 ## Notes
 

@@ -91,6 +91,12 @@ fingers merged, while `sweeps/crossings.toml` keeps Magic's flat extraction. The
 run from signoff/ and has since moved, unchanged, to sweeps/ (`make crossings`), since every
 configuration in signoff/ runs in CI.
 
+OTA2 has since been biased at 1.25 times OTA1's current (commit 543dca4), which moves OTA2's
+fold-pole ratio and phase margin. These crossings were not run again after that change. On the
+sign-off corners the change took the least fold-pole ratio from 3.42 to 3.30 and the least OTA
+phase margin from 69.5 to 68.8 deg (ff_cold, OTA2 holding), so the 3.19 read here at ss_bcs_cold
+has the least margin of any crossing.
+
 | run | wall time |
 |---|---|
 | `signoff run -j 2 sweeps/crossings.toml` (OTA, CMFB, DAC and noise benches, 22 runs) | 564 s |
