@@ -91,17 +91,18 @@ fingers merged, while `sweeps/crossings.toml` keeps Magic's flat extraction. The
 run from signoff/ and has since moved, unchanged, to sweeps/ (`make crossings`), since every
 configuration in signoff/ runs in CI.
 
-OTA2 has since been biased at 1.25 times OTA1's current (commit 543dca4), which moves OTA2's
-fold-pole ratio and phase margin. These crossings were not run again after that change. On the
-sign-off corners the change took the least fold-pole ratio from 3.42 to 3.30 and the least OTA
-phase margin from 69.5 to 68.8 deg (ff_cold, OTA2 holding), so the 3.19 read here at ss_bcs_cold
-has the least margin of any crossing.
+OTA2 has since been biased at 1.25 times OTA1's current (commit 543dca4). We ran the configuration
+again on 7aeb18f (`signoff run -j 4 sweeps/crossings.toml`, 494 s of benches, SIGNOFF PASS), and
+every gating row still holds at every crossing:
 
-| run | wall time |
-|---|---|
-| `signoff run -j 2 sweeps/crossings.toml` (OTA, CMFB, DAC and noise benches, 22 runs) | 564 s |
-| clock generator, six corners one after another | 40 s |
-| `ota_ac` at ss_cold and ff_cold, for comparison | 71 s |
+| row | limit | worst after the change | where |
+|---|---|---|---|
+| dc_gain | 70 dB | 75.66 dB | ss_bcs_hot |
+| fold_pole | 3 | 3.19 | ss_bcs_cold |
+| pm_ota | 60 deg | 67.9 deg | ss_bcs_cold |
+| pm_cmfb | 60 deg | 81.2 deg | ff_wcs_cold |
+| trim_step | 0.2 mV | 0.1992 mV | ss, 27 C |
+| trim_range | 12 mV | 12.13 mV | ff, 27 C |
+| noise (stretch) | 40 uVrms | 41.96 uVrms, a miss | ss_bcs_hot |
 
-The whole-filter clocked benches (response, start-up, settling and filter trim) were not run at the
-crossings, because each takes tens of minutes a corner.
+The clock generator was not run again, since the change does not reach it.
