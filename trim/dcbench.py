@@ -148,7 +148,6 @@ class SimulationError(RuntimeError):
     pass
 
 
-
 def signoff_environment():
     """Run folder, header, netlist, supply and seed that signoff gives a command bench."""
     names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_SEED", "SIGNOFF_VDD")
@@ -167,6 +166,7 @@ def signoff_environment():
     if seed and "_mismatch" not in header:
         raise SimulationError(f"seed {seed} is set, but the header loads no mismatch models")
     return Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd, seed
+
 
 def defines(text, cell):
     return bool(re.search(rf"(?im)^\s*\.subckt\s+{cell}\s", text))

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .dcbench import ERRORS, NUMBER, SimulationError, signoff_environment
+from .dcbench import ERRORS, NUMBER, SimulationError, defines, signoff_environment
 from .search import TrimError, code_bits, trim_search
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -145,10 +145,6 @@ def settle_clocks(change):
 
 # DECK
 
-def defines(text, cell):
-    return bool(re.search(rf"(?im)^\s*\.subckt\s+{cell}\s", text))
-
-
 def deck_text(header, netlist, setting=SETTINGS[0]):
     text = Path(netlist).read_text()
     lines = [f'.include "{(ROOT / path).resolve()}"' for path in PARENTS]
@@ -167,9 +163,6 @@ def deck_text(header, netlist, setting=SETTINGS[0]):
                        "CELLS": "\n".join(lines)}.items():
         deck = deck.replace(f"@{key}@", value)
     return deck
-
-
-environment = signoff_environment
 
 
 def usage(reply):
@@ -324,7 +317,7 @@ class FilterTrim:
 
 
 def main():
-    folder, header, netlist, vdd, seed = environment()
+    folder, header, netlist, vdd, seed = signoff_environment()
     print(f"filter trim of mismatch seed {seed}" if seed else "filter trim of the nominal circuit, no mismatch",
           flush=True)
 
