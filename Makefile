@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/vasbq.toml
 
-.PHONY: all gmid caps check-caps response filtrim signoff crossings test plots clean
+.PHONY: all gmid caps check-caps response filtrim logic signoff crossings test plots datasheet clean
 
 all: gmid check-caps
 
@@ -26,6 +26,10 @@ response:
 filtrim:
 	signoff sim $(CONFIG) filtrim --corner tt
 
+# CLOCK GENERATOR MODEL
+logic:
+	$(PYTHON) -m measure.logic
+
 signoff:
 	signoff run $(CONFIG)
 
@@ -39,6 +43,13 @@ test:
 
 plots: gmid
 	$(PYTHON) gmid/plot.py
+
+# DATASHEET
+# From a finished sign-off run, e.g. make datasheet RUN=../clone/build/signoff NAME="clean-clone CI"
+RUN ?= build/signoff
+NAME ?= sign-off run
+datasheet:
+	$(PYTHON) tools/datasheet.py --run $(RUN) --name "$(NAME)"
 
 clean:
 	rm -rf build

@@ -44,8 +44,8 @@ xpt out hold pass vdd sg13_hv_pmos w=1.8u l=0.4u ng=1 $ as clkgen_inv
 
 * RC DELAY
 * rppd at 260 Ohm/sq into 200 fF of cap_cmim, about 10 ns at 192 squares (50 kOhm). With the latch
-* and drivers this gives a gap of 8.7 ns at tt and 6.7 ns at ff 3.6 V -40 C, and half the length a
-* lead of 3.7 ns or more. Long-channel inverters did this before, but their channel charge kicked
+* and drivers this gives a gap of 9.9 ns at tt and 7.7 ns at ff 3.6 V -40 C, and half the length a
+* lead of 3.5 ns or more (tests/test_clkgen.py on 207fb14). Long-channel inverters did this before, but their channel charge kicked
 * the slow nodes up to 0.85 V below ground and 0.6 V above vdd at every edge.
 .subckt clkgen_delay in out_b out vdd vss length=96u
 xr in slow vss rppd w=0.5u l={length} b=0

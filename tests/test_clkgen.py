@@ -11,8 +11,10 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 BENCH = ROOT / "benches" / "clkgen_check.sp"
+TIMING = ROOT / "rtl" / "clkgen_timing.svh"
 CELLS = [ROOT / "cells" / "tgate.sp", ROOT / "cells" / "clkgen.sp"]
 FIGURES = ("nonoverlap_ns", "lead_ns", "edge_ns", "idd_ua", "skew_ns", "rail_mv")
+LIMITS = ("GAP_NS", "LEAD_NS", "SKEW_NS", "EDGE_NS", "RAIL_MV")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 # The default reltol keeps the three corners inside a minute; against reltol=1e-4 the
@@ -91,17 +93,41 @@ def corners(tmp_path_factory):
 
 
 # TARGETS
+# The limits are the ones that the generator's SystemVerilog model and its testbench take.
+
+def limits(text):
+    found = {}
+    for match in re.finditer(r"(?m)^\s*localparam\s+real\s+(\w+)\s*=\s*([^;]*);", text):
+        if not re.fullmatch(NUMBER, match[2].strip()):
+            raise SimulationError(f"limit {match[1]} is not a number: {match[2]!r}")
+        found[match[1]] = float(match[2])
+    missing = [name for name in LIMITS if name not in found]
+    if missing:
+        raise SimulationError(f"missing limits: {', '.join(missing)}")
+    return found
+
 
 @pytest.mark.parametrize("name", list(CORNERS))
 def test_targets(corners, name):
     result = corners[name]
     if isinstance(result, Exception):
         raise result
-    assert result["nonoverlap_ns"] >= 5.0, result
-    assert result["lead_ns"] >= 2.0, result
-    assert 0 < result["edge_ns"] <= 5.0, result
-    assert result["rail_mv"] <= 10.0, result
+    limit = limits(TIMING.read_text())
+    assert result["nonoverlap_ns"] >= limit["GAP_NS"], result
+    assert result["lead_ns"] >= limit["LEAD_NS"], result
+    assert result["skew_ns"] <= limit["SKEW_NS"], result
+    assert 0 < result["edge_ns"] <= limit["EDGE_NS"], result
+    assert result["rail_mv"] <= limit["RAIL_MV"], result
     assert result["idd_ua"] > 0, result
+
+
+def test_limit_reader():
+    text = TIMING.read_text()
+    assert limits("localparam real GAP_NS = 7.5;\n" + text.replace("GAP_NS", "OLD_NS"))["GAP_NS"] == 7.5
+    with pytest.raises(SimulationError, match="missing limits: LEAD_NS"):
+        limits(text.replace("LEAD_NS", "LEADS_NS"))
+    with pytest.raises(SimulationError, match="not a number"):
+        limits(re.sub(r"SKEW_NS = [^;]*;", "SKEW_NS = 0.5ns;", text))
 
 
 # NODES PAST THE RAILS

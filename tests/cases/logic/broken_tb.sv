@@ -1,0 +1,7 @@
+module broken_tb;
+  initial begin
+    $display("checks = 12")
+    $display("failures = 0");
+    $finish;
+  end
+endmodule

@@ -53,7 +53,7 @@ limits are the specification's.
 | response deviation at every corner | 0.25 dB | 0.0215 dB | ss_cold (0.0183 to 0.0215 dB over the five corners, always at 20 kHz) | CI | extracted OTA and CMFB |
 | supply current at typical | 500 uA | 287.9 uA | tt (277 to 300 uA over the five corners) | CI | extracted OTA and CMFB |
 | model against transistors | 1 %FS | not built | | | open |
-| clock generator model bench and reset test | 0 | not built | | | open |
+| clock generator model bench and reset test | 0 | 0 failures of 10818 checks, 0 unknown outputs | no corner | `signoff sim ... clkgen_sv`, one run | SystemVerilog model |
 | in-band input noise (stretch, estimate) | 40 uVrms | 41.2 uVrms, a miss | ff_hot (28.9 to 41.2 uVrms) | CI | extracted OTA, estimate |
 | THD (stretch) | -70 dB | not built | | | open |
 
@@ -130,6 +130,30 @@ tables come from `make gmid` (`gmid/sweep.py`, ngspice sweeps of sg13_hv_nmos an
 of 0.5, 1, 2, 5 and 10 um) and `gmid/lookup.py`. `make plots` draws `doc/img/gmid_nmos.png` and
 `doc/img/gmid_pmos.png`.
 
+### Clock generator model
+
+`rtl/clkgen.sv` models the generator gate for gate: the input buffer, the latch whose requests wait
+for the other phase's late output, a gap delay to each early phase and a lead delay to its late
+phase. Its delays are the floors in `rtl/clkgen_timing.svh`, the smallest gap (7.6 ns) and lead
+(3.5 ns) of the three corners of `tests/test_clkgen.py`, and that test holds the transistors to the
+same file. Synthesis ignores the delays, and Yosys reads the model with `read_slang --ignore-timing`.
+
+`make logic` (`measure/logic.py`) runs two Icarus testbenches and prints `failures` and
+`unknown_outputs`:
+
+- `rtl/clkgen_tb.sv` checks 601 cycles at 1 MHz with a duty of 50, 45 and 55%. It checks that the two
+  phases never overlap and are at least the gap apart, that each early phase turns off at least the
+  lead before its late one and turns on before it, that the complements stay within the skew, that
+  each phase is on for the clock's half less the gap (within 1 ns), and that every signal switches
+  once a cycle.
+- `rtl/clkgen_reset_tb.sv` starts the model with every net unknown and the clock low, runs three
+  cycles and samples every output 100 times over the next. The latch resolves from the clock, as the
+  transistor latch does, so no output stays unknown.
+
+The planted logic fault (`tests/faults/clkgen_early_late_swap.patch`) swaps phase 1's early and late
+drivers, and the logic bench catches it with 2404 failures (`signoff run --only faults` on a copy
+with this fault alone, one run).
+
 ## Layout
 
 The OTA and its CMFB are drawn by `layout/ota.py` and `layout/cmfb.py` (gdstk, with the kit's
@@ -194,6 +218,7 @@ Other targets, outside CI:
 | target | what it runs |
 |---|---|
 | `make filtrim` | the filter trim at tt, both samples |
+| `make logic` | the clock generator model's testbench and reset test in Icarus |
 | `make crossings` | the block benches at the crossings of the specification's ranges (`sweeps/crossings.toml`, results in `doc/crossings.md`) |
 | `make klvs` | the kit's KLayout LVS deck on both drawn cells |
 | `make layout-png` | the layout pictures in `doc/img/` |
