@@ -182,3 +182,15 @@ Each note gives what failed, the cause and the fix. Runs are named by bench and 
 - Fix: the fault runs `tests/test_dac_monotonic.py` on the patched copy, which runs the same bench at
   tt from the schematics and fails with the bench's "not positive" errors. `signoff run --only
   faults` then passed it.
+
+## Trim voltage growing with temperature
+- Seen in the tracking bench at tt on 207fb14: the trim at code +30 reads 4.86, 5.83 and 7.45 mV at
+  -40, 27 and 125 C, so a trimmed part drifts by 44% of its trim.
+- Cause: the DAC's unit current is a fixed copy of the bench current, and near weak inversion the
+  input pair's gm is ID / (n UT), so the input-referred trim follows absolute temperature.
+- Tried: a reference from a replica of the input pair, driven by bench current across rppd, tracks
+  to 8.2%, but the rppd sheet corners move its step by 19% at 27 C, and the trim rows allow about 4%
+  between ss_cold and ff_hot. Half of the reference from the replica still misses both rows, and a
+  tenth keeps them but leaves 41% (three attempts, "DAC reference from a gm replica").
+- Not fixed: the product keeps the fixed reference, and the item stays open as out of reach with
+  sg13_hv MOS, rppd and cap_cmim.

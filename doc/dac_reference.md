@@ -1,0 +1,196 @@
+# DAC reference from a gm replica
+
+The DAC's reference is a fixed quarter of the bench current, sunk from the DAC's diode at idac. The
+input-referred step is the unit current over the input pair's gm, and near weak inversion gm is
+ID / (n UT), so a trim code moves the input by an amount that grows with absolute temperature. The
+specification asks for a DAC current that tracks the pair's gm. We built three references that take
+all or part of the current at idac from a replica of OTA1's input pair, and ran the trim rows and
+the tracking bench on each. Each attempt is kept as a patch of the bias cell
+(below).
+The OTA, the DAC cell, the benches and the limits are unchanged, and no port is added.
+
+The product's bias cell keeps the reference as it was, because no attempt meets the tracking, and the one that
+meets the trim rows (C) does so with 0.02% of margin for a 3-point change of the tracking.
+
+## Replica
+
+A quarter-scale copy of OTA1's pair (sg13_hv_pmos, 60 by 0.5 um a side, n-well on the common source)
+runs from a tail of 3 of the OTA tail's 12 fingers on vbp, which puts each side at the pair's own
+current density. Its gates are driven apart by dV, a 2.5 uA copy of the bench current across 30 by
+1 um of rppd, and the low gate sits on two stacked NMOS diodes at 1.65 V, near OTA1's input common
+mode. NMOS mirrors take the difference of the two drain currents, gm dV, and sink it from idac
+through a cascode on vbcn, as the fixed sink did. The trim voltage then follows dV.
+
+dV is 18.9 mV at tt, 27 C. At gm/ID 20 the pair's 2 n UT is about 100 mV, and at a fifth of that the
+weak-inversion transfer (tanh) compresses gm dV by about 1.2% (estimate). We kept dV there because
+the compression grows as the square of dV and changes with temperature, so a larger dV would spoil
+the tracking, while the replica's offset (below) asks for a larger one.
+
+The difference stage has a systematic error of its own. The copy of ra's current into rb works at
+rb's voltage, which is the difference diode's and follows gm dV, so the copy is only exact near the
+operating point. With rppd cut to 15 and 1 um (9.55 and 0.80 mV), the output reads 1.281 and
+0.227 uA against 2.428 uA at 18.93 mV (operating points at tt, 27 C), which extrapolates to about
+0.13 uA at dV = 0. That current does not follow gm, and it is part of the 3% of A's drift that dV
+does not explain. A cascode on the copy should remove it, and we have not built one.
+
+## Results
+
+Every row was run on 207fb14 with the bias cell of the attempt copied over `cells/bias.sp`, one
+bench at a time: `signoff sim signoff/vasbq.toml trimdac --corner tt` (then `ss_cold`, `ff_hot`) and
+`signoff sim signoff/vasbq.toml tracking --corner tt`. The OTA is the drawn one and the rest is
+schematic. "Before" is `cells/bias.sp` as it is.
+
+| attempt | reference | tt step_max / range (mV) | ss_cold | ff_hot | trim_change_pct |
+|---|---|---|---|---|---|
+| before | fixed quarter of the bench current | 0.19656 / 12.282 | 0.19917 / 12.445 | 0.19408 / 12.127 | 44.4 |
+| A | replica only | 0.19648 / 12.277 | 0.21383 / 13.346 | 0.17901 / 11.198 | 8.2 |
+| B | s = 0.5 | 0.19613 / 12.256 | 0.20600 / 12.865 | 0.18624 / 11.644 | 25.3 |
+| C | s = 0.10 | 0.19596 / 12.245 | 0.19996 / 12.495 | 0.19205 / 12.002 | 41.3 |
+
+A misses the step at ss_cold and the range at ff_hot, and so does B. C meets both rows at all three
+corners. Note that the trimdac deck sets `.param vdd=3.3` after the corner's own supply, so its
+ss_cold and ff_hot runs are at 3.3 V (an operating point of the generated ff_hot deck reads
+v(vdd) = 3.3 V).
+
+Trim voltage at tt (mV), the offset at the code against code 0 at the same temperature:
+
+| attempt | code 15 at -40 / 27 / 125 C | code 30 | code 45 |
+|---|---|---|---|
+| before | 2.428 / 2.913 / 3.721 | 4.859 / 5.830 / 7.447 | 7.296 / 8.756 / 11.184 |
+| A | 2.822 / 2.912 / 3.062 | 5.649 / 5.828 / 6.127 | 8.486 / 8.752 / 9.198 |
+| B | 2.633 / 2.907 / 3.370 | 5.270 / 5.818 / 6.743 | 7.915 / 8.737 / 10.125 |
+| C | 2.455 / 2.905 / 3.654 | 4.912 / 5.813 / 7.312 | 7.377 / 8.729 / 10.981 |
+
+Supply current and mismatch of the reference, from `python3 sweeps/dac_reference/dacref.py op BIAS FOLDER 0` and
+`... 1-30` (operating point of the bias cell and the DAC at tt, 27 C, fold nodes held at 0.4 V, kit
+mismatch models with seeds 1 to 30):
+
+| attempt | supply of bias cell and DAC | added | idac, nominal | idac sd over 30 seeds | lowest to highest |
+|---|---|---|---|---|---|
+| before | 123.11 uA | | 2.4292 uA | 2.81% | 2.302 to 2.582 uA |
+| A | 135.38 uA | 12.27 uA | 2.4281 uA | 9.61% | 2.057 to 2.953 uA |
+| B | 135.36 uA | 12.25 uA | 2.4239 uA | 5.26% | 2.225 to 2.675 uA |
+| C | 135.35 uA | 12.24 uA | 2.4219 uA | 3.00% | 2.287 to 2.567 uA |
+
+The clocked filter draws 287.9 uA at tt, so each attempt takes it to about 300 uA.
+
+The step itself with mismatch, from the trimdac deck on seeds 1 to 8 at tt
+(`python3 sweeps/dac_reference/dacref.py steps BIAS FOLDER 1-8`, B in two runs of seeds 1-4 and 5-8):
+
+| attempt | step_max over 8 seeds | range_min over 8 seeds | mean step (range over 63), sd |
+|---|---|---|---|
+| before | 0.2054 to 0.2407 mV | 11.90 to 12.87 mV | 2.76% |
+| A | 0.1823 to 0.2527 mV | 10.87 to 14.50 mV | 9.78% |
+| B | 0.2001 to 0.2328 mV | 11.43 to 13.05 mV | 4.56% |
+| C | 0.2003 to 0.2647 mV | 11.78 to 12.75 mV | 3.02% |
+
+The largest step of each seed is set by the DAC's own unit mismatch at a carry, and it is above
+0.2 mV on every seed before any change. The replica shows in the mean step, whose deviation follows
+the reference current's above. The trim rows are judged on the nominal circuit.
+
+### Share of the replica
+
+| s | ss_cold step_max | ff_hot range | ss_cold step_max over ff_hot mean step | trim_change_pct |
+|---|---|---|---|---|
+| 0 (before) | 0.19917 mV | 12.127 mV | 1.0347 | 44.4 |
+| 0.08 | 0.19949 mV | 12.007 mV | 1.0467 | 42.0 |
+| 0.09 | 0.19981 mV | 12.010 mV | 1.0481 | 41.7 |
+| 0.10 | 0.19996 mV | 12.002 mV | 1.0496 | 41.3 |
+| 0.11 | 0.20002 mV | 11.989 mV | 1.0511 | not run |
+| 0.5 (B) | 0.20600 mV | 11.644 mV | 1.1146 | 25.3 |
+| 1 (A) | 0.21383 mV | 11.198 mV | 1.2030 | 8.2 |
+
+Both rows hold at some mirror ratio only while the ratio in the fourth column is at most
+0.2 / (12 / 63) = 1.05. At s = 0.11 it is 1.0511, so no centring meets both, and the limit lies near
+s = 0.103. The tracking improves by about 0.36 points for every 0.01 of s.
+
+## Analysis
+
+A trim voltage that holds over temperature is an absolute voltage, and the replica makes the trim
+voltage dV. dV is a copy of the bench current times rppd, which holds over temperature to the
+resistor's tc1 of 170 ppm/K: A's trim moves by 8.2%, of which dV itself brings 5.1% (18.58, 18.93
+and 19.55 mV at -40, 27 and 125 C, operating point at tt) and the replica's output against the
+pair's gm the rest. At 27 C dV follows the rppd sheet corners instead: 20.76, 18.93 and 17.09 mV at
+ss with wcs, tt and ff with bcs (+9.7% and -9.7%), and A's step follows it (+8.6% and -8.7%).
+
+The two trim rows leave much less. The largest step at ss_cold must stay at 0.2 mV and 63 steps at
+ff_hot must reach 12 mV, and the end steps sit 0.8% above the mean step, so the mean step may differ
+by about 4.1% between those corners. The fixed reference already uses 2.6% of it (12.445 against
+12.127 mV), because the step follows the pair's n. The replica brings 19.2% across the same corners
+(13.346 against 11.198 mV), so only a tenth of the reference can come from it (C), and that tenth
+takes 3 points off the 44% change.
+
+The replica's own offset adds to dV on each part. The reference current's deviation over 30 seeds
+grows from 2.81% to 9.61%, so the replica, its mirrors and its resistor add about 9.2%, an offset of
+about 1.7 mV against 18.9 mV. Bringing that to 1% at this dV would take about 85 times the replica's
+area, and a larger dV would bring back the compression that moves with temperature.
+
+No other voltage on this die does better. The step of the present design follows n UT, which holds
+to about 1.3% across the corners but is proportional to absolute temperature. The bench current
+across rppd is flat but spreads by the sheet corners. Voltages made from the MOS move with the MOS
+corners and with temperature. The replica's source-gate voltage at about 5 uA reads 0.662, 0.602 and
+0.542 V at ss, tt and ff, and an NMOS diode at 2.5 uA 0.773, 0.725 and 0.675 V (operating points at
+27 C). The diode falls by 0.72 mV/K at tt (0.769 V at -40 C, 0.650 V at 125 C), so a flat sum of it
+and a PTAT term comes to about 0.95 V and keeps the diode's 50 mV of corner spread, about 5%,
+against the 2% that the rows allow either side. A circuit that cancels rppd's corner against the MOS
+corner or the supply of the locked corners (ss with wcs and 3.0 V, ff with bcs and 3.6 V) would only
+fit those pairings, because the MOS and the poly vary independently on a wafer. We built none.
+
+With sg13_hv MOS, rppd and cap_cmim, the gm tracking and the two trim rows therefore cannot hold
+together. Meeting both would need an absolute reference of about 1.5% across the corners, such as a
+bandgap on the kit's HBT, which the specification's device list leaves out, or a trim of the
+reference itself at test, which needs more than the seven code pins.
+
+## Attempts
+
+Each attempt is a patch of the bias cell in `sweeps/dac_reference/`. Only its DAC REFERENCE
+section changes.
+
+### Attempt A: whole reference from a gm replica
+
+Only the DAC REFERENCE section of the bias cell differs from `cells/bias.sp`. The fixed sink of a
+quarter of the bench current (xmnb5, xmnc5) is removed. In its place:
+
+- a quarter-scale replica of OTA1's input pair (60 by 0.5 um a side, 6 fingers, n-well on the common
+  source) with a tail of 3 of the OTA tail's 12 fingers on vbp, so each side runs at the pair's 5 uA
+  per 60 um,
+- dV across 30 by 1 um of rppd, driven by a 2.5 uA copy of the bench current (vbp, cascoded by
+  vbcp), with the low gate on two stacked NMOS diodes near OTA1's input common mode,
+- NMOS mirrors that take the difference of the replica's drain currents and sink it from idac
+  through a cascode on vbcn, sized so that the code-0 step at tt, 27 C equals the present one.
+
+No port is added. dV reads 18.9 mV at tt, 27 C (operating point of the bias cell).
+
+### Attempt B: half of the reference from the replica
+
+The replica and dV are those of attempt A. The fixed sink is kept at half its width (xmnb5 1.925 um,
+cascode 1.35 um), and the replica's output copy is halved (5.245 um, cascode 1.35 um). Each half
+sinks about 1.21 uA from idac at tt, 27 C.
+
+### Attempt C: the largest replica share that meets the trim rows
+
+The replica and dV are those of attempt A. The fixed sink (xmnb5) and the replica's output copy
+(xmro) share the old cascode xmnc5, and their widths set the share s and the step at tt, 27 C.
+`C.patch` is s = 0.10, the largest share that met both trim rows at tt, ss_cold and ff_hot.
+The neighbours are kept for the record:
+
+| patch | s | xmnb5 | xmro |
+|---|---|---|---|
+| `C_s008.patch` | 0.08 | 3.559 um | 0.8432 um |
+| `C_s009.patch` | 0.09 | 3.526 um | 0.9496 um |
+| `C.patch` | 0.10 | 3.4895 um | 1.0551 um |
+| `C_s011.patch` | 0.11 | 3.4508 um | 1.1606 um |
+
+The widths were set on an operating point of the bias cell at tt, 27 C, so that idac carries
+2.4194, 2.4217, 2.4219 and 2.4209 uA for s = 0.08 to 0.11. For 0.08 to 0.10 this is the middle of
+the window that ss_cold and ff_hot leave at that share.
+
+## Running
+
+`sweeps/dac_reference/dacref.py` runs the operating point or the trimdac deck of one bias cell on
+fixed seeds, with the drawn OTA from `build/merged/ota.spice` (`make extracted`), and fails on any
+ngspice error or missing figure. Its tests are in `tests/test_dac_reference.py`. An attempt's bias
+cell is made from its patch, for example:
+
+    patch -o build/bias_A.sp cells/bias.sp sweeps/dac_reference/A.patch
+    python3 sweeps/dac_reference/dacref.py op build/bias_A.sp build/dacref_A 0
