@@ -4,8 +4,9 @@ vasbq is a fully differential switched-capacitor low-pass biquad for sensor fron
 10 kHz with a Q of 0.707 and unity passband gain from a 1 MHz clock, and its input OTA carries a 7-bit
 sign-magnitude current DAC that trims the OTA's offset in production. The DAC's current is a fixed
 fraction of the bench current, as is the input pair's, so a trim step tracks the pair's current. The
-specification asks it to track the pair's gm, and that is still open: the trim voltage at a fixed code
-grows by 44% from -40 to 125 C (see the trim below). It is built on IHP SG13G2 from sg13_hv MOS,
+specification asks it to track the pair's gm. Three attempts at a reference that follows gm could not
+keep the trim step and range rows with these devices, so that item stands as out of reach (see the
+trim below). It is built on IHP SG13G2 from sg13_hv MOS,
 cap_cmim and rppd, for a 3.0 to 3.6 V supply over -40 to 125 C.
 
 ```
@@ -95,8 +96,11 @@ mismatch the steps across the carries spread: over the 90 samples of `trim` in C
 The trim voltage follows the pair's current and not its gm. The `tracking` bench (nominal circuit,
 the trim bench's DC reader) reads 2.43, 2.91 and 3.72 mV at code +15 and 4.86, 5.83 and 7.45 mV at
 code +30 at -40, 27 and 125 C at tt (`signoff sim signoff/vasbq.toml tracking --corner tt`, one
-run). A part trimmed by more than about 6.8 mV would then miss the drift row. This stays open in
-`signoff/pending`.
+run). A part trimmed by more than about 6.8 mV would then miss the drift row. A reference made by a
+replica of the input pair from bench current across rppd tracks to 8.2%, but the rppd sheet corners
+move its step by 19% between ss_cold and ff_hot, where the two trim rows leave about 4%. The three
+attempts and the analysis are in `doc/dac_reference.md` ("DAC reference from a gm replica"), and the
+item stays in `signoff/pending` as out of reach.
 
 ### Filter trim on the clocked filter
 
