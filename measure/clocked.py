@@ -20,8 +20,8 @@ MINUTES = 90
 # The settling bench resolves 32 uV, so it starts at reltol 1e-4.
 FINE = ("method=trap reltol=1e-4", "method=gear reltol=1e-4", "method=trap reltol=3e-5", "method=gear reltol=3e-5")
 QUICK = ("method=trap reltol=1e-3", "method=gear reltol=1e-4", "method=trap reltol=1e-4")
-SETTINGS = {"response": QUICK, "startup": QUICK, "settle": FINE}
-DATA = {"response": "response.dat", "startup": "startup.dat", "settle": "settle.dat"}
+SETTINGS = {"response": QUICK, "startup": QUICK, "settle": FINE, "step": QUICK}
+DATA = {"response": "response.dat", "startup": "startup.dat", "settle": "settle.dat", "step": "step.dat"}
 PERIOD = 1e-6  # s, the bench clock
 USAGE = {"points": "Transient timepoints", "iterations": "Transient iterations"}
 STALL = re.compile(r"timestep too small", re.IGNORECASE)
@@ -35,8 +35,9 @@ def defines(text, cell):
     return bool(re.search(rf"(?im)^\s*\.subckt\s+{cell}\s", text))
 
 
-def deck_text(bench, header, netlist, setting):
-    """The bench's own deck behind the kit's header, with the cells that the netlist lacks."""
+def deck_text(bench, header, netlist, setting=None):
+    """The bench's own deck behind the kit's header, with the cells that the netlist lacks, and the
+    solver setting if one is given."""
     source = ROOT / "benches" / f"{bench}.sp"
     lines = source.read_text().split("\n")[1:]
     body = []
@@ -51,8 +52,11 @@ def deck_text(bench, header, netlist, setting):
         raise MeasureError(f"{header} sets no vdd")
     cells = Path(netlist).read_text()
     own = [f'.include "{ROOT / "cells" / f"{cell}.sp"}"' for cell in CELLS if not defines(cells, cell)]
-    head = [f"* vasbq {bench} bench, solver {setting}", f'.include "{header}"', f'.include "{netlist}"', *own]
+    title = f"* vasbq {bench} bench, solver {setting}" if setting else f"* vasbq {bench} bench"
+    head = [title, f'.include "{header}"', f'.include "{netlist}"', *own]
     text = "\n".join(head + body)
+    if not setting:
+        return text
     # The deck's own option line comes first and this one overrides it, since the last value wins.
     return text.replace("\n.control", f"\n.option {setting}\n.control", 1)
 
@@ -118,11 +122,8 @@ def printed(text, name):
     return float(values[0])
 
 
-def run(argv):
-    if len(argv) != 1 or argv[0] not in POSTS:
-        raise MeasureError(f"usage: python3 -m measure.clocked {{{','.join(POSTS)}}}")
-    bench = argv[0]
-    folder = Path(common.run_dir())
+def simulate(bench, folder):
+    """Runs the bench down its list of solver settings, and returns the solver figures and the log."""
     missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST") if not os.environ.get(name)]
     if missing:
         raise MeasureError(f"{', '.join(missing)} not set: run this bench through signoff")
@@ -139,9 +140,19 @@ def run(argv):
     end = record_end(folder / DATA[bench])
     if end < stop * (1 - 1e-6):
         raise MeasureError(f"{DATA[bench]} ends at {end * 1e6:.4g} us, before the bench's stop time of {stop * 1e6:.4g} us")
-    figures = POSTS[bench]([])
-    figures["solver_attempts"] = index
+    figures = {"solver_attempts": index}
     figures.update(cost(text, stop))
+    return figures, text
+
+
+def run(argv):
+    if len(argv) != 1 or argv[0] not in POSTS:
+        raise MeasureError(f"usage: python3 -m measure.clocked {{{','.join(POSTS)}}}")
+    bench = argv[0]
+    folder = Path(common.run_dir())
+    solver, text = simulate(bench, folder)
+    figures = POSTS[bench]([])
+    figures.update(solver)
     if bench == "response":
         idd_ua = printed(text, "idd_ua")
         if idd_ua < 0:

@@ -1,0 +1,70 @@
+vasbq step response for the model comparison
+.include ../netlists/capsizes.inc
+.include ../netlists/integ1.sp
+.include ../netlists/integ2.sp
+.include ../netlists/vasbq.sp
+.param vdd=3.3
+
+* 1 TOhm from every node to ground, a few pA a node, for the floating switched-capacitor nodes.
+* measure/clocked.py sets the solver method and tolerance, and repeats a stalled run with the next
+* setting of its list; the breakpoints keep the first setting from stalling.
+.option rshunt=1e12
+.include breakpoints.inc
+
+* SUPPLY AND BENCH CURRENT
+* 100 ns supply ramp
+vdd vdd 0 pwl(0 0 0.1u {vdd})
+iref vdd ibias pwl(0 0 0.1u 10u)
+* output capacitance and resistance of the bench source
+cref ibias 0 1p
+rref ibias 0 100meg
+
+* CLOCK
+* 1 MHz from a 1 kOhm driver with 2 ns edges
+vclk clk_src 0 pulse(0 {vdd} 0 2n 2n 498n 1u)
+rclk clk_src clk 1k
+
+* INPUT
+* A 0.8 V differential step about vcm with a 2 ns edge, from a 1 kOhm source. It comes in the middle
+* of p1 after start-up, half a clock before the input is next sampled. model/bench.py drives the
+* model with the same step from these two parameters.
+.param step_start=20.25u step_size=0.8
+vstep step 0 pwl(0 0 {step_start} 0 {step_start + 2n} {step_size})
+rstep step 0 1meg
+bsrcp src_p 0 v = v(vcm) + v(step) / 2
+bsrcn src_n 0 v = v(vcm) - v(step) / 2
+rsrcp src_p inp 1k
+rsrcn src_n inn 1k
+
+* TRIM CODE
+* code 0 on static pins
+vtrim tlow 0 0
+rts tlow trim_s 1k
+rt5 tlow trim5 1k
+rt4 tlow trim4 1k
+rt3 tlow trim3 1k
+rt2 tlow trim2 1k
+rt1 tlow trim1 1k
+rt0 tlow trim0 1k
+
+* FILTER AND PORT LOAD
+xdut inp inn outp outn clk ibias trim_s trim5 trim4 trim3 trim2 trim1 trim0 vcm vdd 0 vasbq
+cloadp outp 0 2p
+cloadn outn 0 2p
+
+* The transient takes steps of 5 ns at most: with 20 ns the solver stalls in the bias start-up at ff.
+.control
+set num_threads=1
+save v(outp) v(outn) v(inp) v(inn) v(xdut.p1)
+tran 5n 171u 0 5n uic
+rusage all
+let p1 = v(xdut.p1)
+let outp = v(outp)
+let outn = v(outn)
+let inp = v(inp)
+let inn = v(inn)
+set wr_singlescale
+set wr_vecnames
+wrdata step.dat p1 outp outn inp inn
+.endc
+.end

@@ -53,10 +53,10 @@ limits are the specification's.
 | response deviation at typical | 0.25 dB | 0.0194 dB | tt, at 20 kHz | CI | extracted OTA and CMFB |
 | response deviation at every corner | 0.25 dB | 0.0215 dB | ss_cold (0.0183 to 0.0215 dB over the five corners, always at 20 kHz) | CI | extracted OTA and CMFB |
 | supply current at typical | 500 uA | 287.9 uA | tt (277 to 300 uA over the five corners) | CI | extracted OTA and CMFB |
-| model against transistors | 1 %FS | not built | | | open |
+| model against transistors | 1 %FS | 0.0082 %FS | tt, 65 clocks after the step | `signoff sim`, two runs | model and extracted OTA and CMFB |
 | clock generator model bench and reset test | 0 | 0 failures of 10818 checks, 0 unknown outputs | no corner | `signoff sim ... clkgen_sv`, one run | SystemVerilog model |
 | in-band input noise (stretch, estimate) | 40 uVrms | 41.2 uVrms, a miss | ff_hot (28.9 to 41.2 uVrms) | CI | extracted OTA, estimate |
-| THD (stretch) | -70 dB | not built | | | open |
+| THD (stretch) | -70 dB | -131.6 dB | tt (-135.0 dB at ss_cold) | `signoff sim`, one run a corner | model |
 
 The drawn blocks' own configurations passed in the same run: `signoff/ota.toml` (DRC, LVS, the
 planted layout fault caught by LVS, and the OTA's DC gain alone, 72.2 dB at ss_hot) and
@@ -201,6 +201,45 @@ is labelled on metal in the top cell.
 | trim_s, trim5 to trim0 | input | static CMOS trim code, sign and magnitude; a positive code moves the offset positive |
 | vcm | output | mid-supply reference for the driving stage, no DC load |
 
+## Model
+
+`model/vasbq.sv` is a real-number SystemVerilog model of the filter, for records too long for the
+transistors. Each integrator is written as the charge equation of its phase. Charge moves through
+the capacitor ratios, the virtual ground holds the input that the OTA's swing curve needs for its
+output, and the output settles with the loop's unity-gain frequency after slewing at the OTA's
+largest output current into its load. OTA1's offset enters at its input, plus the trim code times
+the DAC's step. The model has the filter's pins, with inp, inn, outp, outn, vcm, vdd, vss and ibias
+as real ports. It reads vdd and vss to place vcm and ignores ibias. It runs in Icarus Verilog
+(`iverilog -g2012`) and reads every parameter as a plusarg.
+
+The `model` and `thd` benches make these block runs at their own corner, anew in each run, and write
+the parameters to `model_parameters.txt` in the run folder:
+
+| parameters | block run |
+|---|---|
+| c1 to c4, ca, cb, wiring, CMFB and port capacitors | AC run of each capacitor of the integrators, the CMFB and the step bench's port load, taken from the filter's netlists and `netlists/capsizes.inc` |
+| gain, offset, limit and shape of each OTA | DC sweep of both OTAs with their bias and OTA1's DAC (`benches/ota_sweep.sp`), fitted with a curve whose gain falls smoothly to zero at the limit |
+| islew1, islew2 | transient of the same OTAs into 10 pF a side |
+| gbw1, gbw2 | loop gain of each OTA in its active phase (`benches/ota_ac.sp`) over the capacitors' feedback factor |
+| offset1, trim_step | the trim bench's DC reader at codes -16, 0 and +16 |
+| dead_time | non-overlap and lead of the clock generator (`benches/clkgen_check.sp`) |
+| vcm_fraction | vcm over vdd in the DC sweep |
+
+`model` applies a 0.8 V differential step at 20.25 us to the model and to the transistor filter
+(`benches/step.sp`, with the response bench's source, edges and port load), reads both at the end of
+each p1, and prints the largest difference over 150 clocks as `step_err_pct`, in percent of the
+2 V differential full scale. At tt the two agree within 0.16 mV (0.0082 %FS, 65 clocks after the
+step, the same in two runs of `signoff sim signoff/vasbq.toml model --corner tt`). `thd` drives the
+model with 1 Vpp differential at 1 kHz and takes THD from 16 coherent cycles after 2 ms: -131.6 dB
+at tt and -135.0 dB at ss_cold (`signoff sim`). The model's only nonlinearity is the OTAs' swing
+curve. Switch charge injection and the sampling switches' resistance are not in it, so its THD
+shows how far the OTAs are from limiting the filter, not what silicon will read.
+
+The planted circuit fault `tests/faults/bias_cascode_length.patch` draws the bias cell's NMOS
+cascode diode at L 1 um instead of 5 um. The OTAs lose the headroom of their fold sinks, and
+`dc_gain` reads 56.8 to 61.8 dB over the five corners (`signoff sim signoff/vasbq.toml ota_ac` on a
+patched copy, one run), which the model would carry as gain1 and gain2.
+
 ## Running
 
 The whole filter at typical, printing its response:
@@ -240,6 +279,8 @@ every corner on the first setting of its list, the trapezoidal rule at reltol 1e
 | whole filter (`response`, 230 clocks) | 2.08 to 2.25 s a clock, 499 to 518 points a clock, 2.9 to 3.0 iterations a point; 8.0 to 8.7 min a corner |
 | start-up bench (`startup`, 62 clocks) | 2.10 to 2.35 s a clock; 130 to 146 s a corner |
 | settling bench (`settle`, 29 us at steps of 1 ns at most) | 5.3 to 6.9 s a microsecond, 1422 to 1483 points; 154 to 200 s a corner |
+| model against transistors (`model` at tt alone, `signoff sim`, two runs) | 171 clocks (150 after the step) at 2.07 and 1.88 s a clock, 510 points a clock; 7.0 and 6.5 min in all with the block runs |
+| THD from the model (`thd`, `signoff sim`) | 1.4 and 1.1 min at tt (two runs), 1.6 min at ss_cold |
 | filter trim (`filtrim`, both samples at tt) | 356 and 322 clocks at 2.17 and 2.20 s a clock; 12.9 and 11.8 min |
 | trim bench (`trim`), a mismatch sample | 17 to 35 s, 90 samples |
 | `signoff run` of the filter beside the OTA's and the CMFB's | 21.5 min |
