@@ -33,9 +33,13 @@ The OTAs and their CMFBs are simulated from their drawn layouts, extracted with 
 (OTA 254.9 fF and CMFB 81.6 fF of wiring), and the bias cell, DAC, clock generator and switches from
 their schematics. So every filter figure below is "extracted OTA and CMFB" and the rest schematic;
 signoff labels such mixed runs "met on the schematic". "CI" is the clean-clone run of `.ci/run` on
-commit 1e8f670, every corner and 30 seeds where a row asks for them: vasbq SIGNOFF OPEN with only
-the rows of `signoff/pending` open, the OTA and the CMFB SIGNOFF PASS, and 297 tests passed. The
-limits are the specification's.
+commit e381f03, every corner and 30 seeds where a row asks for them: vasbq, the OTA and the CMFB
+SIGNOFF PASS, every planted fault caught, and 361 tests passed. The circuits are the same as on
+1e8f670, and the worst figure of every transistor row reads as it did there. The items of `signoff/pending` are
+the project's own (a stretch miss, the gm tracking out of reach, the trim step under mismatch) and
+gate no signoff row. The limits are the specification's. The datasheet (`doc/datasheet.md`, written
+by `tools/datasheet.py` from the same run) gives every row's minimum, typical and maximum, the
+offset before trim, the trim codes and carry steps, and the area.
 
 | row | limit | worst figure | where | run | from |
 |---|---|---|---|---|---|
@@ -53,10 +57,10 @@ limits are the specification's.
 | response deviation at typical | 0.25 dB | 0.0194 dB | tt, at 20 kHz | CI | extracted OTA and CMFB |
 | response deviation at every corner | 0.25 dB | 0.0215 dB | ss_cold (0.0183 to 0.0215 dB over the five corners, always at 20 kHz) | CI | extracted OTA and CMFB |
 | supply current at typical | 500 uA | 287.9 uA | tt (277 to 300 uA over the five corners) | CI | extracted OTA and CMFB |
-| model against transistors | 1 %FS | 0.0082 %FS | tt, 65 clocks after the step | `signoff sim`, two runs | model and extracted OTA and CMFB |
-| clock generator model bench and reset test | 0 | 0 failures of 10818 checks, 0 unknown outputs | no corner | `signoff sim ... clkgen_sv`, one run | SystemVerilog model |
+| model against transistors | 1 %FS | 0.0082 %FS | tt, 65 clocks after the step | CI | model and extracted OTA and CMFB |
+| clock generator model bench and reset test | 0 | 0 failures of 10818 checks, 0 unknown outputs | no corner | CI | SystemVerilog model |
 | in-band input noise (stretch, estimate) | 40 uVrms | 41.2 uVrms, a miss | ff_hot (28.9 to 41.2 uVrms) | CI | extracted OTA, estimate |
-| THD (stretch) | -70 dB | -131.6 dB | tt (-135.0 dB at ss_cold) | `signoff sim`, one run a corner | model |
+| THD (stretch) | -70 dB | -121.0 dB | ff_cold (-135.0 to -121.0 dB over the five corners) | CI | model |
 
 The drawn blocks' own configurations passed in the same run: `signoff/ota.toml` (DRC, LVS, the
 planted layout fault caught by LVS, and the OTA's DC gain alone, 72.2 dB at ss_hot) and
@@ -155,8 +159,7 @@ same file. Synthesis ignores the delays, and Yosys reads the model with `read_sl
   transistor latch does, so no output stays unknown.
 
 The planted logic fault (`tests/faults/clkgen_early_late_swap.patch`) swaps phase 1's early and late
-drivers, and the logic bench catches it with 2404 failures (`signoff run --only faults` on a copy
-with this fault alone, one run).
+drivers, and the logic bench catches it with 2404 failures (the fault's run in CI).
 
 ## Layout
 
@@ -229,16 +232,16 @@ the parameters to `model_parameters.txt` in the run folder:
 (`benches/step.sp`, with the response bench's source, edges and port load), reads both at the end of
 each p1, and prints the largest difference over 150 clocks as `step_err_pct`, in percent of the
 2 V differential full scale. At tt the two agree within 0.16 mV (0.0082 %FS, 65 clocks after the
-step, the same in two runs of `signoff sim signoff/vasbq.toml model --corner tt`). `thd` drives the
-model with 1 Vpp differential at 1 kHz and takes THD from 16 coherent cycles after 2 ms: -131.6 dB
-at tt and -135.0 dB at ss_cold (`signoff sim`). The model's only nonlinearity is the OTAs' swing
-curve. Switch charge injection and the sampling switches' resistance are not in it, so its THD
-shows how far the OTAs are from limiting the filter, not what silicon will read.
+step, the same in two runs of `signoff sim signoff/vasbq.toml model --corner tt` and in CI). `thd`
+drives the model with 1 Vpp differential at 1 kHz and takes THD from 16 coherent cycles after 2 ms:
+-131.6 dB at tt and -121.0 to -135.0 dB over the five corners (CI). The model's only nonlinearity is
+the OTAs' swing curve. Switch charge injection and the sampling switches' resistance are not in it,
+so its THD shows how far the OTAs are from limiting the filter, not what silicon will read.
 
 The planted circuit fault `tests/faults/bias_cascode_length.patch` draws the bias cell's NMOS
 cascode diode at L 1 um instead of 5 um. The OTAs lose the headroom of their fold sinks, and
-`dc_gain` reads 56.8 to 61.8 dB over the five corners (`signoff sim signoff/vasbq.toml ota_ac` on a
-patched copy, one run), which the model would carry as gain1 and gain2.
+`dc_gain` reads 56.8 to 61.8 dB over the five corners (the fault's run in CI), which the model
+would carry as gain1 and gain2.
 
 ## Running
 
@@ -262,6 +265,7 @@ Other targets, outside CI:
 |---|---|
 | `make filtrim` | the filter trim at tt, both samples |
 | `make logic` | the clock generator model's testbench and reset test in Icarus |
+| `make datasheet RUN=... NAME=...` | `doc/datasheet.md` and its curves from a finished sign-off run (`tools/datasheet.py`, needs matplotlib) |
 | `make crossings` | the block benches at the crossings of the specification's ranges (`sweeps/crossings.toml`, results in `doc/crossings.md`) |
 | `make klvs` | the kit's KLayout LVS deck on both drawn cells |
 | `make layout-png` | the layout pictures in `doc/img/` |
@@ -269,29 +273,31 @@ Other targets, outside CI:
 ## Simulation time
 
 Every clocked run prints its solver attempts, time points a clock, Newton iterations a point and
-seconds a clock. In CI (1e8f670, 8 cores, every bench run side by side) every clocked bench ran at
+seconds a clock. In CI (e381f03, 8 cores, every bench run side by side) every clocked bench ran at
 every corner on the first setting of its list, the trapezoidal rule at reltol 1e-3 (reltol 1e-4 for
 `settle`), with no fallback. Times are from each run's printed figures and files:
 
 | what | time |
 |---|---|
 | whole filter, `response` at tt alone on an idle machine (`signoff sim` on 1e8f670, one run) | 1.84 s a clock, 509 points a clock, 3.0 iterations a point |
-| whole filter (`response`, 230 clocks) | 2.08 to 2.25 s a clock, 499 to 518 points a clock, 2.9 to 3.0 iterations a point; 8.0 to 8.7 min a corner |
-| start-up bench (`startup`, 62 clocks) | 2.10 to 2.35 s a clock; 130 to 146 s a corner |
-| settling bench (`settle`, 29 us at steps of 1 ns at most) | 5.3 to 6.9 s a microsecond, 1422 to 1483 points; 154 to 200 s a corner |
-| model against transistors (`model` at tt alone, `signoff sim`, two runs) | 171 clocks (150 after the step) at 2.07 and 1.88 s a clock, 510 points a clock; 7.0 and 6.5 min in all with the block runs |
-| THD from the model (`thd`, `signoff sim`) | 1.4 and 1.1 min at tt (two runs), 1.6 min at ss_cold |
-| filter trim (`filtrim`, both samples at tt) | 356 and 322 clocks at 2.17 and 2.20 s a clock; 12.9 and 11.8 min |
-| trim bench (`trim`), a mismatch sample | 17 to 35 s, 90 samples |
-| `signoff run` of the filter beside the OTA's and the CMFB's | 21.5 min |
-| `.ci/run` in all, with the tests | 23.5 min |
+| whole filter (`response`, 230 clocks) | 2.03 to 2.13 s a clock, 499 to 518 points a clock, 2.9 to 3.0 iterations a point; 7.8 to 8.2 min a corner |
+| start-up bench (`startup`, 62 clocks) | 1.95 to 2.18 s a clock; 122 to 135 s a corner |
+| settling bench (`settle`, 29 us at steps of 1 ns at most) | 4.4 to 4.7 s a microsecond, 1422 to 1483 points; 128 to 136 s a corner |
+| model against transistors (`model` at tt) | 171 clocks (150 after the step) at 2.13 s a clock, 510 points a clock; 7.2 min with the block runs |
+| THD from the model (`thd`) | 77 to 107 s a corner with the block runs |
+| filter trim (`filtrim`, both samples at tt) | 356 and 322 clocks at 1.98 and 2.02 s a clock; 11.8 and 10.9 min |
+| trim bench (`trim`), a mismatch sample | 16 to 28 s, 90 samples |
+| planted faults of the filter (three) | 160 s, after the benches |
+| `signoff run` of the filter beside the OTA's and the CMFB's | 24.6 min |
+| `.ci/run` in all, with the tests | 26.6 min |
 
-A clock costs 13 to 22% more in CI than alone, since every core is busy. The filter trim starts once
-the 90 trim samples have taken their turn on the cores, about 4 minutes into the run, and with the
-responses sets the run time. The planted fault's run follows the benches (3.4 min). Earlier
-clean-clone runs took 18.2 min (0156e39, before OTA2's bias change and the shorter comb) and
-22.2 min (543dca4). Before the clock generator's latch and the breakpoints, CI took 43 to 48 min,
-with the response on gear at reltol 1e-4 at four corners of five (see `doc/failures.md`).
+A clock costs 10 to 16% more in CI than alone, since every core is busy. The filter trim starts once
+the 90 trim samples have taken their turn on the cores, and with the responses and the model's
+transistor step it sets the run time. Earlier clean-clone runs took 18.2 min (0156e39, before OTA2's
+bias change and the shorter comb), 22.2 min (543dca4) and 23.5 min (1e8f670, before the model, the
+logic benches and two of the faults). Before the clock generator's latch and the breakpoints, CI
+took 43 to 48 min, with the response on gear at reltol 1e-4 at four corners of five (see
+`doc/failures.md`).
 
 ## Notes
 
