@@ -59,8 +59,9 @@ alter vshift1 dc = shift1
 alter vshift2 dc = shift2
 
 * INPUT SWEEP
-* The gain is near 80 dB, so 0.3 mV takes a linear output past either rail.
-dc vin -1m 1m 5u
+* 5 mV takes the output past either rail for any gain above about 55 dB, so an OTA that has lost
+* most of its gain still gives the whole curve.
+dc vin -5m 5m 5u
 let err1 = (v(out1p) + v(out1n)) / 2 - v(cmc1) - (v(vcm) - v(cmref))
 let err2 = (v(out2p) + v(out2n)) / 2 - v(cmc2) - (v(vcm) - v(cmref2))
 let sweep_cm_err_mv = 1e3 * vecmax(abs(err1))

@@ -25,10 +25,10 @@ vclk clk_src 0 pulse(0 {vdd} 0 2n 2n 498n 1u)
 rclk clk_src clk 1k
 
 * INPUT
-* A 0.8 V differential step about vcm with a 2 ns edge, from a 1 kOhm source. It comes in the middle
-* of p1 after start-up, half a clock before the input is next sampled. model/bench.py drives the
-* model with the same step from these two parameters.
-.param step_start=20.25u step_size=0.8
+* A 1.6 V differential step about vcm (80% of the 2 V full scale) with a 2 ns edge, from a 1 kOhm
+* source. It comes in the middle of p1 after start-up, three quarters of a clock before C1 holds the
+* input at the end of p2. model/bench.py drives the model with the same step from these two parameters.
+.param step_start=20.25u step_size=1.6
 vstep step 0 pwl(0 0 {step_start} 0 {step_start + 2n} {step_size})
 rstep step 0 1meg
 bsrcp src_p 0 v = v(vcm) + v(step) / 2

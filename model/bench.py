@@ -10,6 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 SOURCES = (ROOT / "model" / "vasbq.sv", ROOT / "model" / "vasbq_tb.sv")
 STEP_DECK = ROOT / "benches" / "step.sp"
 SAMPLES = 150  # clocks compared after the step
+BEFORE = 5  # clocks read before the step, whose inputs must still be zero
 ICARUS_MINUTES = 10
 UNITS = {"gbw": ("mhz", 1e-6), "islew": ("ua", 1e6), "offset": ("mv", 1e3), "trim_step": ("mv", 1e3),
          "limit": ("v", 1.0), "dead_time": ("ns", 1.0)}
@@ -102,11 +103,14 @@ def run(argv):
     transistor = table.read(folder / "step.dat", ("time", "p1", "outp", "outn", "inp", "inn"))
 
     # Comparison at the end of each p1
-    instants, transistor_out, transistor_in = analysis.transistor_samples(transistor, start, SAMPLES)
+    instants, transistor_out, transistor_in = analysis.transistor_samples(transistor, start - BEFORE * period,
+                                                                          BEFORE + SAMPLES)
     model_out, model_in = analysis.model_samples(model, instants, period)
     analysis.check_step(transistor_in, instants, start, size, "transistor")
     analysis.check_step(model_in, instants, start, size, "model")
-    error, worst = analysis.step_error(transistor_out, model_out)
+    if sum(instants < start) != BEFORE:
+        raise MeasureError(f"{sum(instants < start)} samples before the step, not {BEFORE}")
+    error, worst = analysis.step_error(transistor_out[BEFORE:], model_out[BEFORE:])
 
     figures.update(solver)
     figures["full_scale_v"] = analysis.FULL_SCALE

@@ -268,6 +268,26 @@ def capacitors(folder, header, netlist):
 
 # ALL BLOCK RUNS
 
+def bandwidths(parameters, loops):
+    """Each OTA's unity-gain bandwidth, from its loop's crossing over the feedback factor of the
+    capacitors in its active phase."""
+    total1 = parameters["ca"] + parameters["c1"] + parameters["c2"] + parameters["cwire_vg1"]
+    total2 = parameters["cb"] + parameters["c4"] + parameters["c3"] + parameters["cwire_vg2"]
+    return {"gbw1": loops["loop_fu1_hz"] * total1 / parameters["ca"],
+            "gbw2": loops["loop_fu2_hz"] * total2 / (parameters["cb"] + parameters["c4"])}
+
+
+def trim_parameters(reads):
+    """OTA1's offset at code 0 and the DAC's step (V), from offsets in mV read at TRIM_CODES."""
+    missing = [code for code in TRIM_CODES if code not in reads]
+    if missing:
+        raise MeasureError(f"no offset read at code {missing[0]:+d}")
+    step = 1e-3 * (reads[TRIM_CODES[-1]] - reads[TRIM_CODES[0]]) / (TRIM_CODES[-1] - TRIM_CODES[0])
+    if step <= 0:
+        raise MeasureError(f"the trim step reads {step * 1e3:.4g} mV, not positive")
+    return {"offset1": 1e-3 * reads[0], "trim_step": step}
+
+
 def extract(folder):
     """Every model parameter from block runs at the corner that signoff sets, as a dict, with the
     figures behind them."""
@@ -311,11 +331,8 @@ def extract(folder):
             figures[f"{name}{index}"] = curve[name]
         parameters[f"islew{index}"] = slew_current(slew["time"], slew[f"slew{index}"], load)
 
-    # Unity-gain bandwidth under the load, from the loop's crossing and the capacitors' feedback
-    total1 = parameters["ca"] + parameters["c1"] + parameters["c2"] + parameters["cwire_vg1"]
-    total2 = parameters["cb"] + parameters["c4"] + parameters["c3"] + parameters["cwire_vg2"]
-    parameters["gbw1"] = loops["loop_fu1_hz"] * total1 / parameters["ca"]
-    parameters["gbw2"] = loops["loop_fu2_hz"] * total2 / (parameters["cb"] + parameters["c4"])
+    # Unity-gain bandwidth under the load
+    parameters.update(bandwidths(parameters, loops))
 
     # Trim DAC step and OTA1's offset at code 0, from the trim bench's DC reader
     reader = dcbench.Reader(folder, header, netlist, vdd, root=ROOT)
@@ -323,11 +340,8 @@ def extract(folder):
         reads = {code: reader.read(code, temp, name=f"trim_code{code:+d}") for code in TRIM_CODES}
     except dcbench.SimulationError as error:
         raise MeasureError(str(error)) from None
-    parameters["trim_step"] = 1e-3 * (reads[TRIM_CODES[-1]] - reads[TRIM_CODES[0]]) / (TRIM_CODES[-1] - TRIM_CODES[0])
     figures["sweep_offset1_mv"] = 1e3 * parameters["offset1"]
-    parameters["offset1"] = 1e-3 * reads[0]
-    if parameters["trim_step"] <= 0:
-        raise MeasureError(f"the trim step reads {parameters['trim_step'] * 1e3:.4g} mV, not positive")
+    parameters.update(trim_parameters(reads))
 
     # Charge transfer time of each phase, from the clock generator under its switch loads
     log = run_deck(folder, "clkgen_check", clocked.deck_text("clkgen_check", header, netlist, "method=gear"))

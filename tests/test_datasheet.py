@@ -75,3 +75,56 @@ def test_trim_sigma():
     samples = {corner: group for corner in datasheet.ROOM_CORNERS}
     line = datasheet.trim_table(samples).splitlines()[2]
     assert "| 1.414 mV | 1.000 mV |" in line
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_trim_table_unequal_in_both_orders(order):
+    group = [{"offset_untrimmed_mv": -2.5, "code": -12, "drift_mv": 0.4, "step_carry16_mv": 0.15, "step_carry32_mv": 0.24},
+             {"offset_untrimmed_mv": 1.5, "code": 7, "drift_mv": 1.9, "step_carry16_mv": 0.22, "step_carry32_mv": 0.14},
+             {"offset_untrimmed_mv": 0.5, "code": 3, "drift_mv": 0.2, "step_carry16_mv": 0.19, "step_carry32_mv": 0.20}][::order]
+    samples = {corner: group for corner in datasheet.ROOM_CORNERS}
+    cells = [cell.strip() for cell in datasheet.trim_table(samples).splitlines()[2].split("|")[1:-1]]
+    assert cells[2:] == ["2.500 mV", "-12 to +7", "0.150 to 0.220 mV", "0.140 to 0.240 mV", "1.900 mV"]
+
+
+def test_row_table_typical_is_the_median_at_tt():
+    found = [("tt temp=27 sample 1", 0.05), ("tt temp=27 sample 2", 0.01), ("tt temp=27 sample 3", 0.09),
+             ("ff_hot temp=27 sample 1", 0.2)]
+    spec = {"name": "offset_trimmed", "max": 0.3, "unit": "mV", "about": "offset", "samples": 30}
+    cells = [cell.strip() for cell in datasheet.row_table({"offset_trimmed": found}, [spec]).splitlines()[-1].split("|")[1:-1]]
+    assert cells[2:5] == ["0.01", "0.05", "0.2"]
+
+
+def test_trim_codes_need_every_code(tmp_path):
+    log = tmp_path / "vasbq" / "spec" / "trimdac" / "tt_temp_27" / "run.log"
+    log.parent.mkdir(parents=True)
+    lines = [f"code {code} offset_mv {0.2 * code:.4f} cmc 2.4 cm_err_v 1e-9 ops 2" for code in range(-63, 64)]
+    log.write_text("\n".join(lines) + "\n")
+    points = datasheet.trim_codes(tmp_path, "tt")
+    assert points[0] == (-63, pytest.approx(-12.6)) and points[-1] == (63, pytest.approx(12.6))
+    log.write_text("\n".join(lines[:-1]) + "\n")
+    with pytest.raises(datasheet.DatasheetError, match="126 codes"):
+        datasheet.trim_codes(tmp_path, "tt")
+
+
+def test_device_area_of_a_known_netlist():
+    library = {
+        "top": {"defaults": {}, "lines": [["x1", "a", "b", "leaf", "size=10u"], ["x2", "a", "b", "ota"],
+                                          ["xw", "a", "0", "cparasitic", "c=5f"]]},
+        "leaf": {"defaults": {"size": "1u"}, "lines": [["xc", "a", "b", "cap_cmim", "w={size}", "l={size}"],
+                                                       ["xm", "d", "g", "s", "b", "sg13_hv_nmos", "w=2u", "l=1u"],
+                                                       ["xr", "a", "b", "0", "rppd", "w=0.5u", "l=10u"]]},
+    }
+    counts = datasheet.defaultdict(int)
+    area = datasheet.defaultdict(float)
+    datasheet.device_area("top", library, {}, counts, area)
+    assert area["capacitors"] == pytest.approx((10 + datasheet.MIM_SPACE) ** 2)
+    assert area["transistors"] == pytest.approx(datasheet.MOS_FACTOR * 2 * (1 + datasheet.MOS_CONTACT))
+    assert area["resistors"] == pytest.approx(datasheet.RES_FACTOR * 0.5 * 10)
+    assert counts == {"ota": 1}
+
+
+def test_device_area_unknown_device():
+    library = {"top": {"defaults": {}, "lines": [["x1", "a", "b", "nodevice"]]}}
+    with pytest.raises(datasheet.DatasheetError, match="nodevice"):
+        datasheet.device_area("top", library, {}, datasheet.defaultdict(int), datasheet.defaultdict(float))

@@ -41,6 +41,11 @@ def test_bad_bench_fails(tmp_path, top, message):
         logic.run_benches(with_bench(top), tmp_path)
 
 
+def test_bench_without_checks_fails(tmp_path):
+    with pytest.raises(MeasureError, match="no checks"):
+        logic.run_benches(with_bench("idle_tb"), tmp_path)
+
+
 def test_parser():
     assert logic.figures("checks = 7\nfailures = 0\n", ("checks", "failures")) == {"checks": 7, "failures": 0}
     for text in ("checks = 7\nfailures = -1\n", "checks = 7\nfailures=0\n", "checks = 7\nfailures = 0 of 7\n"):

@@ -96,6 +96,35 @@ def test_swapped_sign_is_caught():
         analysis.check_step(inputs, instants, 20.25e-6, 0.8, "transistor")
 
 
+def test_early_step_is_caught():
+    instants, _, inputs = analysis.transistor_samples(clocked_record(), 15.25e-6, 35)
+    assert sum(instants < 20.25e-6) == 5
+    analysis.check_step(inputs, instants, 20.25e-6, 0.8, "transistor")
+    _, _, early = analysis.transistor_samples(clocked_record(start=17.25e-6), 15.25e-6, 35)
+    with pytest.raises(MeasureError, match="swapped or missing step"):
+        analysis.check_step(early, instants, 20.25e-6, 0.8, "transistor")
+
+
+# DERIVED PARAMETERS
+
+def test_bandwidth_over_the_feedback_factor():
+    parameters = {"ca": 12.8e-12, "c1": 0.8e-12, "c2": 0.8e-12, "cwire_vg1": 0.025e-12,
+                  "cb": 12.8e-12, "c3": 0.8e-12, "c4": 1.2e-12, "cwire_vg2": 0.025e-12}
+    found = blocks.bandwidths(parameters, {"loop_fu1_hz": 10e6, "loop_fu2_hz": 8e6})
+    assert found["gbw1"] == pytest.approx(10e6 * 14.425 / 12.8)
+    assert found["gbw2"] == pytest.approx(8e6 * 14.825 / 14.0)
+
+
+def test_trim_step_and_offset_from_three_codes():
+    found = blocks.trim_parameters({-16: -3.2, 0: 0.1, 16: 3.4})
+    assert found["trim_step"] == pytest.approx(6.6e-3 / 32)
+    assert found["offset1"] == pytest.approx(0.1e-3)
+    with pytest.raises(MeasureError, match="not positive"):
+        blocks.trim_parameters({-16: 3.4, 0: 0.1, 16: -3.2})
+    with pytest.raises(MeasureError, match="code \\+0"):
+        blocks.trim_parameters({-16: -3.2, 16: 3.4})
+
+
 def test_model_rows_off_the_clock_fail():
     instants, _, _ = analysis.transistor_samples(clocked_record(), 20.25e-6, 30)
     with pytest.raises(MeasureError, match="no model row"):

@@ -3,9 +3,9 @@
 
 Reads, under the run folder (default build/signoff): vasbq/spec/values.csv, the trim bench's
 command.log of every sample, the trimdac bench's run.log at each 27 C corner, the response bench's
-command.log and the settling bench's settle.dat at each corner, the model and logic benches' logs
-where they ran, and ota/report.json and cmfb/report.json for the drawn cells' areas. The limits
-come from signoff/vasbq.limits.toml, and the area estimate from the netlists.
+command.log and the settling bench's settle.dat at each corner, vasbq/report.json for the run's
+input files, and ota/report.json and cmfb/report.json for the drawn cells' areas. The limits come
+from signoff/vasbq.limits.toml, and the area estimate from the netlists.
 """
 import argparse
 import csv
@@ -26,6 +26,8 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 # Figures outside the transistor benches
 SOURCES = {"model_agreement": "model and extracted OTA/CMFB", "thd": "model",
            "logic_bench": "logic model", "logic_reset": "logic model"}
+for row in ("offset_trimmed", "offset_drift", "trim_step", "trim_range"):
+    SOURCES[row] = "extracted OTA, schematic rest"
 TRANSISTORS = "extracted OTA/CMFB, schematic rest"
 
 # AREA ESTIMATE
@@ -81,10 +83,35 @@ def limits():
 
 
 def commit(run):
-    done = subprocess.run(["git", "-C", str(run), "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
-    if done.returncode != 0:
-        raise DatasheetError(f"{run} is not inside a git checkout: {done.stderr.strip()}")
-    return done.stdout.strip()
+    """The commit of the run's checkout, after checking that every tracked input of the run is that
+    commit's file, so a stale run folder is not stamped with a newer commit."""
+    import hashlib
+    import json
+    checkout = subprocess.run(["git", "-C", str(run), "rev-parse", "--show-toplevel"], capture_output=True, text=True)
+    if checkout.returncode != 0:
+        raise DatasheetError(f"{run} is not inside a git checkout: {checkout.stderr.strip()}")
+    top = Path(checkout.stdout.strip())
+    head = subprocess.run(["git", "-C", str(top), "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
+                          check=True).stdout.strip()
+    report = run / "vasbq" / "report.json"
+    if not report.is_file():
+        raise DatasheetError(f"{report} is missing")
+    inputs = json.loads(report.read_text()).get("inputs") or {}
+    checked = 0
+    for name, digest in inputs.items():
+        path = Path(name)
+        if path.parts[0] == "build":
+            continue
+        relative = (top / path).resolve().relative_to(top.resolve())
+        shown = subprocess.run(["git", "-C", str(top), "show", f"HEAD:{relative}"], capture_output=True)
+        if shown.returncode != 0:
+            raise DatasheetError(f"the run's input {relative} is not in {head}")
+        if hashlib.sha256(shown.stdout).hexdigest() != digest:
+            raise DatasheetError(f"the run's input {relative} differs from {head}'s")
+        checked += 1
+    if not checked:
+        raise DatasheetError(f"{report} lists no input to check against {head}")
+    return head
 
 
 def trim_samples(run):

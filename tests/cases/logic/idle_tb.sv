@@ -1,0 +1,7 @@
+module idle_tb;
+  initial begin
+    $display("checks = 0");
+    $display("failures = 0");
+    $finish;
+  end
+endmodule

@@ -228,20 +228,29 @@ the parameters to `model_parameters.txt` in the run folder:
 | dead_time | non-overlap and lead of the clock generator (`benches/clkgen_check.sp`) |
 | vcm_fraction | vcm over vdd in the DC sweep |
 
-`model` applies a 0.8 V differential step at 20.25 us to the model and to the transistor filter
+`model` applies a 1.6 V differential step at 20.25 us to the model and to the transistor filter
 (`benches/step.sp`, with the response bench's source, edges and port load), reads both at the end of
 each p1, and prints the largest difference over 150 clocks as `step_err_pct`, in percent of the
-2 V differential full scale. At tt the two agree within 0.16 mV (0.0082 %FS, 65 clocks after the
-step, the same in two runs of `signoff sim signoff/vasbq.toml model --corner tt` and in CI). `thd`
+2 V differential full scale, after checking that both inputs read zero for the five clocks before
+the step and the step after it. At tt the two agree within 0.17 mV (0.0087 %FS, 58 clocks after the
+step, `signoff sim signoff/vasbq.toml model --corner tt`). Every OTA settles long before its phase
+ends, so the comparison holds the charge equations, the capacitor ratios, the gain, the swing curve
+and the offset to the transistors, but hardly the settling parameters: on the tt parameters of CI
+on e381f03 (0.8 V step), halving gbw1 and gbw2 moved the model's samples by under 1e-9 of full
+scale, a tenth of them by 0.017 %FS, and halving the slew currents or tripling the dead time not
+at all (runs of the model alone). The settling row covers the OTAs' dynamics on transistors. `thd`
 drives the model with 1 Vpp differential at 1 kHz and takes THD from 16 coherent cycles after 2 ms:
 -131.6 dB at tt and -121.0 to -135.0 dB over the five corners (CI). The model's only nonlinearity is
 the OTAs' swing curve. Switch charge injection and the sampling switches' resistance are not in it,
 so its THD shows how far the OTAs are from limiting the filter, not what silicon will read.
 
 The planted circuit fault `tests/faults/bias_cascode_length.patch` draws the bias cell's NMOS
-cascode diode at L 1 um instead of 5 um. The OTAs lose the headroom of their fold sinks, and
-`dc_gain` reads 56.8 to 61.8 dB over the five corners (the fault's run in CI), which the model
-would carry as gain1 and gain2.
+cascode diode at L 2 um instead of 5 um. The fold sinks lose headroom, and `dc_gain` reads 66.3 dB
+at ss_hot and misses the row at two corners of five. The model's parameters fall with it: at tt
+gain1 reads 73.4 dB and gain2 70.4 dB against 79.7 and 78.2 dB, and the model's THD -120.8 dB
+against -131.6 dB. Both figures are from `signoff sim` of `ota_ac` and of `thd` on a copy of
+8547654 with the patch applied and the DC sweep of `benches/ota_sweep.sp` widened to 5 mV, as it
+is now.
 
 ## Running
 

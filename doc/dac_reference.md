@@ -48,9 +48,9 @@ schematic. "Before" is `cells/bias.sp` as it is.
 | C | s = 0.10 | 0.19596 / 12.245 | 0.19996 / 12.495 | 0.19205 / 12.002 | 41.3 |
 
 A misses the step at ss_cold and the range at ff_hot, and so does B. C meets both rows at all three
-corners. Note that the trimdac deck sets `.param vdd=3.3` after the corner's own supply, so its
-ss_cold and ff_hot runs are at 3.3 V (an operating point of the generated ff_hot deck reads
-v(vdd) = 3.3 V).
+corners. The trimdac deck's own `.param vdd=3.3` is overridden by the corner's supply, which
+signoff writes again after the deck's last line (an operating point of CI's ss_cold deck on
+e381f03 reads v(vdd) = 3.0 V).
 
 Trim voltage at tt (mV), the offset at the code against code 0 at the same temperature:
 
