@@ -33,8 +33,8 @@ The OTAs and their CMFBs are simulated from their drawn layouts, extracted with 
 (OTA 254.9 fF and CMFB 81.6 fF of wiring), and the bias cell, DAC, clock generator and switches from
 their schematics. So every filter figure below is "extracted OTA and CMFB" and the rest schematic;
 signoff labels such mixed runs "met on the schematic". "CI" is the clean-clone run of `.ci/run` on
-commit e381f03, every corner and 30 seeds where a row asks for them: vasbq, the OTA and the CMFB
-SIGNOFF PASS, every planted fault caught, and 361 tests passed. The circuits are the same as on
+commit abefe01, every corner and 30 seeds where a row asks for them: vasbq, the OTA and the CMFB
+SIGNOFF PASS, every planted fault caught, and 371 tests passed. The circuits are the same as on
 1e8f670, and the worst figure of every transistor row reads as it did there. The items of `signoff/pending` are
 the project's own (a stretch miss, the gm tracking out of reach, the trim step under mismatch) and
 gate no signoff row. The limits are the specification's. The datasheet (`doc/datasheet.md`, written
@@ -57,7 +57,7 @@ offset before trim, the trim codes and carry steps, and the area.
 | response deviation at typical | 0.25 dB | 0.0194 dB | tt, at 20 kHz | CI | extracted OTA and CMFB |
 | response deviation at every corner | 0.25 dB | 0.0215 dB | ss_cold (0.0183 to 0.0215 dB over the five corners, always at 20 kHz) | CI | extracted OTA and CMFB |
 | supply current at typical | 500 uA | 287.9 uA | tt (277 to 300 uA over the five corners) | CI | extracted OTA and CMFB |
-| model against transistors | 1 %FS | 0.0082 %FS | tt, 65 clocks after the step | CI | model and extracted OTA and CMFB |
+| model against transistors | 1 %FS | 0.0087 %FS | tt, 58 clocks after a 1.6 V step | CI | model and extracted OTA and CMFB |
 | clock generator model bench and reset test | 0 | 0 failures of 10818 checks, 0 unknown outputs | no corner | CI | SystemVerilog model |
 | in-band input noise (stretch, estimate) | 40 uVrms | 41.2 uVrms, a miss | ff_hot (28.9 to 41.2 uVrms) | CI | extracted OTA, estimate |
 | THD (stretch) | -70 dB | -121.0 dB | ff_cold (-135.0 to -121.0 dB over the five corners) | CI | model |
@@ -233,7 +233,7 @@ the parameters to `model_parameters.txt` in the run folder:
 each p1, and prints the largest difference over 150 clocks as `step_err_pct`, in percent of the
 2 V differential full scale, after checking that both inputs read zero for the five clocks before
 the step and the step after it. At tt the two agree within 0.17 mV (0.0087 %FS, 58 clocks after the
-step, `signoff sim signoff/vasbq.toml model --corner tt`). Every OTA settles long before its phase
+step, in CI and in `signoff sim signoff/vasbq.toml model --corner tt`). Every OTA settles long before its phase
 ends, so the comparison holds the charge equations, the capacitor ratios, the gain, the swing curve
 and the offset to the transistors, but hardly the settling parameters: on the tt parameters of CI
 on e381f03 (0.8 V step), halving gbw1 and gbw2 moved the model's samples by under 1e-9 of full
@@ -246,11 +246,10 @@ so its THD shows how far the OTAs are from limiting the filter, not what silicon
 
 The planted circuit fault `tests/faults/bias_cascode_length.patch` draws the bias cell's NMOS
 cascode diode at L 2 um instead of 5 um. The fold sinks lose headroom, and `dc_gain` reads 66.3 dB
-at ss_hot and misses the row at two corners of five. The model's parameters fall with it: at tt
-gain1 reads 73.4 dB and gain2 70.4 dB against 79.7 and 78.2 dB, and the model's THD -120.8 dB
-against -131.6 dB. Both figures are from `signoff sim` of `ota_ac` and of `thd` on a copy of
-8547654 with the patch applied and the DC sweep of `benches/ota_sweep.sp` widened to 5 mV, as it
-is now.
+at ss_hot and misses the row at two corners of five (the fault's run in CI). The model's parameters
+fall with it: at tt gain1 reads 73.4 dB and gain2 70.4 dB against 79.7 and 78.2 dB, and the model's
+THD -120.8 dB against -131.6 dB (`signoff sim` of `thd` on a copy of 8547654 with the patch applied
+and the DC sweep of `benches/ota_sweep.sp` widened to 5 mV, as it is now).
 
 ## Running
 
@@ -282,31 +281,31 @@ Other targets, outside CI:
 ## Simulation time
 
 Every clocked run prints its solver attempts, time points a clock, Newton iterations a point and
-seconds a clock. In CI (e381f03, 8 cores, every bench run side by side) every clocked bench ran at
+seconds a clock. In CI (abefe01, 8 cores, every bench run side by side) every clocked bench ran at
 every corner on the first setting of its list, the trapezoidal rule at reltol 1e-3 (reltol 1e-4 for
 `settle`), with no fallback. Times are from each run's printed figures and files:
 
 | what | time |
 |---|---|
 | whole filter, `response` at tt alone on an idle machine (`signoff sim` on 1e8f670, one run) | 1.84 s a clock, 509 points a clock, 3.0 iterations a point |
-| whole filter (`response`, 230 clocks) | 2.03 to 2.13 s a clock, 499 to 518 points a clock, 2.9 to 3.0 iterations a point; 7.8 to 8.2 min a corner |
-| start-up bench (`startup`, 62 clocks) | 1.95 to 2.18 s a clock; 122 to 135 s a corner |
-| settling bench (`settle`, 29 us at steps of 1 ns at most) | 4.4 to 4.7 s a microsecond, 1422 to 1483 points; 128 to 136 s a corner |
-| model against transistors (`model` at tt) | 171 clocks (150 after the step) at 2.13 s a clock, 510 points a clock; 7.2 min with the block runs |
-| THD from the model (`thd`) | 77 to 107 s a corner with the block runs |
-| filter trim (`filtrim`, both samples at tt) | 356 and 322 clocks at 1.98 and 2.02 s a clock; 11.8 and 10.9 min |
-| trim bench (`trim`), a mismatch sample | 16 to 28 s, 90 samples |
-| planted faults of the filter (three) | 160 s, after the benches |
-| `signoff run` of the filter beside the OTA's and the CMFB's | 24.6 min |
-| `.ci/run` in all, with the tests | 26.6 min |
+| whole filter (`response`, 230 clocks) | 1.94 to 2.19 s a clock, 499 to 518 points a clock, 2.9 to 3.0 iterations a point; 7.4 to 8.4 min a corner |
+| start-up bench (`startup`, 62 clocks) | 1.93 to 2.28 s a clock; 119 to 142 s a corner |
+| settling bench (`settle`, 29 us at steps of 1 ns at most) | 4.9 to 5.3 s a microsecond, 1422 to 1483 points; 142 to 153 s a corner |
+| model against transistors (`model` at tt) | 171 clocks (150 after the step) at 2.10 s a clock, 517 points a clock; 7.1 min with the block runs |
+| THD from the model (`thd`) | 72 to 96 s a corner with the block runs |
+| filter trim (`filtrim`, both samples at tt) | 356 and 322 clocks at 2.20 and 2.06 s a clock; 13.1 and 11.1 min |
+| trim bench (`trim`), a mismatch sample | 17 to 35 s, 90 samples |
+| planted faults of the filter (three) | 156 s, after the benches |
+| `signoff run` of the filter beside the OTA's and the CMFB's | 25.4 min |
+| `.ci/run` in all, with the tests | 27.4 min |
 
-A clock costs 10 to 16% more in CI than alone, since every core is busy. The filter trim starts once
+A clock costs 5 to 19% more in CI than alone, since every core is busy. The filter trim starts once
 the 90 trim samples have taken their turn on the cores, and with the responses and the model's
 transistor step it sets the run time. Earlier clean-clone runs took 18.2 min (0156e39, before OTA2's
-bias change and the shorter comb), 22.2 min (543dca4) and 23.5 min (1e8f670, before the model, the
-logic benches and two of the faults). Before the clock generator's latch and the breakpoints, CI
-took 43 to 48 min, with the response on gear at reltol 1e-4 at four corners of five (see
-`doc/failures.md`).
+bias change and the shorter comb), 22.2 min (543dca4), 23.5 min (1e8f670, before the model, the
+logic benches and two of the faults) and 26.6 min (e381f03). Before the clock generator's latch and
+the breakpoints, CI took 43 to 48 min, with the response on gear at reltol 1e-4 at four corners of
+five (see `doc/failures.md`).
 
 ## Notes
 

@@ -6,8 +6,8 @@ filters at 10 kHz with a Q of 0.707 and unity passband gain from a 1 MHz clock, 
 output once a clock at the end of p1. A 7-bit sign-magnitude current DAC into the input OTA's fold
 nodes trims the OTA's offset at test. It is built on IHP SG13G2 from sg13_hv MOS, cap_cmim and rppd.
 
-Every figure below comes from one sign-off run:
-clean-clone CI on e381f03.
+Every table and curve below comes from one sign-off run, clean-clone CI on abefe01, and the
+text names the run of any other figure.
 The OTA and its CMFB are simulated from their drawn layouts (extracted, capacitance only) and the
 bias cell, DAC, clock generator and switches from their schematics. The model and logic rows come
 from the real-number model and the clock generator's SystemVerilog model.
@@ -31,7 +31,7 @@ from the real-number model and the clock generator's SystemVerilog model.
 |---|---|---|---|
 | supply vdd | 3.0 V | 3.3 V | 3.6 V |
 | temperature | -40 C | 27 C | 125 C |
-| clock | | 1 MHz, 50% duty | |
+| clock | | 1 MHz, 45 to 55% duty | |
 | reference current | | 10 uA | |
 | load on each output | | 2 pF | |
 
@@ -49,11 +49,11 @@ it leaves out the switches' charge injection and resistance.
 
 | row | limit | min | typ (tt) | max | unit | corners | from |
 |---|---|---|---|---|---|---|---|
-| OTA input-referred offset after trim at 27 C, each of 30 mismatch seeds | at most 0.3 | 0.0008309 | 0.05335 | 0.09083 | mV | tt, ss_cold, ff_hot at 27 C, 30 seeds | extracted OTA/CMFB, schematic rest |
-| Drift of the trimmed OTA offset from -40 to 125 C with the 27 C code, each of 30 mismatch seeds | at most 3 | 0.03945 | 0.3024 | 1.681 | mV | tt, ss_cold, ff_hot at 27 C, 30 seeds | extracted OTA/CMFB, schematic rest |
+| OTA input-referred offset after trim at 27 C, each of 30 mismatch seeds | at most 0.3 | 0.0008309 | 0.05335 | 0.09083 | mV | tt, ss_cold, ff_hot at 27 C, 30 seeds | extracted OTA, schematic rest |
+| Drift of the trimmed OTA offset from -40 to 125 C with the 27 C code, each of 30 mismatch seeds | at most 3 | 0.03945 | 0.3024 | 1.681 | mV | tt, ss_cold, ff_hot at 27 C, 30 seeds | extracted OTA, schematic rest |
 | Filter offset after trim on the whole clocked filter, referred to the filter input | at most 0.5 | 0.04756 | 0.05297 | 0.05839 | mV | tt, 2 seeds | extracted OTA/CMFB, schematic rest |
-| Largest input-referred offset step between adjacent trim codes | at most 0.2 | 0.1941 | 0.1966 | 0.1992 | mV | tt, ss_cold, ff_hot at 27 C | extracted OTA/CMFB, schematic rest |
-| Smaller of the two full-scale input-referred trim offsets (codes +63 and -63) | at least 12 | 12.13 | 12.28 | 12.45 | mV | tt, ss_cold, ff_hot at 27 C | extracted OTA/CMFB, schematic rest |
+| Largest input-referred offset step between adjacent trim codes | at most 0.2 | 0.1941 | 0.1966 | 0.1992 | mV | tt, ss_cold, ff_hot at 27 C | extracted OTA, schematic rest |
+| Smaller of the two full-scale input-referred trim offsets (codes +63 and -63) | at least 12 | 12.13 | 12.28 | 12.45 | mV | tt, ss_cold, ff_hot at 27 C | extracted OTA, schematic rest |
 | OTA differential DC gain | at least 70 | 75.66 | 78.21 | 79.79 | dB | all five | extracted OTA/CMFB, schematic rest |
 | Fold-node pole over the OTA unity-gain frequency, under the switched-capacitor load | at least 3 | 3.304 | 3.627 | 3.926 | x | all five | extracted OTA/CMFB, schematic rest |
 | OTA phase margin under its switched-capacitor load and feedback | at least 60 | 68.76 | 71.02 | 72.85 | deg | all five | extracted OTA/CMFB, schematic rest |
@@ -63,7 +63,7 @@ it leaves out the switches' charge injection and resistance.
 | Largest deviation of the clocked filter's gain at DC, 5, 10 and 20 kHz from the 10 kHz, Q 0.707, unity-gain low-pass | at most 0.25 | 0.01833 | 0.0194 | 0.02147 | dB | all five | extracted OTA/CMFB, schematic rest |
 | Supply current of the clocked filter | at most 500 | 287.9 | 287.9 | 287.9 | uA | tt | extracted OTA/CMFB, schematic rest |
 | From the supply ramp until both OTAs' output common modes stay within 50 mV of their target | at most 50 | 1.513 | 12.51 | 13.51 | us | all five | extracted OTA/CMFB, schematic rest |
-| Model against transistors: step response sampled each clock over 150 cycles, error as a share of full scale | at most 1 | 0.008167 | 0.008167 | 0.008167 | %FS | tt | model and extracted OTA/CMFB |
+| Model against transistors: step response sampled each clock over 150 cycles, error as a share of full scale | at most 1 | 0.008652 | 0.008652 | 0.008652 | %FS | tt | model and extracted OTA/CMFB |
 | Failures in the self-checking bench of the clock generator's model | at most 0 | 0 | 0 | 0 | count | tt | logic model |
 | Unknown outputs of the clock generator's model after its start-up sequence in Icarus | at most 0 | 0 | 0 | 0 | count | tt | logic model |
 | In-band input noise, an estimate from .noise plus kT/C (stretch) | at most 40 | 28.89 | 34.1 | 41.16 | uVrms | all five | extracted OTA/CMFB, schematic rest |
