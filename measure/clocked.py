@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import subprocess
@@ -116,9 +117,12 @@ def cost(text, stop):
 
 
 def printed(text, name):
-    values = re.findall(rf"(?m)^\s*{name}\s*=\s*({NUMBER})\s*$", text)
+    """A figure that the log prints exactly once, as a finite number."""
+    values = re.findall(rf"(?m)^\s*{name}\s*=\s*(\S+)\s*$", text)
     if len(values) != 1:
         raise MeasureError(f"{name} printed {len(values)} times")
+    if not re.fullmatch(NUMBER, values[0]) or not math.isfinite(float(values[0])):
+        raise MeasureError(f"{name} = {values[0]} is not a number")
     return float(values[0])
 
 

@@ -12,7 +12,6 @@ from trim import dcbench
 
 ROOT = Path(__file__).resolve().parent.parent
 NGSPICE_MINUTES = 10
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 PARAMETERS = Path("model_parameters.txt")
 
 # OTA CONFIGURATIONS OF THE AC BENCH
@@ -69,15 +68,6 @@ def run_deck(folder, name, text):
         line = log[log.rfind("\n", 0, found.start()) + 1:].split("\n", 1)[0].strip() if found else ""
         raise MeasureError(f"ngspice on {deck.name} (exit {done.returncode}){': ' + line if line else ''}")
     return log
-
-
-def printed(log, name):
-    values = re.findall(rf"(?m)^\s*{name}\s*=\s*(\S+)\s*$", log)
-    if len(values) != 1:
-        raise MeasureError(f"{name} printed {len(values)} times")
-    if not re.fullmatch(NUMBER, values[0]) or not math.isfinite(float(values[0])):
-        raise MeasureError(f"{name} = {values[0]} is not a number")
-    return float(values[0])
 
 
 # OTA LOOP GAIN
@@ -254,7 +244,7 @@ def capacitor_deck(header, netlist):
 def capacitors(folder, header, netlist):
     text, names = capacitor_deck(header, netlist)
     log = run_deck(folder, "capacitors", text)
-    values = {name: printed(log, f"cap_{name}") for name in names}
+    values = {name: clocked.printed(log, f"cap_{name}") for name in names}
     result = {}
     for role in CAPACITORS:
         positive, negative = values[f"{role}_p"], values[f"{role}_n"]
@@ -316,9 +306,9 @@ def extract(folder):
     log = run_deck(folder, "ota_sweep", clocked.deck_text("ota_sweep", header, netlist))
     sweep = table.read(folder / "ota_sweep.dat", ("v-sweep", "vout1", "vout2"))
     slew = table.read(folder / "ota_slew.dat", ("time", "slew1", "slew2"))
-    load = printed(log, "slew_load")
-    figures["sweep_cm_err_mv"] = printed(log, "sweep_cm_err_mv")
-    parameters["vcm_fraction"] = printed(log, "sweep_vcm") / printed(log, "sweep_vdd")
+    load = clocked.printed(log, "slew_load")
+    figures["sweep_cm_err_mv"] = clocked.printed(log, "sweep_cm_err_mv")
+    parameters["vcm_fraction"] = clocked.printed(log, "sweep_vcm") / clocked.printed(log, "sweep_vdd")
     for index in (1, 2):
         try:
             curve = fit_swing(sweep["v-sweep"], sweep[f"vout{index}"])
@@ -346,7 +336,7 @@ def extract(folder):
     # Charge transfer time of each phase, from the clock generator under its switch loads
     log = run_deck(folder, "clkgen_check", clocked.deck_text("clkgen_check", header, netlist, "method=gear"))
     for name in ("nonoverlap_ns", "lead_ns"):
-        figures[f"clock_{name}"] = printed(log, name)
+        figures[f"clock_{name}"] = clocked.printed(log, name)
     parameters["dead_time"] = figures["clock_nonoverlap_ns"] + figures["clock_lead_ns"]
     return parameters, figures
 
@@ -371,7 +361,7 @@ def read_parameters(path, required):
         raise MeasureError(f"{path}: not a text file") from None
     values = {}
     for number, line in enumerate(text.splitlines(), start=1):
-        match = re.fullmatch(rf"\s*(\w+)\s*=\s*({NUMBER})\s*", line)
+        match = re.fullmatch(rf"\s*(\w+)\s*=\s*({clocked.NUMBER})\s*", line)
         if not match:
             raise MeasureError(f"{path}:{number}: not a 'name = number' line: {line!r}")
         name, value = match[1], float(match[2])

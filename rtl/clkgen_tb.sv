@@ -74,7 +74,7 @@ module clkgen_tb;
 
   // PHASE CHECKS
   // A phase is judged at the next clock edge, once every signal of it has settled. The switches
-  // rely on the lead at turn-off alone, so at turn-on only the order is checked.
+  // need the early phase to turn off LEAD_NS ahead, so at turn-on only the order is checked.
   task automatic judge(input int i, input real half);
     real first_on, last_off, lead, order;
     string name;

@@ -128,3 +128,10 @@ def test_device_area_unknown_device():
     library = {"top": {"defaults": {}, "lines": [["x1", "a", "b", "nodevice"]]}}
     with pytest.raises(datasheet.DatasheetError, match="nodevice"):
         datasheet.device_area("top", library, {}, datasheet.defaultdict(int), datasheet.defaultdict(float))
+
+
+def test_figure_printed_twice_fails(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text("gain_dc_db = -0.002\ngain_dc_db = -0.003\n")
+    with pytest.raises(datasheet.DatasheetError, match="twice"):
+        datasheet.figures(log)

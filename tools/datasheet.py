@@ -56,6 +56,8 @@ def figures(path):
     for line in path.read_text().splitlines():
         match = re.match(rf"^\s*(\w+)\s*=\s*({NUMBER})\s*$", line)
         if match:
+            if match[1] in found:
+                raise DatasheetError(f"{path} prints {match[1]} twice")
             found[match[1]] = float(match[2])
     return found
 
@@ -237,6 +239,9 @@ def plot_response(run, out):
     for corner in CORNERS:
         found = figures(run / "vasbq" / "spec" / "response" / corner / "command.log")
         tones = ((100, "dc"), (5e3, "5k"), (10e3, "10k"), (20e3, "20k"))
+        missing = [name for _, name in tones if f"gain_{name}_db" not in found]
+        if missing:
+            raise DatasheetError(f"the response at {corner} lacks gain_{missing[0]}_db")
         gain.semilogx([f for f, _ in tones], [found[f"gain_{name}_db"] for _, name in tones], "o", markersize=4, label=corner)
         deviation.semilogx([f for f, _ in tones], [found[f"gain_{name}_db"] - target_db(f) for f, name in tones], "o-",
                            markersize=4, label=corner)
