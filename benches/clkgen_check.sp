@@ -48,7 +48,7 @@ vhigh high 0 2.4
 vclock source 0 pulse(0 {vdd} 50n 2n 2n 498n 1u)
 rclock source clk 1k
 
-xdut clk p1 p1b p1e p1eb p2 p2b p2e p2eb vdd 0 clkgen
+xdut clk 0 p1 p1b p1e p1eb p2 p2b p2e p2eb vdd 0 clkgen
 
 * SWITCH LOADS
 xload1 p1 p1b vdd 0 low mid high phase_load

@@ -14,7 +14,7 @@ vasbq in-band input noise, an estimate from .noise plus kT/C
 
 * BIAS AND DAC
 iref vdd ibias 10u
-xbias ibias vbn vbcn vbp vbcp cmref vbn2 vbp2 cmref2 idac vcm vdd vss bias
+xbias ibias vss vbn vbcn vbp vbcp cmref vbn2 vbp2 cmref2 idac vcm vdd vss bias
 xdac trim_s trim5 trim4 trim3 trim2 trim1 trim0 foldp foldn idac vbcp vdd vss trimdac
 rts trim_s vss 1k
 rt5 trim5 vss 1k

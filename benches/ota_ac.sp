@@ -14,7 +14,7 @@ vasbq OTA loop gain and fold-node pole under the switched-capacitor load
 
 * BIAS AND DAC
 iref vdd ibias 10u
-xbias ibias vbn vbcn vbp vbcp cmref vbn2 vbp2 cmref2 idac vcm vdd vss bias
+xbias ibias vss vbn vbcn vbp vbcp cmref vbn2 vbp2 cmref2 idac vcm vdd vss bias
 xdac trim_s trim5 trim4 trim3 trim2 trim1 trim0 foldp foldn idac vbcp vdd vss trimdac
 rts trim_s vss 1k
 rt5 trim5 vss 1k
@@ -61,7 +61,7 @@ xint2 v1p v1n vcm vcm vcm vcm vss vss vss vcm
 * BIAS
 iref vdd ibias 10u
 * OTA2's own references of the bias cell
-xbias ibias vbn1 vbcn vbp1 vbcp cmref1 vbn vbp cmref vdd vcm vdd vss bias
+xbias ibias vss vbn1 vbcn vbp1 vbcp cmref1 vbn vbp cmref vdd vcm vdd vss bias
 
 * OTA AND CMFB
 xota gp gn outp outn cmc_gate foldp foldn vbp vbcp vbcn vbn vdd vss ota

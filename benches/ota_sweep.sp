@@ -9,7 +9,7 @@ vdd vdd 0 {vdd}
 iref vdd ibias 10u
 
 * BIAS, DAC AND OTAS
-xbias ibias vbn vbcn vbp vbcp cmref vbn2 vbp2 cmref2 idac vcm vdd 0 bias
+xbias ibias 0 vbn vbcn vbp vbcp cmref vbn2 vbp2 cmref2 idac vcm vdd 0 bias
 xota1 inp vcm out1p out1n cmc1 fold1p fold1n vbp vbcp vbcn vbn vdd 0 ota
 xdac trim_s trim5 trim4 trim3 trim2 trim1 trim0 fold1p fold1n idac vbcp vdd 0 trimdac
 xota2 inp vcm out2p out2n cmc2 fold2p fold2n vbp2 vbcp vbcn vbn2 vdd 0 ota

@@ -62,8 +62,8 @@ rt0 tlow trim0 1k
 
 * FILTER BLOCKS WITH RESET PINS AND PORT LOAD
 * as in the filter top, with the integrators' resets brought out
-xclk clk p1 p1b p1e p1eb p2 p2b p2e p2eb vdd 0 clkgen
-xbias ibias vbn vbcn vbp vbcp cmref vbn2 vbp2 cmref2 idac vcm vdd 0 bias
+xclk clk 0 p1 p1b p1e p1eb p2 p2b p2e p2eb vdd 0 clkgen
+xbias ibias 0 vbn vbcn vbp vbcp cmref vbn2 vbp2 cmref2 idac vcm vdd 0 bias
 xint1 inp inn outp outn v1p v1n foldp foldn vcm cmref vbp vbcp vbcn vbn
 + p1 p1b p1e p1eb p2 p2b p2e p2eb rst1 rst1b vdd 0 integ1
 xint2 v1p v1n outp outn vcm cmref2 vbp2 vbcp vbcn vbn2

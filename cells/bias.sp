@@ -1,4 +1,4 @@
-.subckt bias ibias vbn vbcn vbp vbcp cmref vbn2 vbp2 cmref2 idac vcm vdd vss
+.subckt bias ibias pd vbn vbcn vbp vbcp cmref vbn2 vbp2 cmref2 idac vcm vdd vss
 
 * NMOS REFERENCE
 * a plain diode, because a cascoded one has no path for ibias until vbcn is up; densities follow the fold sinks

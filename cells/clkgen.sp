@@ -1,8 +1,10 @@
-.subckt clkgen clk p1 p1b p1e p1eb p2 p2b p2e p2eb vdd vss
+.subckt clkgen clk pd p1 p1b p1e p1eb p2 p2b p2e p2eb vdd vss
 
 * INPUT BUFFER
-xbuffer1 clk clock_b vdd vss clkgen_inv
-xbuffer2 clock_b clock vdd vss clkgen_inv
+* Power-down forces both clock and clock_b low, so neither latch gate passes a clock and every
+* phase stays low (every switch open). Only the first gate's input still toggles.
+xbuffer1 clk pd clock_b vdd vss clkgen_nor
+xbuffer2 clock_b pd clock vdd vss clkgen_nor
 
 * NON-OVERLAP LATCH
 * Each gate waits for the other phase's late output itself, so the gap holds under any load.
@@ -31,6 +33,14 @@ xout2b late2 p2b vdd vss clkgen_out
 xn out in vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1 $ gm/ID 3, L 0.5, ss: 46 uA/um
 xp out in vdd vdd sg13_hv_pmos w=1.8u l=0.4u ng=1 $ gm/ID 3, L 0.5, ss: 12 uA/um, so 3 times wn
 .ends clkgen_inv
+
+* pd's PMOS sits at vdd, so the series node is held at vdd whenever the filter runs
+.subckt clkgen_nor in pd out vdd vss
+xn out in vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1 $ as clkgen_inv
+xnpd out pd vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1
+xppd series pd vdd vdd sg13_hv_pmos w=3.6u l=0.4u ng=1 $ twice clkgen_inv's PMOS for the stack
+xp out in series vdd sg13_hv_pmos w=3.6u l=0.4u ng=1
+.ends clkgen_nor
 
 * NOR of the clock's complement and the other phase without a series stack: a transmission gate
 * passes the clock while the other phase is low, and an NMOS holds the output low while it is high.

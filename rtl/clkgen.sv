@@ -3,6 +3,7 @@
 
 module clkgen (
     input  logic clk,
+    input  logic pd,   // power-down, every phase low
     output logic p1,
     output logic p1b,
     output logic p1e,
@@ -20,13 +21,14 @@ module clkgen (
   logic early2, early2_b, late2, late2_b;
 
   // INPUT BUFFER
-  assign clock_b = ~clk;
-  assign clock = ~clock_b;
+  // Power-down holds both clock and clock_b low, so neither request can rise.
+  assign clock_b = ~(clk | pd);
+  assign clock = ~(clock_b | pd);
 
   // NON-OVERLAP LATCH
-  // Each request waits for the other phase's late output, as the pass-gate NORs do.
-  assign request1 = ~(clock_b | p2);
-  assign request2 = ~(clock | p1);
+  // Each request passes its clock while the other phase's late output is low, as the pass gates do.
+  assign request1 = clock & ~p2;
+  assign request2 = clock_b & ~p1;
 
   // RC DELAYS
   // The delays are the transistor generator's smallest, for simulation only. Synthesis ignores them.

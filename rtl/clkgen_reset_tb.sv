@@ -8,6 +8,7 @@ module clkgen_reset_tb;
   localparam int SAMPLES = 100;  // over the cycle after start-up
 
   logic clk = 1'b0;
+  logic pd = 1'b0;
   logic p1, p1b, p1e, p1eb, p2, p2b, p2e, p2eb;
   logic [7:0] outputs;
   logic [7:0] unknown = '0;

@@ -11,6 +11,7 @@ module clkgen_tb;
   localparam real PRECISION_NS = 0.001;
 
   logic clk = 1'b0;
+  logic pd = 1'b0;
   logic p1, p1b, p1e, p1eb, p2, p2b, p2e, p2eb;
   logic checking = 1'b0;
   int checks = 0;
@@ -110,18 +111,19 @@ module clkgen_tb;
   task automatic levels(input bit high);
     logic [7:0] outputs;
     outputs = {p1, p1b, p1e, p1eb, p2, p2b, p2e, p2eb};
-    if (high) check(outputs === 8'b10100101, $sformatf("outputs %b (p1 first) with the clock high", outputs));
+    if (pd) check(outputs === 8'b01010101, $sformatf("outputs %b (p1 first) in power-down", outputs));
+    else if (high) check(outputs === 8'b10100101, $sformatf("outputs %b (p1 first) with the clock high", outputs));
     else check(outputs === 8'b01011010, $sformatf("outputs %b (p1 first) with the clock low", outputs));
   endtask
 
   always @(posedge clk) begin
-    if (checking) judge(0, clock_fall - clock_rise);
+    if (checking && !pd) judge(0, clock_fall - clock_rise);
     pulses[0] = 0;
     clock_rise = $realtime;
   end
 
   always @(negedge clk) begin
-    if (checking) judge(1, clock_rise - clock_fall);
+    if (checking && !pd) judge(1, clock_rise - clock_fall);
     pulses[1] = 0;
     clock_fall = $realtime;
   end
@@ -148,6 +150,20 @@ module clkgen_tb;
     run(0.45, CYCLES);
     run(0.55, CYCLES);
     run(0.50, 1);
+
+    // POWER-DOWN AND WAKE-UP
+    // pd changes between cycles, as a static pin would. The cycle after each change is not judged,
+    // since a phase may be cut short or start late there, and a phase is judged one edge late.
+    pd = 1'b1;
+    checking = 1'b0;
+    run(0.50, 1);
+    checking = 1'b1;
+    run(0.50, SETTLE_CYCLES);
+    pd = 1'b0;
+    checking = 1'b0;
+    run(0.50, 2);
+    checking = 1'b1;
+    run(0.50, SETTLE_CYCLES);
 
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);

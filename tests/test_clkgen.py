@@ -146,7 +146,7 @@ def swing_deck(vdd):
 vdd vdd 0 {vdd}
 vclock source 0 pulse(0 {vdd} 50n 2n 2n 498n 1u)
 rclock source clk 1k
-xdut clk p1 p1b p1e p1eb p2 p2b p2e p2eb vdd 0 clkgen
+xdut clk 0 p1 p1b p1e p1eb p2 p2b p2e p2eb vdd 0 clkgen
 {loads}
 .control
 set num_threads=1
@@ -208,7 +208,7 @@ EXPECT_B = {"nonoverlap_ns": 4.4, "lead_ns": 4.5, "edge_ns": 4.0, "idd_ua": 20.0
 
 
 def stand_in(edges, ohms, short=(None, 0)):
-    lines = [".subckt clkgen clk p1 p1b p1e p1eb p2 p2b p2e p2eb vdd vss", f"rsupply vdd vss {ohms}"]
+    lines = [".subckt clkgen clk pd p1 p1b p1e p1eb p2 p2b p2e p2eb vdd vss", f"rsupply vdd vss {ohms}"]
     for node, (on, off, first, second) in edges.items():
         start = on - first / 2
         width = off - second / 2 - start - first

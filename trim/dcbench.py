@@ -22,7 +22,7 @@ vdd vdd 0 {vdd}
 iref vdd ibias 10u
 
 * BIAS, OTA1 AND DAC
-xbias ibias vbn vbcn vbp vbcp cmref vbn2 vbp2 cmref2 idac vcm vdd 0 bias
+xbias ibias 0 vbn vbcn vbp vbcp cmref vbn2 vbp2 cmref2 idac vcm vdd 0 bias
 xota inp inn outp outn cmc foldp foldn vbp vbcp vbcn vbn vdd 0 ota
 xdac trim_s trim5 trim4 trim3 trim2 trim1 trim0 foldp foldn idac vbcp vdd 0 trimdac
 

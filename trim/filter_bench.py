@@ -87,8 +87,12 @@ rt2 t2_src trim2 1k
 rt1 t1_src trim1 1k
 rt0 t0_src trim0 1k
 
+* POWER-DOWN
+* held low, so the filter runs
+rpd 0 pd 1k
+
 * FILTER AND PORT LOAD
-xdut inp inn outp outn clk ibias trim_s trim5 trim4 trim3 trim2 trim1 trim0 vcm vdd 0 vasbq
+xdut inp inn outp outn clk pd ibias trim_s trim5 trim4 trim3 trim2 trim1 trim0 vcm vdd 0 vasbq
 cloadp outp 0 2p
 cloadn outn 0 2p
 .end

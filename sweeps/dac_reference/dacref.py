@@ -22,7 +22,7 @@ STEP_FIGURES = ("step0_mv", "step_max_mv", "range_min_mv", "offset_pos_mv", "off
 # held at their operating level
 OP_BENCH = """vdd vdd 0 3.3
 iref vdd ibias 10u
-xbias ibias vbn vbcn vbp vbcp cmref vbn2 vbp2 cmref2 idacb vcm vdd 0 bias
+xbias ibias 0 vbn vbcn vbp vbcp cmref vbn2 vbp2 cmref2 idacb vcm vdd 0 bias
 vsense idac idacb 0
 xdac 0 0 0 0 0 0 0 foldp foldn idac vbcp vdd 0 trimdac
 vfoldp foldp 0 0.4
