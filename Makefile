@@ -1,9 +1,17 @@
 PYTHON ?= python3
 CONFIG := signoff/vasbq.toml
 
-.PHONY: all gmid caps check-caps response filtrim logic signoff crossings test plots datasheet clean
+.PHONY: all setup gmid caps check-caps response filtrim logic signoff crossings test plots datasheet clean
 
-all: gmid check-caps
+all: setup gmid check-caps
+
+# PYTHON PACKAGES
+# The kit, ngspice, KLayout, Magic and signoff are the machine's; the Python packages are ours.
+setup: build/setup.stamp
+
+build/setup.stamp:
+	$(PYTHON) -m pip install -q --disable-pip-version-check numpy pytest gdstk
+	mkdir -p build && touch $@
 
 # GM/ID TABLES
 gmid: build/gmid/tables.npz
@@ -19,18 +27,19 @@ check-caps:
 	$(PYTHON) tools/capsizes.py | diff -u netlists/capsizes.inc -
 
 # WHOLE FILTER AT TYPICAL
-response:
+# The filter runs on the drawn cells' extracted netlists, so they are built first.
+response: extracted
 	signoff sim $(CONFIG) response --corner tt
 
 # FILTER TRIM ON THE CLOCKED FILTER
-filtrim:
+filtrim: extracted
 	signoff sim $(CONFIG) filtrim --corner tt
 
 # CLOCK GENERATOR MODEL
 logic:
 	$(PYTHON) -m measure.logic
 
-signoff:
+signoff: all extracted
 	signoff run $(CONFIG)
 
 # CROSSINGS OF THE SPECIFICATION'S RANGES
@@ -38,7 +47,7 @@ signoff:
 crossings: extracted
 	signoff run -j 2 sweeps/crossings.toml
 
-test:
+test: setup
 	$(PYTHON) -m pytest -q tests
 
 plots: gmid
@@ -64,7 +73,7 @@ extracted: gds
 	signoff extract signoff/ota.toml ota
 	$(PYTHON) tools/fingers.py build/extracted/ota.spice build/merged/ota.spice
 
-build/gds/%.gds: layout/%.py layout/draw.py layout/pcells.py
+build/gds/%.gds: layout/%.py layout/draw.py layout/pcells.py build/setup.stamp
 	$(PYTHON) layout/$*.py $@
 
 layout-png: gds

@@ -74,11 +74,17 @@ rscp vgp_ota1_p1 vcm_ota1_p1 608k noisy=0
 rscn vgn_ota1_p1 vcm_ota1_p1 608k noisy=0
 
 * SAMPLING CAPACITORS AND TEMPERATURE
-* copies of C1 and C2 on their own, so their values follow the corner
+* copies of C1 to C4 and of one unit of CA on their own, so their values follow the corner
 vc1 c1_top 0 dc 0 ac 0
 xc1 c1_top 0 cap_cmim w={c1_um*1u} l={c1_um*1u}
 vc2 c2_top 0 dc 0 ac 0
 xc2 c2_top 0 cap_cmim w={c2_um*1u} l={c2_um*1u}
+vc3 c3_top 0 dc 0 ac 0
+xc3 c3_top 0 cap_cmim w={c3_um*1u} l={c3_um*1u}
+vc4 c4_top 0 dc 0 ac 0
+xc4 c4_top 0 cap_cmim w={c4_um*1u} l={c4_um*1u}
+vcu cu_top 0 dc 0 ac 0
+xcu cu_top 0 cap_cmim w={unit_um*1u} l={unit_um*1u}
 btemp temp_c 0 v=temper
 
 .control
@@ -156,18 +162,31 @@ if cm_err_mv > 20
 end
 
 * CAPACITORS
+* CA is 16 units, as in the integrators
 let c1 = 0
 let c2 = 0
+let c3 = 0
+let c4 = 0
+let ca = 0
 alter vcmc_ota1_p1 dc = xe_ota1_p1
 alter vc1 acmag = 1
 alter vc2 acmag = 1
+alter vc3 acmag = 1
+alter vc4 acmag = 1
+alter vcu acmag = 1
 ac lin 1 1k 1k
 let c1 = abs(imag(i(vc1))) / (2 * pi * 1k)
 let c2 = abs(imag(i(vc2))) / (2 * pi * 1k)
+let c3 = abs(imag(i(vc3))) / (2 * pi * 1k)
+let c4 = abs(imag(i(vc4))) / (2 * pi * 1k)
+let ca = 16 * abs(imag(i(vcu))) / (2 * pi * 1k)
 destroy all
 alter vc1 acmag = 0
 alter vc2 acmag = 0
-echo C1 $&c1 F, C2 $&c2 F, $&kelvin K
+alter vc3 acmag = 0
+alter vc4 acmag = 0
+alter vcu acmag = 0
+echo C1 $&c1 F, C2 $&c2 F, C3 $&c3 F, C4 $&c4 F, CA $&ca F, $&kelvin K
 
 * OTA NOISE
 * inoise_total is the OTA's input noise from 10 Hz to 10 kHz. It reaches the filter input scaled by
@@ -179,15 +198,33 @@ setplot noise2
 let vn_ota_uvrms = 1e6 * inoise_total * (c1 + c2) / c1
 destroy all
 
+* SAMPLED OTA NOISE
+* C1 and C2 leave the virtual ground at the end of p1 holding its noise over the loop's whole
+* bandwidth, which folds evenly into 0 to fs/2. It reaches the input scaled by (C1 + C2) / C1.
+let vg_uvrms = 0
+noise v(vgp_ota1_p1, vgn_ota1_p1) vnin dec 20 10 1g
+setplot noise2
+let vg_uvrms = 1e6 * onoise_total
+destroy all
+
 * KT/C NOISE
 * Each of C1 and C2 samples kT/C in both phases, so it carries 2kT/C a side and 4kT/C differentially,
 * referred to the input by C/C1. The total, 4kT (C1 + C2) / C1^2, spreads evenly over 0 to fs/2,
 * so the 10 kHz band keeps 2 fB / fs of it.
+* C3 and C4 put their charge on OTA2's virtual ground, which the first integrator's gain stands
+* in front of. Referred to the input that charge is (C3 + C4) / C3^2 times |1 - 1/z|^2 / k1^2, with
+* k1 = C1 / CA. Over the band |1 - 1/z|^2 = 4 sin^2(pi f / fs) averages 2 - fs / (pi fB) sin(2 pi fB / fs).
 let fs = 1e6
 let fb = 10e3
-let vn_ktc_uvrms = 1e6 * sqrt(4 * 1.380649e-23 * kelvin * (c1 + c2) / c1^2 * 2 * fb / fs)
-let vn_uvrms = sqrt(vn_ota_uvrms^2 + vn_ktc_uvrms^2)
+let kt = 1.380649e-23 * kelvin
+let band = 2 * fb / fs
+let k1 = c1 / ca
+let shaping = (2 - fs / (pi * fb) * sin(2 * pi * fb / fs)) / k1^2
+let vn_ktc_uvrms = 1e6 * sqrt(4 * kt * (c1 + c2) / c1^2 * band)
+let vn_ktc34_uvrms = 1e6 * sqrt(4 * kt * (c3 + c4) / c3^2 * shaping * band)
+let vn_sampled_uvrms = vg_uvrms * (c1 + c2) / c1 * sqrt(band)
+let vn_uvrms = sqrt(vn_ota_uvrms^2 + vn_ktc_uvrms^2 + vn_ktc34_uvrms^2 + vn_sampled_uvrms^2)
 let noise_is_estimate = 1
-print noise_is_estimate vn_ota_uvrms vn_ktc_uvrms vn_uvrms
+print noise_is_estimate vn_ota_uvrms vn_ktc_uvrms vn_ktc34_uvrms vg_uvrms vn_sampled_uvrms vn_uvrms
 .endc
 .end

@@ -6,12 +6,13 @@ import sys
 import time
 from pathlib import Path
 
-from . import common, response, settle, startup
+from . import common, response, settle, startup, wake
 from .common import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ("ota", "cmfb", "bias", "trimdac", "clkgen", "tgate")
-POSTS = {"response": response.run, "settle": settle.run, "startup": startup.run}
+POSTS = {"response": response.run, "settle": settle.run, "startup": startup.run, "wake": wake.run,
+         "response_wake": response.run}
 MINUTES = 90
 
 # SOLVER SETTINGS
@@ -21,8 +22,10 @@ MINUTES = 90
 # The settling bench resolves 32 uV, so it starts at reltol 1e-4.
 FINE = ("method=trap reltol=1e-4", "method=gear reltol=1e-4", "method=trap reltol=3e-5", "method=gear reltol=3e-5")
 QUICK = ("method=trap reltol=1e-3", "method=gear reltol=1e-4", "method=trap reltol=1e-4")
-SETTINGS = {"response": QUICK, "startup": QUICK, "settle": FINE, "step": QUICK}
-DATA = {"response": "response.dat", "startup": "startup.dat", "settle": "settle.dat", "step": "step.dat"}
+SETTINGS = {"response": QUICK, "startup": QUICK, "settle": FINE, "step": QUICK, "wake": QUICK, "response_wake": QUICK}
+DATA = {"response": "response.dat", "startup": "startup.dat", "settle": "settle.dat", "step": "step.dat",
+        "wake": "wake.dat", "response_wake": "response.dat"}
+SUPPLY = {"response": ("idd_ua",), "response_wake": ("idd_ua",), "wake": ("idd_pd_ua",)}
 PERIOD = 1e-6  # s, the bench clock
 USAGE = {"points": "Transient timepoints", "iterations": "Transient iterations"}
 STALL = re.compile(r"timestep too small", re.IGNORECASE)
@@ -157,11 +160,13 @@ def run(argv):
     solver, text = simulate(bench, folder)
     figures = POSTS[bench]([])
     figures.update(solver)
-    if bench == "response":
-        idd_ua = printed(text, "idd_ua")
-        if idd_ua < 0:
-            raise MeasureError(f"supply current reads negative, {idd_ua:g} uA")
-        figures["idd_ua"] = idd_ua
+    for name in SUPPLY.get(bench, ()):
+        current = printed(text, name)
+        if current < 0:
+            raise MeasureError(f"supply current {name} reads negative, {current:g} uA")
+        figures[name] = current
+    if bench == "wake":
+        figures["ibias_pd_v"] = printed(text, "ibias_pd_v")
     return figures
 
 
