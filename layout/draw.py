@@ -192,6 +192,18 @@ def tie_ring(cell, x0, y0, x1, y1, nwell):
         box(cell, NWELL, x0 - 0.24, y0 - 0.24, x1 + 0.24, y1 + 0.24)
 
 
+def paired_strips(order, drains, source):
+    """Strip nets of a row of finger pairs, each pair round a drain, with a dummy finger at each end.
+
+    order names the device of each pair. Every pair has a source strip on both sides, so both ends
+    of the active fingers are source strips, and the dummies' strips are all on the source.
+    """
+    strips = [source, source]
+    for device in order:
+        strips += [drains[device], source]
+    return strips + [source]
+
+
 def write(cell, path):
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     library.add(cell, *cell.dependencies(True))

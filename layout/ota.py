@@ -3,25 +3,27 @@ import sys
 import gdstk
 
 from draw import (METAL1, METAL2, METAL3, NWELL, THICKGATEOX, Mos, box, label, mos_request,
-                  pcells, shared_strips, tie_ring, via, wire, write)
+                  paired_strips, pcells, tie_ring, via, wire, write)
 
 top = gdstk.Cell("ota")
 
 # DEVICES
 # Each transistor of the schematic keeps its W, L and finger count. Devices that match are
-# fingers of one shared-diffusion row, so the kit draws each row as one multi-finger PCell.
+# fingers of one shared-diffusion row, so the kit draws each row as one multi-finger PCell, with
+# a dummy finger at each end of the pair, sink, load and tail rows.
 kit = pcells("ota", {
     "pair": mos_request("pmosHV", 500, 0.5, 50),
-    "tail": mos_request("pmosHV", 111.96, 2, 12),
-    "sinks": mos_request("nmosHV", 108, 2, 12),
+    "tail": mos_request("pmosHV", 130.62, 2, 14),
+    "sinks": mos_request("nmosHV", 126, 2, 14),
     "ncasc": mos_request("nmosHV", 16, 1, 2),
     "pcasc": mos_request("pmosHV", 28, 0.5, 4),
-    "loads": mos_request("pmosHV", 84, 2, 12),
+    "loads": mos_request("pmosHV", 98, 2, 14),
 })
 
 # ROWS
 Y_N, Y_PAIR, Y_LOAD, Y_TAIL = 0.0, 12.5, 28.2, 37.0
-STRAP_FOLD, STRAP_OUT, STRAP_CASC = 15.68, 19.3, 18.0
+STRAP_FOLD, STRAP_OUT = 15.68, 20.0
+CASCODE_GAP = 1.6
 
 
 def centred(length, fingers):
@@ -41,36 +43,38 @@ pair = Mos(top, kit["pair"], centred(0.5, 50), Y_PAIR, 0.5, 10, pair_gates, pair
            {"foldp": 3.5, "tail": 5.0, "foldn": 6.5}, bottom="inp")
 
 # FOLD SINKS
-# xmsink1 (A, foldp) and xmsink2 (B, foldn) interdigitated ABBA, one finger each
-sink_devices = "ABBA" * 3
-sinks = Mos(top, kit["sinks"], centred(2, 12), Y_N, 2, 9, ["vbn"] * 12,
-            shared_strips(sink_devices, {"A": "foldp", "B": "foldn"}, "vss"),
+# Pairs of fingers round a drain, xmsink1 (A, foldp) and xmsink2 (B, foldn) in the order ABBAAB, so
+# every drain strip is shared and each side holds one end of the row. The order mirrors onto
+# itself with the sides exchanged.
+# Three pairs a side cannot share one centroid in a row: A's lies 0.67 finger pitch right of B's.
+PAIRS = "ABBAAB"
+sinks = Mos(top, kit["sinks"], centred(2, 14), Y_N, 2, 9, [None] + ["vbn"] * 12 + [None],
+            paired_strips(PAIRS, {"A": "foldp", "B": "foldn"}, "vss"),
             {"foldp": 2.5, "vss": 4.5, "foldn": 6.5}, bottom="vbn")
 
 # NMOS CASCODES
-ncasc1 = Mos(top, kit["ncasc"], -20.0, Y_N, 1, 8, ["vbcn"] * 2, ["foldp", "outn", "foldp"],
-             {"foldp": 2.5, "outn": 6.5}, bottom="vbcn")
-ncasc2 = Mos(top, kit["ncasc"], 20.0 - 3.06, Y_N, 1, 8, ["vbcn"] * 2,
+ncasc1 = Mos(top, kit["ncasc"], sinks.x - CASCODE_GAP - 3.06, Y_N, 1, 8, ["vbcn"] * 2,
+             ["foldp", "outn", "foldp"], {"foldp": 2.5, "outn": 6.5}, bottom="vbcn")
+ncasc2 = Mos(top, kit["ncasc"], sinks.right + CASCODE_GAP, Y_N, 1, 8, ["vbcn"] * 2,
              ["foldn", "outp", "foldn"], {"outp": 2.5, "foldn": 6.5}, bottom="vbcn")
 
 # SPLIT LOADS
-# Fingers of loadn (A) and loadp (B) interdigitated ABBA; in each side three fingers take vbp
+# Pairs of loadn (A) and loadp (B) in the sinks' order. In each side three fingers take vbp
 # (xmla) and three take cmc (xmlb).
-load_sides = "ABBA" * 3
-load_gates = ["vbp", "cmc", "vbp", "cmc", "cmc", "vbp", "cmc", "vbp", "vbp", "cmc", "vbp", "cmc"]
-loads = Mos(top, kit["loads"], centred(2, 12), Y_LOAD, 2, 7, load_gates,
-            shared_strips(load_sides, {"A": "loadn", "B": "loadp"}, "vdd"),
+load_gates = [None, "vbp", "cmc", "vbp", "cmc", "cmc", "vbp", "cmc", "vbp", "vbp", "cmc", "vbp", "cmc", None]
+loads = Mos(top, kit["loads"], centred(2, 14), Y_LOAD, 2, 7, load_gates,
+            paired_strips(PAIRS, {"A": "loadn", "B": "loadp"}, "vdd"),
             {"loadn": 1.5, "vdd": 3.5, "loadp": 5.5}, bottom="vbp")
 
 # PMOS CASCODES
-pcasc1 = Mos(top, kit["pcasc"], -STRAP_OUT - 1.07, Y_LOAD, 0.5, 7, ["vbcp"] * 4,
+pcasc1 = Mos(top, kit["pcasc"], loads.x - CASCODE_GAP - 3.82, Y_LOAD, 0.5, 7, ["vbcp"] * 4,
              ["loadn", "outn", "loadn", "outn", "loadn"], {"loadn": 1.5, "outn": 5.5}, bottom="vbcp")
-pcasc2 = Mos(top, kit["pcasc"], STRAP_OUT + 1.07 - 3.82, Y_LOAD, 0.5, 7, ["vbcp"] * 4,
+pcasc2 = Mos(top, kit["pcasc"], loads.right + CASCODE_GAP, Y_LOAD, 0.5, 7, ["vbcp"] * 4,
              ["loadp", "outp", "loadp", "outp", "loadp"], {"outp": 1.5, "loadp": 5.5}, bottom="vbcp")
 
 # TAIL
-tail = Mos(top, kit["tail"], centred(2, 12), Y_TAIL, 2, 28 / 3, ["vbp"] * 12,
-           ["vdd", "tail"] * 6 + ["vdd"], {"vdd": 2.5, "tail": 6.5}, bottom="vbp")
+tail = Mos(top, kit["tail"], centred(2, 14), Y_TAIL, 2, 28 / 3, [None] + ["vbp"] * 12 + [None],
+           ["vdd"] + ["vdd", "tail"] * 6 + ["vdd", "vdd"], {"vdd": 2.5, "tail": 6.5}, bottom="vbp")
 
 # THICK OXIDE
 box(top, THICKGATEOX, ncasc1.x - 0.62, Y_N - 0.62, ncasc2.right + 0.62, Y_N + 9.62)
