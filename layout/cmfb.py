@@ -3,7 +3,7 @@ import sys
 import gdstk
 
 from draw import (METAL1, METAL2, METAL4, METAL5, NWELL, THICKGATEOX, TOPMETAL1, TOPVIA1, VIA4,
-                  Mos, box, label, mos_request, pcells, tie_ring, via, wire, write)
+                  Mos, box, mos_request, pcells, pins, tie_ring, via, wire, write)
 
 top = gdstk.Cell("cmfb")
 
@@ -86,10 +86,17 @@ for kind, x, length, width, gates, strips, bottom in switches:
         reach[net].append(stub_x)
 
 # CAPACITOR DROPS
+# The output drops run on to their pins at the bottom edge, so the two are mirror images and
+# differ only in the heights of their track vias.
+ports = []
 for net, (x, y) in drops.items():
-    wire(top, 4, x, y, x, track_y[net])
+    if net in ("outp", "outn"):
+        ports.append((net, 4, x, y, "bottom"))
+    else:
+        wire(top, 4, x, y, x, track_y[net])
     via(top, x, track_y[net], 3, 4)
     reach[net].append(x)
+ports.append(("cmc", 5, 0, SENSE - 0.2, "top"))
 
 # WELLS AND RINGS
 box(top, THICKGATEOX, -12.5 - 0.62, Y_ROW - 0.62, -10.54 + 0.62, Y_ROW + 1.22)
@@ -105,14 +112,24 @@ for side in (-1, 1):
     via(top, x, Y_ROW - 1.12, 1, 3)
     reach["vss"].append(x)
     wire(top, 3, x, Y_ROW - 1.12, x, gate_y["vss"])
-via(top, 0, Y_ROW + 2.32, 1, 3)
-label(top, "vdd", 3, 0, Y_ROW + 2.32)
+    via(top, x, gate_y["vss"], 3, 4)
+    ports.append(("vss", 4, x, gate_y["vss"], "bottom"))
+via(top, 0, Y_ROW + 2.32, 1, 4)
+ports.append(("vdd", 4, 0, Y_ROW + 2.32, "bottom"))
 
 # TRACKS
 for net, xs in reach.items():
     y = track_y.get(net, gate_y.get(net))
     wire(top, 3, min(xs), y, max(xs), y)
-    if net in ("outp", "outn", "cmc", "vcm", "cmref") or net in GATES:
-        label(top, net, 3, min(xs), y)
+
+# PINS
+# Clock pins drop on Metal4 from their tracks, placed in pairs about the axis. vcm and cmref leave
+# on their tracks at opposite sides, so each output drop crosses one quiet reference.
+for net, x in (("p1", -9.5), ("p1b", -2.5), ("p2b", 2.5), ("p2", 9.5)):
+    via(top, x, gate_y[net], 3, 4)
+    ports.append((net, 4, x, gate_y[net], "bottom"))
+ports.append(("vcm", 3, min(reach["vcm"]), track_y["vcm"], "left"))
+ports.append(("cmref", 3, max(reach["cmref"]), track_y["cmref"], "right"))
+pins(top, ports)
 
 write(top, sys.argv[1] if len(sys.argv) > 1 else "build/gds/cmfb.gds")

@@ -192,6 +192,36 @@ def tie_ring(cell, x0, y0, x1, y1, nwell):
         box(cell, NWELL, x0 - 0.24, y0 - 0.24, x1 + 0.24, y1 + 0.24)
 
 
+# PORTS
+PIN = 2  # pin datatype of every metal
+
+
+def pins(cell, ports, width=0.4):
+    """Brings each port of the cell straight out to the cell's bounding box as a pin.
+
+    ports holds (net, metal, x, y, side) for each pin, side being "left", "right", "bottom" or
+    "top": a wire runs from (x, y) to that side of the box, its last width is drawn again on the
+    metal's pin datatype, and the net's label sits on it. The box is taken before the first pin,
+    so pins are drawn after everything else.
+    """
+    (left, bottom), (right, top) = cell.bounding_box()
+    half = width / 2
+    for net, level, x, y, side in ports:
+        layer = METALS[level]
+        if side in ("left", "right"):
+            edge, inward = (left, 1) if side == "left" else (right, -1)
+            box(cell, layer, edge, y - half, x + inward * half, y + half)
+            box(cell, layer, edge, y - half, edge + inward * width, y + half, datatype=PIN)
+            label(cell, net, level, edge + inward * half, y)
+        elif side in ("bottom", "top"):
+            edge, inward = (bottom, 1) if side == "bottom" else (top, -1)
+            box(cell, layer, x - half, edge, x + half, y + inward * half)
+            box(cell, layer, x - half, edge, x + half, edge + inward * width, datatype=PIN)
+            label(cell, net, level, x, edge + inward * half)
+        else:
+            raise ValueError(f"no side {side}")
+
+
 def paired_strips(order, drains, source):
     """Strip nets of a row of finger pairs, each pair round a drain, with a dummy finger at each end.
 

@@ -2,8 +2,8 @@ import sys
 
 import gdstk
 
-from draw import (METAL1, METAL2, METAL3, NWELL, THICKGATEOX, Mos, box, label, mos_request,
-                  paired_strips, pcells, tie_ring, via, wire, write)
+from draw import (METAL1, METAL2, METAL3, NWELL, THICKGATEOX, Mos, box, mos_request, paired_strips,
+                  pcells, pins, tie_ring, via, wire, write)
 
 top = gdstk.Cell("ota")
 
@@ -100,25 +100,30 @@ def ring_side(ring, side):
 
 
 # FOLD NODES
-# Mirror images: foldp joins the sinks and ncasc1 left of the sinks, foldn right of them, and each
-# rises on Metal3 to the pair's track.
+# foldp joins the sinks and ncasc1 left of the sinks, foldn right of them. The two Metal3 straps
+# are mirror images, from the bottom edge to the pair's upper fold track, and differ only in the
+# heights of their vias, so each crosses the other's track on both rows.
+ports = []
+fold_low = min(sinks.tracks["foldp"], sinks.tracks["foldn"])
+fold_high = max(pair.tracks["foldp"], pair.tracks["foldn"])
 for side, net, other in ((-1, "foldp", ncasc1), (1, "foldn", ncasc2)):
     height = sinks.tracks[net]
     box(top, METAL2, min(other.right, sinks.x) if side < 0 else sinks.right, height - 0.25,
         sinks.x if side < 0 else other.x, height + 0.25)
     x = side * STRAP_FOLD
-    wire(top, 3, x, height, x, pair.tracks[net])
+    wire(top, 3, x, fold_low, x, fold_high)
     via(top, x, height, 2, 3)
     via(top, x, pair.tracks[net], 2, 3)
-    label(top, net, 3, x, (height + pair.tracks[net]) / 2)
+    ports.append((net, 3, x, fold_low, "bottom"))
 
 # OUTPUTS
+# Mirror images from the lower cascode track to the top edge
+out_low = min(ncasc1.tracks["outn"], ncasc2.tracks["outp"])
 for side, net, low, high in ((-1, "outn", ncasc1, pcasc1), (1, "outp", ncasc2, pcasc2)):
     x = side * STRAP_OUT
-    wire(top, 3, x, low.tracks[net], x, high.tracks[net])
     via(top, x, low.tracks[net], 2, 3)
     via(top, x, high.tracks[net], 2, 3)
-    label(top, net, 3, x, (Y_PAIR + pair.width / 2))
+    ports.append((net, 3, x, out_low, "top"))
 
 # LOAD NODES
 box(top, METAL2, pcasc1.right, loads.tracks["loadn"] - 0.25, loads.x, loads.tracks["loadn"] + 0.25)
@@ -126,6 +131,7 @@ box(top, METAL2, loads.right, loads.tracks["loadp"] - 0.25, pcasc2.x, loads.trac
 
 # CASCODE GATES
 # Each pair of cascode bars is joined by a Metal2 line under its row.
+lines = {}
 for net, left, right, row_y in (("vbcn", ncasc1, ncasc2, Y_N), ("vbcp", pcasc1, pcasc2, Y_LOAD)):
     line_y = row_y - 1.2
     xs = []
@@ -136,17 +142,38 @@ for net, left, right, row_y in (("vbcn", ncasc1, ncasc2, Y_N), ("vbcp", pcasc1, 
         via(top, x, line_y, 1, 2)
         xs.append(x)
     wire(top, 2, xs[0], line_y, xs[1], line_y)
-    label(top, net, 2, 0, line_y)
+    lines[net] = line_y
+via(top, 4, lines["vbcn"], 2, 3)
+ports.append(("vbcn", 3, 4, lines["vbcn"], "bottom"))
+via(top, 0, lines["vbcp"], 2, 3)
+ports.append(("vbcp", 3, 0, lines["vbcp"], "top"))
 
 # BIAS GATES
-start, end, level = loads.bars["vbp"]
-wire(top, 3, 4, level, 4, tail.bars["vbp"][2])
+level = loads.bars["vbp"][2]
 via(top, 4, level, 1, 3)
 via(top, 4, tail.bars["vbp"][2], 1, 3)
-label(top, "vbp", 3, 4, (level + tail.bars["vbp"][2]) / 2)
-for net, device in (("vbn", sinks), ("inp", pair), ("inn", pair), ("cmc", loads)):
-    start, end, level = device.bars[net]
-    label(top, net, 1, (start + end) / 2, level)
+ports.append(("vbp", 3, 4, level, "top"))
+level = loads.bars["cmc"][2]
+via(top, -4, level, 1, 3)
+ports.append(("cmc", 3, -4, level, "top"))
+level = sinks.bars["vbn"][2]
+via(top, -4, level, 1, 3)
+ports.append(("vbn", 3, -4, level, "bottom"))
+
+# INPUTS
+# Each gate bar rises at its outer end to Metal4, which runs to the pins at the height of the
+# pair's middle. The two routes are images of each other through the pair's centre. The inn bar
+# is drawn on past its last finger to reach the mirror of the inp riser.
+middle = Y_PAIR + pair.width / 2
+riser = -pair.gate_x(1)
+start, end, level = pair.bars["inn"]
+box(top, METAL1, end, level - 0.13, riser + 0.2, level + 0.13)
+for side, net in ((-1, "inp"), (1, "inn")):
+    level = pair.bars[net][2]
+    x = side * riser
+    via(top, x, level, 1, 4)
+    wire(top, 4, x, level, x, middle)
+    ports.append((net, 4, x, middle, "left" if side < 0 else "right"))
 
 # TAIL
 for side in (-1, 1):
@@ -165,12 +192,15 @@ for side in (-1, 1):
         via(top, x, height, 1, 3)
     for device in (loads, tail):
         via(top, x, device.tracks["vdd"], 2, 3)
+    ports.append(("vdd", 3, x, bottom, "top"))
     bottom, top_y = ring_side(n_ring, "bottom"), ring_side(n_ring, "top")
     wire(top, 3, x, bottom, x, top_y)
     for height in (bottom, top_y):
         via(top, x, height, 1, 3)
     via(top, x, sinks.tracks["vss"], 2, 3)
-label(top, "vdd", 3, 11, tail.tracks["tail"])
-label(top, "vss", 3, 11, Y_N + 8)
+    ports.append(("vss", 3, x, top_y, "bottom"))
+
+# PINS
+pins(top, ports)
 
 write(top, sys.argv[1] if len(sys.argv) > 1 else "build/gds/ota.gds")

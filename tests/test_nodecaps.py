@@ -1,12 +1,14 @@
 import sys
 from pathlib import Path
 
+import gdstk
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 
 import nodecaps  # noqa: E402
+import wellcap  # noqa: E402
 
 NETLIST = """* ota, extracted by Magic
 .subckt pair inp inn foldp foldn vdd
@@ -46,3 +48,16 @@ def test_two_subcircuits_are_refused():
 
 def test_spread_is_relative_to_the_mean():
     assert nodecaps.spread(101, 99) == pytest.approx(2.0)
+
+
+def test_well_piece_and_its_rectangle(tmp_path):
+    library = gdstk.Library()
+    cell = library.new_cell("top")
+    cell.add(gdstk.rectangle((0, 0), (40, 10), layer=31), gdstk.rectangle((-1, -1), (41, 11), layer=31),
+             gdstk.rectangle((0, 20), (5, 25), layer=31))
+    library.write_gds(str(tmp_path / "well.gds"))
+    area, perimeter = wellcap.well(tmp_path / "well.gds", (20, 5))
+    assert (area, perimeter) == pytest.approx((42 * 12, 2 * (42 + 12)))
+    assert wellcap.sides(area, perimeter) == pytest.approx((42, 12))
+    with pytest.raises(nodecaps.CapsError):
+        wellcap.well(tmp_path / "well.gds", (20, 15))
