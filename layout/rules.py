@@ -10,6 +10,7 @@ import gdstk
 # LAYERS
 # GDS numbers from the layer table of the SG13G2 Layout Rules (chapter 2)
 ACTIV = (1, 0)
+CONT = (6, 0)
 NSD_BLOCK = (7, 21)
 PSD = (14, 0)
 NWELL = (31, 0)
@@ -133,7 +134,13 @@ def wide_spacing(cell, rule):
 
 
 def facing_runs(cell, rule, reach):
-    """Runs longer than the rule's beside its wide lines, at a space under reach."""
+    """Runs longer than the rule's beside its wide lines, at a space under reach.
+
+    A line drawn in pieces has long sides broken into short edges a few nm apart, and so may its
+    neighbour. The parts of one shape's side that face a wide line are therefore joined into one
+    run where they meet end to end, whichever edges they lie on, and the run is judged as a whole
+    at its least space.
+    """
     name, layer, width, run, space = rule
     metal = union(shapes(cell, layer))
     if not metal:
@@ -142,7 +149,11 @@ def facing_runs(cell, rule, reach):
     wide = gdstk.offset(gdstk.offset(metal, -half, join="miter", precision=1e-4), half, join="miter", precision=1e-4)
     if not wide:
         return []
-    outline, wide_outline = boundary(metal), boundary(wide)
+    outline = defaultdict(list)
+    for index, polygon in enumerate(metal):
+        for key, runs in boundary([polygon]).items():
+            outline[key] += [(start, end, outward, index) for start, end, outward in runs]
+    wide_outline = boundary(wide)
     boxes = [(polygon, polygon.bounding_box()) for polygon in metal]
     lines = defaultdict(list)
     for axis, coordinate in outline:
@@ -150,11 +161,13 @@ def facing_runs(cell, rule, reach):
     for axis in lines:
         lines[axis].sort()
     least, longest = nm(reach), nm(run)
-    found = []
+
+    # FACING PARTS
+    parts = defaultdict(list)
     for (axis, coordinate), wide_runs in wide_outline.items():
         edges = []
         for wide_run in wide_runs:
-            for start, end, outward in outline.get((axis, coordinate), []):
+            for start, end, outward, _ in outline.get((axis, coordinate), []):
                 if outward == wide_run[2]:
                     low, high = overlap(wide_run, (start, end))
                     if high > low:
@@ -166,16 +179,33 @@ def facing_runs(cell, rule, reach):
             else:
                 window = positions[bisect.bisect_right(positions, coordinate - least):bisect.bisect_left(positions, coordinate)]
             for other in window:
-                for start, end, facing in outline[(axis, other)]:
+                for start, end, facing, index in outline[(axis, other)]:
                     if facing != -outward:
                         continue
                     shared = overlap((low, high), (start, end))
-                    if shared[1] - shared[0] <= longest:
+                    if shared[1] <= shared[0]:
                         continue
                     near, far = sorted((coordinate, other))
                     for part in free(boxes, axis, near, far, shared):
-                        if part[1] - part[0] > longest:
-                            found.append(violation(name, axis, near, far, part))
+                        parts[(index, axis, facing)].append((part[0], part[1], near, far))
+
+    # RUNS
+    # Parts join where one ends exactly where the next begins, as along a jogged side. Parts that
+    # overlap along the line lie on different sides of the shape and stay apart.
+    found = []
+    for (index, axis, facing), pieces in parts.items():
+        runs = []
+        for low, high, near, far in sorted(set(pieces)):
+            joined = next((run for run in runs if run[1] == low), None)
+            if joined:
+                joined[1] = high
+                joined[2].append((far - near, near, far))
+            else:
+                runs.append([low, high, [(far - near, near, far)]])
+        for low, high, gaps in runs:
+            if high - low > longest:
+                _, near, far = min(gaps)
+                found.append(violation(name, axis, near, far, (low, high)))
     return sorted(set(found))
 
 
@@ -208,14 +238,33 @@ def violation(name, axis, near, far, part):
 
 # LATCH-UP TIES
 def substrate_activ(cell):
-    """N+ Activ and substrate ties (pSD Activ) outside NWell and PWell:Block."""
+    """N+ Activ outside NWell, and the substrate ties.
+
+    N+ under PWell:Block is still in the substrate and needs its tie. A tie is a pSD Activ island
+    outside NWell and PWell:Block that holds a contact under Metal1, since a bare P+ island ties
+    nothing.
+    """
     activ = shapes(cell, ACTIV)
     if not activ:
         return [], []
-    outside_wells = gdstk.boolean(activ, shapes(cell, NWELL) + shapes(cell, PWELL_BLOCK), "not", precision=1e-4)
-    n_plus = gdstk.boolean(outside_wells, shapes(cell, PSD) + shapes(cell, NSD_BLOCK), "not", precision=1e-4)
-    ties = gdstk.boolean(outside_wells, shapes(cell, PSD), "and", precision=1e-4)
-    return n_plus, ties
+    nwell = shapes(cell, NWELL)
+    substrate = gdstk.boolean(activ, nwell, "not", precision=1e-4)
+    n_plus = gdstk.boolean(substrate, shapes(cell, PSD) + shapes(cell, NSD_BLOCK), "not", precision=1e-4)
+    outside_wells = gdstk.boolean(activ, nwell + shapes(cell, PWELL_BLOCK), "not", precision=1e-4)
+    islands = gdstk.boolean(outside_wells, shapes(cell, PSD), "and", precision=1e-4)
+    contacts = gdstk.boolean(shapes(cell, CONT), shapes(cell, METAL1), "and", precision=1e-4)
+    return n_plus, [island for island in islands if touches(island, contacts)]
+
+
+def touches(polygon, others):
+    """Whether polygon shares area with any of others."""
+    (x0, y0), (x1, y1) = polygon.bounding_box()
+    for other in others:
+        (ox0, oy0), (ox1, oy1) = other.bounding_box()
+        if ox0 < x1 and ox1 > x0 and oy0 < y1 and oy1 > y0:
+            if any(piece.area() > 1e-9 for piece in gdstk.boolean(polygon, other, "and", precision=1e-4)):
+                return True
+    return False
 
 
 def tie_distance(cell):
@@ -270,6 +319,8 @@ def check(path, top=None):
     farthest = farthest_from_tie(cell)
     if farthest is None:
         figures.append("LU.b farthest N+ Activ from a substrate tie: no N+ Activ in the substrate")
+    elif farthest == float("inf"):
+        figures.append("LU.b farthest N+ Activ from a substrate tie: no contacted tie")
     else:
         figures.append(f"LU.b farthest N+ Activ from a substrate tie: {farthest:.2f} um (at most {TIE_REACH:g})")
     return cell.name, lines, figures

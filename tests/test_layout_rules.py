@@ -36,8 +36,13 @@ def run(paths, capsys):
     ("lu_far", [("LU.b", None, 4.0)]),
     ("lu_far_left", [("LU.b", None, 4.0)]),
     ("lu_no_tie", [("LU.b", None, 1.0)]),
+    ("lu_under_block", [("LU.b", None, 1.0)]),
+    ("lu_bare_tie", [("LU.b", None, 5.0)]),
+    ("lu_tie_no_metal", [("LU.b", None, 5.0)]),
     ("m1e_close", [("M1.e", 0.2, 3.0)]),
     ("m1e_left", [("M1.e", 0.2, 3.0)]),
+    ("m1e_pieces", [("M1.e", 0.2, 3.6)]),
+    ("m1e_pieces_neighbour", [("M1.e", 0.2, 3.0)]),
     ("m1e_turned", [("M1.e", 0.21, 2.0)]),
     ("m1e_frame", [("M1.e", 0.2, 2.0)]),
     ("m1f_close", [("M1.f", 0.5, 13.0)]),
@@ -56,8 +61,9 @@ def test_violation(layouts, capsys, name, expected):
 
 
 @pytest.mark.parametrize("name", [
-    "lu_near", "lu_in_nwell", "lu_p_plus",
-    "m1e_clear", "m1e_short_run", "m1e_narrow", "m1e_pad_on_line", "m1e_empty_frame",
+    "lu_near", "lu_near_left", "lu_in_nwell", "lu_p_plus", "lu_under_block_near",
+    "m1e_clear", "m1e_left_clear", "m1e_turned_clear", "m1e_frame_clear", "m1e_short_run", "m1e_narrow",
+    "m1e_pad_on_line", "m1e_empty_frame", "m1e_pieces_clear", "m1e_pieces_neighbour_clear", "m1e_pieces_short",
     "m1f_clear", "m2e_clear", "m2e_narrow", "m5e_clear", "m3f_clear", "m3f_short_run",
     "tm2_clear", "tm2_short_run",
 ])
@@ -70,6 +76,9 @@ def test_clean(layouts, capsys, name):
 @pytest.mark.parametrize("name, rule, expected", [
     ("lu_near", "LU.b", "farthest N+ Activ from a substrate tie: 14.00 um"),
     ("lu_far", "LU.b", "farthest N+ Activ from a substrate tie: 24.00 um"),
+    ("lu_under_block", "LU.b", "farthest N+ Activ from a substrate tie: 30.00 um"),
+    ("lu_bare_tie", "LU.b", "farthest N+ Activ from a substrate tie: no contacted tie"),
+    ("m1e_pieces", "M1.e", "0.200 um over 3.600 um"),
     ("lu_in_nwell", "LU.b", "no N+ Activ in the substrate"),
     ("m1e_clear", "M1.e", "0.220 um over 3.000 um"),
     ("m1e_close", "M1.e", "0.200 um over 3.000 um"),
