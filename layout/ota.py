@@ -46,7 +46,7 @@ pair = Mos(top, kit["pair"], centred(0.5, 50), Y_PAIR, 0.5, 10, pair_gates, pair
 # Pairs of fingers round a drain, xmsink1 (A, foldp) and xmsink2 (B, foldn) in the order ABBAAB, so
 # every drain strip is shared and each side holds one end of the row. The order mirrors onto
 # itself with the sides exchanged.
-# Three pairs a side cannot share one centroid in a row: A's lies 0.67 finger pitch right of B's.
+# Three pairs a side cannot share one centroid in a row: A's lies 0.67 finger pitch left of B's.
 PAIRS = "ABBAAB"
 sinks = Mos(top, kit["sinks"], centred(2, 14), Y_N, 2, 9, [None] + ["vbn"] * 12 + [None],
             paired_strips(PAIRS, {"A": "foldp", "B": "foldn"}, "vss"),
