@@ -2,26 +2,28 @@ import sys
 
 import gdstk
 
-from draw import (METAL1, METAL2, METAL3, NWELL, THICKGATEOX, Mos, box, label, mos_request,
-                  pcells, shared_strips, tie_ring, via, wire, write)
+from draw import (METAL1, METAL2, METAL3, NWELL, THICKGATEOX, Mos, box, mos_request, paired_strips,
+                  pcells, pins, tie_ring, via, wire, write)
 
 top = gdstk.Cell("ota")
 
 # DEVICES
 # Each transistor of the schematic keeps its W, L and finger count. Devices that match are
-# fingers of one shared-diffusion row, so the kit draws each row as one multi-finger PCell.
+# fingers of one shared-diffusion row, so the kit draws each row as one multi-finger PCell, with
+# a dummy finger at each end of the pair, sink, load and tail rows.
 kit = pcells("ota", {
     "pair": mos_request("pmosHV", 500, 0.5, 50),
-    "tail": mos_request("pmosHV", 111.96, 2, 12),
-    "sinks": mos_request("nmosHV", 108, 2, 12),
+    "tail": mos_request("pmosHV", 130.62, 2, 14),
+    "sinks": mos_request("nmosHV", 126, 2, 14),
     "ncasc": mos_request("nmosHV", 16, 1, 2),
     "pcasc": mos_request("pmosHV", 28, 0.5, 4),
-    "loads": mos_request("pmosHV", 84, 2, 12),
+    "loads": mos_request("pmosHV", 98, 2, 14),
 })
 
 # ROWS
 Y_N, Y_PAIR, Y_LOAD, Y_TAIL = 0.0, 12.5, 28.2, 37.0
-STRAP_FOLD, STRAP_OUT, STRAP_CASC = 15.68, 19.3, 18.0
+STRAP_FOLD, STRAP_OUT = 15.68, 20.0
+CASCODE_GAP = 1.6
 
 
 def centred(length, fingers):
@@ -41,36 +43,38 @@ pair = Mos(top, kit["pair"], centred(0.5, 50), Y_PAIR, 0.5, 10, pair_gates, pair
            {"foldp": 3.5, "tail": 5.0, "foldn": 6.5}, bottom="inp")
 
 # FOLD SINKS
-# xmsink1 (A, foldp) and xmsink2 (B, foldn) interdigitated ABBA, one finger each
-sink_devices = "ABBA" * 3
-sinks = Mos(top, kit["sinks"], centred(2, 12), Y_N, 2, 9, ["vbn"] * 12,
-            shared_strips(sink_devices, {"A": "foldp", "B": "foldn"}, "vss"),
+# Pairs of fingers round a drain, xmsink1 (A, foldp) and xmsink2 (B, foldn) in the order ABBAAB, so
+# every drain strip is shared and each side holds one end of the row. The order mirrors onto
+# itself with the sides exchanged.
+# Three pairs a side cannot share one centroid in a row: A's lies 0.67 finger pitch left of B's.
+PAIRS = "ABBAAB"
+sinks = Mos(top, kit["sinks"], centred(2, 14), Y_N, 2, 9, [None] + ["vbn"] * 12 + [None],
+            paired_strips(PAIRS, {"A": "foldp", "B": "foldn"}, "vss"),
             {"foldp": 2.5, "vss": 4.5, "foldn": 6.5}, bottom="vbn")
 
 # NMOS CASCODES
-ncasc1 = Mos(top, kit["ncasc"], -20.0, Y_N, 1, 8, ["vbcn"] * 2, ["foldp", "outn", "foldp"],
-             {"foldp": 2.5, "outn": 6.5}, bottom="vbcn")
-ncasc2 = Mos(top, kit["ncasc"], 20.0 - 3.06, Y_N, 1, 8, ["vbcn"] * 2,
+ncasc1 = Mos(top, kit["ncasc"], sinks.x - CASCODE_GAP - 3.06, Y_N, 1, 8, ["vbcn"] * 2,
+             ["foldp", "outn", "foldp"], {"foldp": 2.5, "outn": 6.5}, bottom="vbcn")
+ncasc2 = Mos(top, kit["ncasc"], sinks.right + CASCODE_GAP, Y_N, 1, 8, ["vbcn"] * 2,
              ["foldn", "outp", "foldn"], {"outp": 2.5, "foldn": 6.5}, bottom="vbcn")
 
 # SPLIT LOADS
-# Fingers of loadn (A) and loadp (B) interdigitated ABBA; in each side three fingers take vbp
+# Pairs of loadn (A) and loadp (B) in the sinks' order. In each side three fingers take vbp
 # (xmla) and three take cmc (xmlb).
-load_sides = "ABBA" * 3
-load_gates = ["vbp", "cmc", "vbp", "cmc", "cmc", "vbp", "cmc", "vbp", "vbp", "cmc", "vbp", "cmc"]
-loads = Mos(top, kit["loads"], centred(2, 12), Y_LOAD, 2, 7, load_gates,
-            shared_strips(load_sides, {"A": "loadn", "B": "loadp"}, "vdd"),
+load_gates = [None, "vbp", "cmc", "vbp", "cmc", "cmc", "vbp", "cmc", "vbp", "vbp", "cmc", "vbp", "cmc", None]
+loads = Mos(top, kit["loads"], centred(2, 14), Y_LOAD, 2, 7, load_gates,
+            paired_strips(PAIRS, {"A": "loadn", "B": "loadp"}, "vdd"),
             {"loadn": 1.5, "vdd": 3.5, "loadp": 5.5}, bottom="vbp")
 
 # PMOS CASCODES
-pcasc1 = Mos(top, kit["pcasc"], -STRAP_OUT - 1.07, Y_LOAD, 0.5, 7, ["vbcp"] * 4,
+pcasc1 = Mos(top, kit["pcasc"], loads.x - CASCODE_GAP - 3.82, Y_LOAD, 0.5, 7, ["vbcp"] * 4,
              ["loadn", "outn", "loadn", "outn", "loadn"], {"loadn": 1.5, "outn": 5.5}, bottom="vbcp")
-pcasc2 = Mos(top, kit["pcasc"], STRAP_OUT + 1.07 - 3.82, Y_LOAD, 0.5, 7, ["vbcp"] * 4,
+pcasc2 = Mos(top, kit["pcasc"], loads.right + CASCODE_GAP, Y_LOAD, 0.5, 7, ["vbcp"] * 4,
              ["loadp", "outp", "loadp", "outp", "loadp"], {"outp": 1.5, "loadp": 5.5}, bottom="vbcp")
 
 # TAIL
-tail = Mos(top, kit["tail"], centred(2, 12), Y_TAIL, 2, 28 / 3, ["vbp"] * 12,
-           ["vdd", "tail"] * 6 + ["vdd"], {"vdd": 2.5, "tail": 6.5}, bottom="vbp")
+tail = Mos(top, kit["tail"], centred(2, 14), Y_TAIL, 2, 28 / 3, [None] + ["vbp"] * 12 + [None],
+           ["vdd"] + ["vdd", "tail"] * 6 + ["vdd", "vdd"], {"vdd": 2.5, "tail": 6.5}, bottom="vbp")
 
 # THICK OXIDE
 box(top, THICKGATEOX, ncasc1.x - 0.62, Y_N - 0.62, ncasc2.right + 0.62, Y_N + 9.62)
@@ -96,25 +100,30 @@ def ring_side(ring, side):
 
 
 # FOLD NODES
-# Mirror images: foldp joins the sinks and ncasc1 left of the sinks, foldn right of them, and each
-# rises on Metal3 to the pair's track.
+# foldp joins the sinks and ncasc1 left of the sinks, foldn right of them. The two Metal3 straps
+# are mirror images, from the bottom edge to the pair's upper fold track, and differ only in the
+# heights of their vias, so each crosses the other's track on both rows.
+ports = []
+fold_low = min(sinks.tracks["foldp"], sinks.tracks["foldn"])
+fold_high = max(pair.tracks["foldp"], pair.tracks["foldn"])
 for side, net, other in ((-1, "foldp", ncasc1), (1, "foldn", ncasc2)):
     height = sinks.tracks[net]
     box(top, METAL2, min(other.right, sinks.x) if side < 0 else sinks.right, height - 0.25,
         sinks.x if side < 0 else other.x, height + 0.25)
     x = side * STRAP_FOLD
-    wire(top, 3, x, height, x, pair.tracks[net])
+    wire(top, 3, x, fold_low, x, fold_high)
     via(top, x, height, 2, 3)
     via(top, x, pair.tracks[net], 2, 3)
-    label(top, net, 3, x, (height + pair.tracks[net]) / 2)
+    ports.append((net, 3, x, fold_low, "bottom"))
 
 # OUTPUTS
+# Mirror images from the lower cascode track to the top edge
+out_low = min(ncasc1.tracks["outn"], ncasc2.tracks["outp"])
 for side, net, low, high in ((-1, "outn", ncasc1, pcasc1), (1, "outp", ncasc2, pcasc2)):
     x = side * STRAP_OUT
-    wire(top, 3, x, low.tracks[net], x, high.tracks[net])
     via(top, x, low.tracks[net], 2, 3)
     via(top, x, high.tracks[net], 2, 3)
-    label(top, net, 3, x, (Y_PAIR + pair.width / 2))
+    ports.append((net, 3, x, out_low, "top"))
 
 # LOAD NODES
 box(top, METAL2, pcasc1.right, loads.tracks["loadn"] - 0.25, loads.x, loads.tracks["loadn"] + 0.25)
@@ -122,6 +131,7 @@ box(top, METAL2, loads.right, loads.tracks["loadp"] - 0.25, pcasc2.x, loads.trac
 
 # CASCODE GATES
 # Each pair of cascode bars is joined by a Metal2 line under its row.
+lines = {}
 for net, left, right, row_y in (("vbcn", ncasc1, ncasc2, Y_N), ("vbcp", pcasc1, pcasc2, Y_LOAD)):
     line_y = row_y - 1.2
     xs = []
@@ -132,17 +142,38 @@ for net, left, right, row_y in (("vbcn", ncasc1, ncasc2, Y_N), ("vbcp", pcasc1, 
         via(top, x, line_y, 1, 2)
         xs.append(x)
     wire(top, 2, xs[0], line_y, xs[1], line_y)
-    label(top, net, 2, 0, line_y)
+    lines[net] = line_y
+via(top, 4, lines["vbcn"], 2, 3)
+ports.append(("vbcn", 3, 4, lines["vbcn"], "bottom"))
+via(top, 0, lines["vbcp"], 2, 3)
+ports.append(("vbcp", 3, 0, lines["vbcp"], "top"))
 
 # BIAS GATES
-start, end, level = loads.bars["vbp"]
-wire(top, 3, 4, level, 4, tail.bars["vbp"][2])
+level = loads.bars["vbp"][2]
 via(top, 4, level, 1, 3)
 via(top, 4, tail.bars["vbp"][2], 1, 3)
-label(top, "vbp", 3, 4, (level + tail.bars["vbp"][2]) / 2)
-for net, device in (("vbn", sinks), ("inp", pair), ("inn", pair), ("cmc", loads)):
-    start, end, level = device.bars[net]
-    label(top, net, 1, (start + end) / 2, level)
+ports.append(("vbp", 3, 4, level, "top"))
+level = loads.bars["cmc"][2]
+via(top, -4, level, 1, 3)
+ports.append(("cmc", 3, -4, level, "top"))
+level = sinks.bars["vbn"][2]
+via(top, -4, level, 1, 3)
+ports.append(("vbn", 3, -4, level, "bottom"))
+
+# INPUTS
+# Each gate bar rises at its outer end to Metal4, which runs to the pins at the height of the
+# pair's middle. The two routes are images of each other through the pair's centre. The inn bar
+# is drawn on past its last finger to reach the mirror of the inp riser.
+middle = Y_PAIR + pair.width / 2
+riser = -pair.gate_x(1)
+start, end, level = pair.bars["inn"]
+box(top, METAL1, end, level - 0.13, riser + 0.2, level + 0.13)
+for side, net in ((-1, "inp"), (1, "inn")):
+    level = pair.bars[net][2]
+    x = side * riser
+    via(top, x, level, 1, 4)
+    wire(top, 4, x, level, x, middle)
+    ports.append((net, 4, x, middle, "left" if side < 0 else "right"))
 
 # TAIL
 for side in (-1, 1):
@@ -161,12 +192,15 @@ for side in (-1, 1):
         via(top, x, height, 1, 3)
     for device in (loads, tail):
         via(top, x, device.tracks["vdd"], 2, 3)
+    ports.append(("vdd", 3, x, bottom, "top"))
     bottom, top_y = ring_side(n_ring, "bottom"), ring_side(n_ring, "top")
     wire(top, 3, x, bottom, x, top_y)
     for height in (bottom, top_y):
         via(top, x, height, 1, 3)
     via(top, x, sinks.tracks["vss"], 2, 3)
-label(top, "vdd", 3, 11, tail.tracks["tail"])
-label(top, "vss", 3, 11, Y_N + 8)
+    ports.append(("vss", 3, x, top_y, "bottom"))
+
+# PINS
+pins(top, ports)
 
 write(top, sys.argv[1] if len(sys.argv) > 1 else "build/gds/ota.gds")
