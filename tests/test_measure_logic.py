@@ -77,8 +77,8 @@ def test_model_benches(tmp_path):
     done = subprocess.run([sys.executable, "-m", "measure.logic"], cwd=ROOT, env=environment, capture_output=True,
                           text=True, timeout=300)
     assert done.returncode == 0, done.stderr
-    # 18 checks a cycle over 601 cycles.
-    assert done.stdout == "failures = 0\nunknown_outputs = 0\nchecks = 10818\n"
+    # 18 checks a cycle over 601 cycles and the 3 after the release, 2 a cycle over 3 in power-down.
+    assert done.stdout == "failures = 0\nunknown_outputs = 0\nchecks = 10878\n"
 
 
 # SYNTHESIS
@@ -93,5 +93,5 @@ def test_model_reads_into_yosys(tmp_path):
     module = json.loads(netlist.read_text())["modules"]["clkgen"]
     ports = {name: port["direction"] for name, port in module["ports"].items()}
     outputs = ("p1", "p1b", "p1e", "p1eb", "p2", "p2b", "p2e", "p2eb")
-    assert ports == {"clk": "input", **{name: "output" for name in outputs}}
+    assert ports == {"clk": "input", "pd": "input", **{name: "output" for name in outputs}}
     assert module["cells"]
