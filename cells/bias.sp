@@ -17,11 +17,15 @@ xcvbn vbn vss cap_cmim w=26u l=26u
 * 10 uA into a weak diode, gm/ID 4 at L 5, so the fold sinks keep about 0.3 V
 xmpb1 pc1 vbp vdd vdd sg13_hv_pmos w=28u l=2u ng=4
 xmpc1 vbcn vbcp pc1 vdd sg13_hv_pmos w=18.7u l=0.5u ng=2
-xmncd vbcn vbcn vss vss sg13_hv_nmos w=3.5u l=5u ng=1
+xmncd vbcn vbcn vss vss sg13_hv_nmos w=2.65u l=5u ng=1
 
 * START-UP
-* vbcn and vbp hold each other at zero current, so a weak always-on PMOS lifts vbcn; it adds under 1 uA
-xmst vbcn vss vdd vdd sg13_hv_pmos w=0.3u l=10u ng=1
+* vbcn and vbp hold each other at zero current, with vbp at vdd. There a 0.15 uA copy of the bench
+* current holds sense low and xmst lifts vbcn. Once the loop conducts, a copy of vbp pulls sense up to
+* vdd and xmst is off.
+xmsp sense vbp vdd vdd sg13_hv_pmos w=1u l=1u ng=1
+xmsn sense ibias vss vss sg13_hv_nmos w=0.5u l=5u ng=1
+xmst vbcn sense vdd vdd sg13_hv_pmos w=0.5u l=2u ng=1
 
 * PMOS REFERENCE
 * wide-swing pair at the densities of the OTA's tail, loads and PMOS cascodes
