@@ -72,7 +72,8 @@ xmnc5 idac vbcn nb5 vss sg13_hv_nmos w=2.7u l=1u ng=1
 
 * MID-SUPPLY
 * 8 x 27.5 kOhm of rppd (260 Ohm/sq), 15 uA at 3.3 V; segments keep each body within the card's voltage range
-xrtop1 vdd vt1 vss rppd w=0.5u l=52.8u b=0
+xmpdiv vdiv pd vdd vdd sg13_hv_pmos w=20u l=0.4u ng=2 $ divider switch, opens in power-down
+xrtop1 vdiv vt1 vss rppd w=0.5u l=52.8u b=0
 xrtop2 vt1 vt2 vss rppd w=0.5u l=52.8u b=0
 xrtop3 vt2 vt3 vss rppd w=0.5u l=52.8u b=0
 xrtop4 vt3 vcm vss rppd w=0.5u l=52.8u b=0
@@ -81,6 +82,24 @@ xrbot2 vb3 vb2 vss rppd w=0.5u l=52.8u b=0
 xrbot3 vb2 vb1 vss rppd w=0.5u l=52.8u b=0
 xrbot4 vb1 vss vss rppd w=0.5u l=52.8u b=0
 xcvcm vcm vss cap_cmim w=36u l=36u
+
+* POWER-DOWN
+* With pd high the bench current is clamped to vss, so every NMOS mirror is off, and every bias line
+* is pulled to the rail that turns its devices off. The start-up's sense node goes to vdd, which keeps
+* xmst off while vbcn is held low.
+xmpdn pdb pd vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1
+xmpdp pdb pd vdd vdd sg13_hv_pmos w=1.8u l=0.4u ng=1
+xmclamp ibias pd vss vss sg13_hv_nmos w=2u l=0.45u ng=1
+xmoffn vbn pd vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1
+xmoffcn vbcn pd vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1
+xmoffn2 vbn2 pd vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1
+xmoffp vbp pdb vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1
+xmoffcp vbcp pdb vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1
+xmoffr cmref pdb vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1
+xmoffp2 vbp2 pdb vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1
+xmoffr2 cmref2 pdb vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1
+xmoffd idac pdb vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1
+xmoffs sense pdb vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1
 
 * DECOUPLING
 * 2 pF on each bias line; it also slows the regenerative turn-on of the vbcn and vbp loop, which
