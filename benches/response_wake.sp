@@ -14,8 +14,9 @@ vasbq response at DC, 5, 10 and 20 kHz after a wake-up from power-down
 .include response_stimulus.inc
 
 * POWER-DOWN
-* high with the supply and released a quarter clock after 5 us, from a 1 kOhm driver
-vpd pd_src 0 pwl(0 0 0.1u {vdd} 5.25u {vdd} 5.252u 0)
+* high with the supply and released from a 1 kOhm driver as the clock rises at 5 us, where the
+* breakpoints lie
+vpd pd_src 0 pwl(0 0 0.1u {vdd} 5u {vdd} 5.002u 0)
 rpd pd_src pd 1k
 
 * The transient takes steps of 5 ns at most: with 20 ns the solver stalls in the bias start-up at ff.

@@ -28,8 +28,10 @@ vclk clk_src 0 pulse(0 {vdd} 0 2n 2n 498n 1u)
 rclk clk_src clk 1k
 
 * POWER-DOWN
-* high with the supply, released a quarter clock after 10 us from a 1 kOhm driver
-vpd pd_src 0 pwl(0 0 0.1u {vdd} 10.25u {vdd} 10.252u 0)
+* High with the supply and released from a 1 kOhm driver as the clock rises at 10 us, so the
+* generator starts on a clock edge, where the breakpoints lie. A release between edges stalled the
+* solver at tt.
+vpd pd_src 0 pwl(0 0 0.1u {vdd} 10u {vdd} 10.002u 0)
 rpd pd_src pd 1k
 
 * INPUT

@@ -234,7 +234,8 @@ def measure_sampled(instants, inputs, outputs):
 
 def sample(data, start, length, guard=1e-9):
     time = data["time"]
-    if time[0] > start or time[-1] < start + length:
+    # The guard forgives the rounding of start + length, as 35e-6 + 200e-6 lands above 235e-6.
+    if time[0] > start or time[-1] < start + length - guard:
         raise MeasureError(f"record {time[0]:.4g} to {time[-1]:.4g} s does not cover the window {start:.4g} to {start + length:.4g} s")
 
     inside = (time >= start) & (time <= start + length)
