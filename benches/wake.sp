@@ -10,6 +10,8 @@ vasbq power-down current and wake-up with the clock running
 * setting of its list; the breakpoints keep the first setting from stalling.
 .option rshunt=1e12
 .include breakpoints.inc
+.param pd_release=10u
+.include release_breakpoints.inc
 
 * SUPPLY
 * 100 ns supply ramp
@@ -31,7 +33,7 @@ rclk clk_src clk 1k
 * High with the supply and released from a 1 kOhm driver as the clock rises at 10 us, so the
 * generator starts on a clock edge, where the breakpoints lie. A release between edges stalled the
 * solver at tt.
-vpd pd_src 0 pwl(0 0 0.1u {vdd} 10u {vdd} 10.002u 0)
+vpd pd_src 0 pwl(0 0 0.1u {vdd} {pd_release} {vdd} {pd_release+2e-9} 0)
 rpd pd_src pd 1k
 
 * INPUT

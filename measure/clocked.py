@@ -11,8 +11,7 @@ from .common import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ("ota", "cmfb", "bias", "trimdac", "clkgen", "tgate")
-POSTS = {"response": response.run, "settle": settle.run, "startup": startup.run, "wake": wake.run,
-         "response_wake": response.run}
+POSTS = {"response": response.run, "settle": settle.run, "startup": startup.run, "wake": wake.run}
 MINUTES = 90
 
 # SOLVER SETTINGS
@@ -22,10 +21,10 @@ MINUTES = 90
 # The settling bench resolves 32 uV, so it starts at reltol 1e-4.
 FINE = ("method=trap reltol=1e-4", "method=gear reltol=1e-4", "method=trap reltol=3e-5", "method=gear reltol=3e-5")
 QUICK = ("method=trap reltol=1e-3", "method=gear reltol=1e-4", "method=trap reltol=1e-4")
-SETTINGS = {"response": QUICK, "startup": QUICK, "settle": FINE, "step": QUICK, "wake": QUICK, "response_wake": QUICK}
+SETTINGS = {"response": QUICK, "startup": QUICK, "settle": FINE, "step": QUICK, "wake": QUICK}
 DATA = {"response": "response.dat", "startup": "startup.dat", "settle": "settle.dat", "step": "step.dat",
-        "wake": "wake.dat", "response_wake": "response.dat"}
-SUPPLY = {"response": ("idd_ua",), "response_wake": ("idd_ua",), "wake": ("idd_pd_ua",)}
+        "wake": "wake.dat"}
+SUPPLY = {"response": ("idd_ua",), "wake": ("idd_pd_ua",)}
 PERIOD = 1e-6  # s, the bench clock
 USAGE = {"points": "Transient timepoints", "iterations": "Transient iterations"}
 STALL = re.compile(r"timestep too small", re.IGNORECASE)

@@ -257,7 +257,7 @@ def measure(data, start, length, guard=1e-9):
 def run(argv):
     if argv:
         raise MeasureError(f"unexpected arguments {' '.join(argv)}")
-    start = common.env_float("RESPONSE_START", 30e-6)
+    start = common.env_float("RESPONSE_START", 35e-6)
     length = common.env_float("RESPONSE_LENGTH", 200e-6)
     path = os.path.join(common.run_dir(), "response.dat")
     return measure(table.read(path, COLUMNS), start, length)

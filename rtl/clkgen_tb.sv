@@ -14,6 +14,7 @@ module clkgen_tb;
   logic pd = 1'b0;
   logic p1, p1b, p1e, p1eb, p2, p2b, p2e, p2eb;
   logic checking = 1'b0;
+  logic judging = 1'b0;  // the per-phase and level checks, off around pd changes
   int checks = 0;
   int failures = 0;
 
@@ -117,13 +118,13 @@ module clkgen_tb;
   endtask
 
   always @(posedge clk) begin
-    if (checking && !pd) judge(0, clock_fall - clock_rise);
+    if (judging && !pd) judge(0, clock_fall - clock_rise);
     pulses[0] = 0;
     clock_rise = $realtime;
   end
 
   always @(negedge clk) begin
-    if (checking && !pd) judge(1, clock_rise - clock_fall);
+    if (judging && !pd) judge(1, clock_rise - clock_fall);
     pulses[1] = 0;
     clock_fall = $realtime;
   end
@@ -133,11 +134,11 @@ module clkgen_tb;
     for (int cycle = 0; cycle < cycles; cycle++) begin
       clk = 1'b1;
       #(duty * PERIOD_NS / 2);
-      if (checking) levels(1'b1);
+      if (judging) levels(1'b1);
       #(duty * PERIOD_NS / 2);
       clk = 1'b0;
       #((1 - duty) * PERIOD_NS / 2);
-      if (checking) levels(1'b0);
+      if (judging) levels(1'b0);
       #((1 - duty) * PERIOD_NS / 2);
     end
   endtask
@@ -146,24 +147,41 @@ module clkgen_tb;
   initial begin
     run(0.50, SETTLE_CYCLES);
     checking = 1'b1;
+    judging = 1'b1;
     run(0.50, CYCLES);
     run(0.45, CYCLES);
     run(0.55, CYCLES);
     run(0.50, 1);
 
     // POWER-DOWN AND WAKE-UP
-    // pd changes between cycles, as a static pin would. The cycle after each change is not judged,
-    // since a phase may be cut short or start late there, and a phase is judged one edge late.
-    pd = 1'b1;
-    checking = 1'b0;
-    run(0.50, 1);
-    checking = 1'b1;
-    run(0.50, SETTLE_CYCLES);
-    pd = 1'b0;
-    checking = 1'b0;
-    run(0.50, 2);
-    checking = 1'b1;
-    run(0.50, SETTLE_CYCLES);
+    // pd rises in mid-phase and just before a clock edge, and falls just before a clock edge and in
+    // mid-phase. The non-overlap checks stay on throughout. The judging of each phase stops from a pd
+    // change until a clean cycle has passed, since a phase may be cut short or start late there.
+    fork
+      run(0.50, 16);
+      begin
+        #(0.25 * PERIOD_NS);  // phase 1, cycle 0
+        judging = 1'b0;
+        pd = 1'b1;
+        #(1.85 * PERIOD_NS);
+        judging = 1'b1;
+        #(2.9 * PERIOD_NS - 3.0);  // 3 ns before cycle 5
+        judging = 1'b0;
+        pd = 1'b0;
+        #(2.1 * PERIOD_NS + 3.0);
+        judging = 1'b1;
+        #(1.4 * PERIOD_NS - 3.0);  // 3 ns before the clock falls in cycle 8
+        judging = 1'b0;
+        pd = 1'b1;
+        #(1.6 * PERIOD_NS + 3.0);
+        judging = 1'b1;
+        #(2.65 * PERIOD_NS);  // phase 2, cycle 12
+        judging = 1'b0;
+        pd = 1'b0;
+        #(1.35 * PERIOD_NS);
+        judging = 1'b1;
+      end
+    join
 
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);

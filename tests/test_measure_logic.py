@@ -77,8 +77,8 @@ def test_model_benches(tmp_path):
     done = subprocess.run([sys.executable, "-m", "measure.logic"], cwd=ROOT, env=environment, capture_output=True,
                           text=True, timeout=300)
     assert done.returncode == 0, done.stderr
-    # 18 checks a cycle over 601 cycles and the 3 after the release, 2 a cycle over 3 in power-down.
-    assert done.stdout == "failures = 0\nunknown_outputs = 0\nchecks = 10878\n"
+    # 18 checks a cycle over 601 cycles, and the checks of the power-down sequence.
+    assert done.stdout == "failures = 0\nunknown_outputs = 0\nchecks = 10902\n"
 
 
 # SYNTHESIS
