@@ -194,3 +194,42 @@ Each note gives what failed, the cause and the fix. Runs are named by bench and 
   tenth keeps them but leaves 41% (three attempts, "DAC reference from a gm replica").
 - Not fixed: the product keeps the fixed reference, and the item stays open as out of reach with
   sg13_hv MOS, rppd and cap_cmim.
+
+## Clock generator model held a phase on in power-down
+- Seen in `make logic` once pd entered the model: in power-down phase 2 stayed on (outputs 01011010),
+  while the transistor generator holds both phases off.
+- Cause: the model wrote each request as a NOR of the clock's complement and the other phase. The
+  transistors pass the clock itself through a pass gate, which is the same only while clock and
+  clock_b are complements. With both forced low, the NOR gave the inverse of the other phase.
+- Fix: each request is the clock gated by the other phase's late output, as the pass gates are.
+
+## Solver stall at the release from power-down
+- Seen in `wake` at tt with pd released a quarter clock after an edge: timestep too small, "trouble
+  with node ibias", 6.7 ns after the release, and the gear fallback then ran at twice the time a
+  clock. The same happened at ff_cold in a copy of the bench.
+- Cause: the release starts the clock generator between clock edges and the bias loop again, with
+  no breakpoint near either, as in "Transient stalls" above.
+- Fix: pd is released as the clock rises, where the comb lies, and the benches that release pd
+  include `benches/release_breakpoints.inc`, a time point every 1 ns over the 200 ns after the
+  release. tt, ff_cold and ff_hot then ran on the first setting.
+
+## Response window lost to rounding
+- Seen in the response read after a release: "record 5e-12 to 0.000235 s does not cover the window
+  3.5e-05 to 0.000235 s".
+- Cause: 35e-6 + 200e-6 rounds above 235e-6 in binary, so a record that ends exactly at the stop time
+  looked short.
+- Fix: the window check forgives the 1 ns guard that the sampling already uses.
+
+## Rule script joined parts on opposite sides of a shape
+- Seen in `make rules` while mending the wide-line rule: a made-up M5.f space of 0.5 um over 12.6 um
+  in the CMFB.
+- Cause: facing parts that overlap along the line were joined into one run even where they lay on
+  different sides of one shape.
+- Fix: parts join only where one ends exactly where the next begins.
+
+## OTA rows ending on one side
+- Seen in the extraction of the drawn OTA: foldp 2.16% and loadn 4.86% above their partners.
+- Cause: with single-finger ABBA order and six fingers a side, both row ends fell on the same side's
+  drain, and the rows had no end dummies.
+- Fix: finger pairs around a shared drain in ABBAAB order, a dummy at each row end. The pairs now
+  read within 0.2% (`tools/nodecaps.py`).
