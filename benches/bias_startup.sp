@@ -53,7 +53,7 @@ bmst_s mst_s 0 v = v(vdd)
 xmst_copy mst_d mst_g mst_s mst_s sg13_hv_pmos w=0.5u l=2u ng=1
 bmsn_d msn_d 0 v = v(xbias.sense)
 bmsn_g msn_g 0 v = v(ibias)
-xmsn_copy msn_d msn_g 0 0 sg13_hv_nmos w=0.5u l=5u ng=1
+xmsn_copy msn_d msn_g 0 0 sg13_hv_nmos w=0.5u l=8u ng=1
 
 * The trapezoidal rule rings in the meters' capacitive currents, which gear damps.
 .option method=gear reltol=1e-4

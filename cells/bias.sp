@@ -1,9 +1,17 @@
 .subckt bias ibias pd vbn vbcn vbp vbcp cmref vbn2 vbp2 cmref2 idac vcm vdd vss
 
 * NMOS REFERENCE
-* a plain diode, because a cascoded one has no path for ibias until vbcn is up; densities follow the fold sinks
-xmnb0 ibias ibias vss vss sg13_hv_nmos w=15.4u l=2u ng=2
-xcref ibias vss cap_cmim w=26u l=26u
+* A plain diode, because a cascoded one has no path for ibias until vbcn is up. Every mirror from ibias
+* is made of one unit finger, 7.7 by 20 um at about 1.2 uA (gm/ID 6.9 at tt), and the gate area of the
+* array is ibias's decoupling. The diode's 8 fingers and a string of 5 in series (a fifth of a finger)
+* make 8.2 units, so 8-finger copies run at 40/41 of the bench current, near the copies of the earlier
+* L 2 um mirror, and the DAC's 2 fingers at 10/41.
+xmnb0 ibias ibias vss vss sg13_hv_nmos w=61.6u l=20u ng=8
+xmnbs1 ibias ibias s1 vss sg13_hv_nmos w=7.7u l=20u ng=1
+xmnbs2 s1 ibias s2 vss sg13_hv_nmos w=7.7u l=20u ng=1
+xmnbs3 s2 ibias s3 vss sg13_hv_nmos w=7.7u l=20u ng=1
+xmnbs4 s3 ibias s4 vss sg13_hv_nmos w=7.7u l=20u ng=1
+xmnbs5 s4 ibias vss vss sg13_hv_nmos w=7.7u l=20u ng=1
 
 * FOLD SINK GATE
 * a diode of its own fed from the PMOS reference, so switching kicks on the fold sinks stay off ibias;
@@ -20,29 +28,29 @@ xmpc1 vbcn vbcp pc1 vdd sg13_hv_pmos w=18.7u l=0.5u ng=2
 xmncd vbcn vbcn vss vss sg13_hv_nmos w=2.65u l=5u ng=1
 
 * START-UP
-* vbcn and vbp hold each other at zero current, with vbp at vdd. There a 0.15 uA copy of the bench
+* vbcn and vbp hold each other at zero current, with vbp at vdd. There a 0.17 uA copy of the bench
 * current holds sense low and xmst lifts vbcn. Once the loop conducts, a copy of vbp pulls sense up to
 * vdd and xmst is off.
 xmsp sense vbp vdd vdd sg13_hv_pmos w=1u l=1u ng=1
-xmsn sense ibias vss vss sg13_hv_nmos w=0.5u l=5u ng=1
+xmsn sense ibias vss vss sg13_hv_nmos w=0.5u l=8u ng=1
 xmst vbcn sense vdd vdd sg13_hv_pmos w=0.5u l=2u ng=1
 
 * PMOS REFERENCE
 * wide-swing pair at the densities of the OTA's tail, loads and PMOS cascodes
-xmnb2 nb2 ibias vss vss sg13_hv_nmos w=15.4u l=2u ng=2
+xmnb2 nb2 ibias vss vss sg13_hv_nmos w=61.6u l=20u ng=8
 xmnc2 vbp vbcn nb2 vss sg13_hv_nmos w=10.7u l=1u ng=2
 xmpc2 vbp vbcp pc2 vdd sg13_hv_pmos w=18.7u l=0.5u ng=2
 xmpb2 pc2 vbp vdd vdd sg13_hv_pmos w=28u l=2u ng=4
 
 * PMOS CASCODE GATE
 * weak diode, gm/ID 5 at L 5 (0.4 uA/um), leaves about 0.3 V across the loads
-xmnb3 nb3 ibias vss vss sg13_hv_nmos w=15.4u l=2u ng=2
+xmnb3 nb3 ibias vss vss sg13_hv_nmos w=61.6u l=20u ng=8
 xmnc3 vbcp vbcn nb3 vss sg13_hv_nmos w=10.7u l=1u ng=2
 xmpcd vbcp vbcp vdd vdd sg13_hv_pmos w=25u l=5u ng=3
 
 * CMFB REFERENCE
 * a copy of vbp of its own, so the CMFB's refresh kicks stay off the OTA biases
-xmnb4 nb4 ibias vss vss sg13_hv_nmos w=15.4u l=2u ng=2
+xmnb4 nb4 ibias vss vss sg13_hv_nmos w=61.6u l=20u ng=8
 xmnc4 cmref vbcn nb4 vss sg13_hv_nmos w=10.7u l=1u ng=2
 xmpc4 cmref vbcp pc4 vdd sg13_hv_pmos w=18.7u l=0.5u ng=2
 xmpb4 pc4 cmref vdd vdd sg13_hv_pmos w=28u l=2u ng=4
@@ -50,14 +58,14 @@ xmpb4 pc4 cmref vdd vdd sg13_hv_pmos w=28u l=2u ng=4
 * OTA2 REFERENCES
 * The second integrator runs its OTA at 1.25 times the first one's current, for settling margin at
 * ss_hot. OTA1 keeps the ratio to the bench current that the trim DAC's step is sized on.
-xmnb7 nb7 ibias vss vss sg13_hv_nmos w=19.25u l=2u ng=5 $ 1.25 x xmnb2
+xmnb7 nb7 ibias vss vss sg13_hv_nmos w=77u l=20u ng=10 $ 1.25 x xmnb2
 xmnc7 vbp2 vbcn nb7 vss sg13_hv_nmos w=13.4u l=1u ng=2
 xmpc7 vbp2 vbcp pc7 vdd sg13_hv_pmos w=18.7u l=0.5u ng=2
 xmpb7 pc7 vbp2 vdd vdd sg13_hv_pmos w=28u l=2u ng=4 $ as xmpb2, so the tail and loads copy 1.25 x
 xmpb8 pc8 vbp2 vdd vdd sg13_hv_pmos w=28u l=2u ng=4
 xmpc8 vbn2 vbcp pc8 vdd sg13_hv_pmos w=18.7u l=0.5u ng=2
 xmnv2 vbn2 vbn2 vss vss sg13_hv_nmos w=15.4u l=2u ng=2 $ as xmnv at 1.25 x its current
-xmnb9 nb9 ibias vss vss sg13_hv_nmos w=19.25u l=2u ng=5
+xmnb9 nb9 ibias vss vss sg13_hv_nmos w=77u l=20u ng=10
 xmnc9 cmref2 vbcn nb9 vss sg13_hv_nmos w=13.4u l=1u ng=2
 xmpc9 cmref2 vbcp pc9 vdd sg13_hv_pmos w=18.7u l=0.5u ng=2
 xmpb9 pc9 cmref2 vdd vdd sg13_hv_pmos w=28u l=2u ng=4
@@ -66,8 +74,11 @@ xcvbp2 vdd vbp2 cap_cmim w=36u l=36u
 xccmref2 vdd cmref2 cap_cmim w=36u l=36u
 
 * DAC REFERENCE
-* a quarter of the bench current, sunk from the DAC's diode
-xmnb5 nb5 ibias vss vss sg13_hv_nmos w=3.85u l=2u ng=1
+* 10/41 of the bench current, sunk from the DAC's diode. Pelgrom with the kit's hv NMOS mismatch
+* (7 mV um on VT, 0.5% um on the mobility factor, 3 nm on L): sigma(dVT) = 7 mV * sqrt(1/308 + 1/1232)
+* = 0.45 mV for these 2 fingers against the diode's 8, times gm/ID 6.9 gives 0.31% of idac; mobility
+* adds 0.03% and L 0.02%. The earlier 3.85 by 2 um finger against 15.4 by 2 um gave 2.8 mV, or 2.8%.
+xmnb5 nb5 ibias vss vss sg13_hv_nmos w=15.4u l=20u ng=2
 xmnc5 idac vbcn nb5 vss sg13_hv_nmos w=2.7u l=1u ng=1
 
 * MID-SUPPLY
