@@ -83,8 +83,8 @@ foreach end 20 60
   if -1e6 * idd_pd_$end > idd_pd_ua
     let idd_pd_ua = -1e6 * idd_pd_$end
   end
-  if 1e6 * startup_pd_$end > startup_pd_ua
-    let startup_pd_ua = 1e6 * startup_pd_$end
+  if 1e6 * abs(startup_pd_$end) > startup_pd_ua
+    let startup_pd_ua = 1e6 * abs(startup_pd_$end)
   end
   if 1e3 * ibias_pd_$end > ibias_pd_mv
     let ibias_pd_mv = 1e3 * ibias_pd_$end
@@ -133,7 +133,7 @@ meas tran startup avg i(bmst_d) from=38u to=40u
 meas tran sense avg i(bmsn_d) from=38u to=40u
 let idac_ua = 1e6 * idac
 let idd_ua = -1e6 * idd
-let startup_ua = 1e6 * startup
+let startup_ua = 1e6 * abs(startup)
 let sense_ua = -1e6 * sense
 print idd_pd_ua startup_pd_ua ibias_pd_mv low_mv high_mv
 print t_wake_us t_wake_idac_us

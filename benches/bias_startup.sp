@@ -97,7 +97,7 @@ meas tran startup avg i(bmst_d) from=18u to=20u
 meas tran sense avg i(bmsn_d) from=18u to=20u
 let idac_ua = 1e6 * idac
 let idd_ua = -1e6 * idd
-let startup_ua = 1e6 * startup
+let startup_ua = 1e6 * abs(startup)
 let sense_ua = -1e6 * sense
 print t_start_us t_idac_us
 print vbn vbcn vbp vbcp cmref vbn2 vbp2 cmref2 vcm

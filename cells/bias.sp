@@ -46,7 +46,7 @@ xmpb2 pc2 vbp vdd vdd sg13_hv_pmos w=28u l=2u ng=4
 * weak diode, gm/ID 5 at L 5 (0.4 uA/um), leaves about 0.3 V across the loads
 xmnb3 nb3 ibias vss vss sg13_hv_nmos w=61.6u l=20u ng=8
 xmnc3 vbcp vbcn nb3 vss sg13_hv_nmos w=10.7u l=1u ng=2
-xmpcd vbcp vbcp vdd vdd sg13_hv_pmos w=25u l=5u ng=3
+xmpcd vbcp vbcp vdd vdd sg13_hv_pmos w=24.99u l=5u ng=3
 
 * CMFB REFERENCE
 * a copy of vbp of its own, so the CMFB's refresh kicks stay off the OTA biases
