@@ -53,7 +53,7 @@ bmst_s mst_s 0 v = v(vdd)
 xmst_copy mst_d mst_g mst_s mst_s sg13_hv_pmos w=0.5u l=2u ng=1
 bmsn_d msn_d 0 v = v(xbias.sense)
 bmsn_g msn_g 0 v = v(ibias)
-xmsn_copy msn_d msn_g 0 0 sg13_hv_nmos w=0.5u l=5u ng=1
+xmsn_copy msn_d msn_g 0 0 sg13_hv_nmos w=0.5u l=8u ng=1
 
 * The trapezoidal rule rings in the meters' capacitive currents, which gear damps.
 .option method=gear reltol=1e-4
@@ -97,7 +97,7 @@ meas tran startup avg i(bmst_d) from=18u to=20u
 meas tran sense avg i(bmsn_d) from=18u to=20u
 let idac_ua = 1e6 * idac
 let idd_ua = -1e6 * idd
-let startup_ua = 1e6 * startup
+let startup_ua = 1e6 * abs(startup)
 let sense_ua = -1e6 * sense
 print t_start_us t_idac_us
 print vbn vbcn vbp vbcp cmref vbn2 vbp2 cmref2 vcm
