@@ -67,11 +67,15 @@ clean:
 # The kit's PCells are drawn by KLayout, one after another, inside each layout script.
 .PHONY: gds extracted layout-png rules klvs
 
-gds: build/gds/ota.gds build/gds/cmfb.gds
+gds: build/gds/ota.gds build/gds/cmfb.gds build/gds/bias.gds
 
+# With its extracted key set, signoff extract copies the merged netlist, so the bias cell's
+# configuration is told to take Magic's (-D merged=).
 extracted: gds
 	signoff extract signoff/ota.toml ota
 	$(PYTHON) tools/fingers.py build/extracted/ota.spice build/merged/ota.spice
+	signoff extract signoff/bias.toml bias -D merged=
+	$(PYTHON) tools/fingers.py build/extracted/bias.spice build/merged/bias.spice
 
 build/gds/%.gds: layout/%.py layout/draw.py layout/pcells.py build/setup.stamp
 	$(PYTHON) layout/$*.py $@
@@ -79,9 +83,12 @@ build/gds/%.gds: layout/%.py layout/draw.py layout/pcells.py build/setup.stamp
 layout-png: gds
 	$(PYTHON_EXE) layout/plot.py build/gds/ota.gds doc/img/ota_layout.png
 	$(PYTHON_EXE) layout/plot.py build/gds/cmfb.gds doc/img/cmfb_layout.png
+	$(PYTHON_EXE) layout/plot.py build/gds/bias.gds doc/img/bias_layout.png
 
 rules: gds
-	$(PYTHON) layout/rules.py build/gds/ota.gds build/gds/cmfb.gds
+	$(PYTHON) layout/rules.py build/gds/ota.gds build/gds/cmfb.gds build/gds/bias.gds
+
+DRAWN := ota cmfb bias
 
 klvs: gds
-	$(PYTHON) layout/klvs.py ota; ota=$$?; $(PYTHON) layout/klvs.py cmfb && test $$ota -eq 0
+	status=0; for cell in $(DRAWN); do $(PYTHON) layout/klvs.py $$cell || status=1; done; exit $$status
