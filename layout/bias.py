@@ -9,12 +9,12 @@ top = gdstk.Cell("bias")
 
 # DEVICES
 # Each transistor keeps the schematic's W, L and finger count. The mirrors from ibias share one
-# unit finger, 7.7 by 20 um, and are drawn as rows of a six-finger PCell whose fingers belong to
-# several devices.
-UNIT_W, UNIT_L = 7.7, 20
+# finger, 7.7 by 10 um, two in series making a unit, and are drawn as rows of a PCell whose fingers
+# belong to several devices. Every matched row has a dummy finger at each end.
+UNIT_W, HALF_L = 7.7, 10
 SIZES = {
-    "nrow": ("nmosHV", 6 * UNIT_W, UNIT_L, 6),
-    "nstring": ("nmosHV", 5 * UNIT_W, UNIT_L, 5),
+    "nrow": ("nmosHV", 14 * UNIT_W, HALF_L, 14),
+    "nstring": ("nmosHV", 12 * UNIT_W, HALF_L, 12),
     "ncasc": ("nmosHV", 10.7, 1, 2),
     "ncasc2": ("nmosHV", 13.4, 1, 2),
     "ncasc5": ("nmosHV", 2.7, 1, 1),
@@ -23,8 +23,8 @@ SIZES = {
     "nsense": ("nmosHV", 0.5, 8, 1),
     "nclamp": ("nmosHV", 2, 0.45, 1),
     "nsmall": ("nmosHV", 0.6, 0.45, 1),
-    "pmirror": ("pmosHV", 7 * 12, 2, 12),
-    "pmirror8": ("pmosHV", 7 * 8, 2, 8),
+    "pmirror": ("pmosHV", 7 * 14, 2, 14),
+    "pmirror8": ("pmosHV", 7 * 10, 2, 10),
     "pcasc": ("pmosHV", 18.7, 0.5, 2),
     "pcd": ("pmosHV", 24.99, 5, 3),
     "pdiv": ("pmosHV", 20, 0.4, 2),
@@ -87,10 +87,11 @@ def device(name, x, y, gates, strips, tracks=None, bottom=None, reach=1.5):
 
 
 # NMOS ARRAY
-# Nine rows of three finger pairs, each pair two fingers around its drain, in common centroid about
-# the middle pair, which is the DAC's reference. The diode's four pairs surround it, and every other
-# mirror takes pairs of places mirrored through the centre. The string of five fingers in series
-# that completes the diode is a tenth row.
+# Nine rows of three unit pairs in common centroid about the middle pair, which is the DAC's
+# reference. The diode's four pairs surround it, and every other mirror takes pairs of places
+# mirrored through the centre. A pair is four fingers, source half, drain half, drain half and source
+# half, so it reads vss, middle, drain, middle, vss. The string of ten fingers in series that
+# completes the diode is a tenth row, whose dummy at the ibias end is tied to ibias.
 ARRAY = [
     "2 7 3",
     "4 9 7",
@@ -103,19 +104,22 @@ ARRAY = [
     "3 9 2",
 ]
 DRAINS = {"0": "ibias", "2": "nb2", "3": "nb3", "4": "nb4", "5": "nb5", "7": "nb7", "9": "nb9"}
+MIDDLES = {unit: f"mb{unit}" for unit in DRAINS}
 ROW = UNIT_W + 2.0
 for index, places in enumerate(ARRAY):
     y = index * ROW
-    strips = ["vss"]
+    strips = ["vss", "vss"]
     for unit in places.split():
-        strips += [DRAINS[unit], "vss"]
-    nets = sorted({net for net in strips if net != "vss"})
-    heights = [1.0, 2.9, 4.8][:len(nets)] + [6.7]
+        strips += [MIDDLES[unit], DRAINS[unit], MIDDLES[unit], "vss"]
+    strips.append("vss")
+    nets = list(dict.fromkeys(net for net in strips if net != "vss"))
+    heights = [0.7 + 6.3 * k / len(nets) for k in range(len(nets) + 1)]
     tracks = dict(zip(nets + ["vss"], heights))
-    device("nrow", 0, y, ["ibias"] * 6, strips, tracks, reach=0)
+    device("nrow", 0, y, [None] + ["ibias"] * 12 + [None], strips, tracks, reach=0)
 string_y = len(ARRAY) * ROW
-device("nstring", 0, string_y, ["ibias"] * 5, ["vss", "s4", "s3", "s2", "s1", "ibias"], {"ibias": 2.0, "vss": 5.7},
-       reach=0)
+chain = ["vss"] + [f"s{k}" for k in range(9, 0, -1)] + ["ibias"]
+device("nstring", 0, string_y, [None] + ["ibias"] * 10 + [None], ["vss"] + chain + ["ibias"],
+       {"ibias": 2.0, "vss": 5.7}, reach=0)
 ARRAY_RIGHT = width_of("nrow")
 
 # TIES OF THE ARRAY
@@ -143,7 +147,8 @@ for low, high in ((ring_a[0] + 0.5, ring_a[0] + 30), (ring_a[2] - 30, ring_a[2] 
 # CHANNELS
 # One Metal4 bus a net, 0.8 um apart: the main channel above the array's ring, and an upper one
 # between the NMOS row and the PMOS rows. Nets on both are linked by one vertical each.
-MAIN_NETS = ["vss", "ibias", "nb2", "nb3", "nb4", "nb5", "nb7", "nb9", "vbcn", "vbcp", "vbp", "vbp2", "cmref",
+MAIN_NETS = ["vss", "ibias", "nb2", "nb3", "nb4", "nb5", "nb7", "nb9", "mb0", "mb2", "mb3", "mb4", "mb5", "mb7",
+             "mb9", "vbcn", "vbcp", "vbp", "vbp2", "cmref",
              "cmref2", "vbn", "vbn2", "idac", "sense", "pd", "pdb", "vdiv", "vcm", "vdd"]
 UPPER_NETS = ["vdd", "vbcn", "vbp", "vbcp", "cmref", "vbp2", "cmref2", "vbn", "vbn2", "pd", "sense", "pdb", "idac",
               "vdiv", "pc1", "pc2", "pc4", "pc6", "pc7", "pc8", "pc9"]
@@ -246,13 +251,14 @@ add_pin("vss", 1, ring_b[1] + 0.2, ring_b[2] - 30, ring_b[2] - 0.5)
 
 # PMOS ROWS
 # The mirrors of vbp interdigitated with their diode (xmpb1, xmpb2, xmpb6 in pairs 1 2 6 6 2 1), those
-# of vbp2 likewise, and the two CMFB references, with the cascodes, the cascode diode, the start-up,
-# the divider switch and the pull-ups in a row below them, all in one well on vdd.
+# of vbp2 likewise, and the two CMFB references, each row with a dummy at both ends, with the
+# cascodes, the cascode diode, the start-up, the divider switch and the pull-ups in a row below them,
+# all in one well on vdd.
 def pairs(units, drains):
-    strips = ["vdd"]
+    strips = ["vdd", "vdd"]
     for unit in units:
         strips += [drains[unit], "vdd"]
-    return strips
+    return strips + ["vdd"]
 
 
 UPPER_Y = ring_b[3] + 1.5
@@ -279,10 +285,10 @@ _, c1_right = row(small_p, 0.5, Y_C)
 _, c2_right = row(pcascodes, c1_right + 3.0, Y_C)
 Y_M = Y_C + 13.0
 mirrors = [
-    ("pmirror", ["vbp"] * 12, pairs("126621", {"1": "pc1", "2": "pc2", "6": "pc6"}),
+    ("pmirror", [None] + ["vbp"] * 12 + [None], pairs("126621", {"1": "pc1", "2": "pc2", "6": "pc6"}),
      {"pc1": 1.0, "pc2": 2.7, "pc6": 4.4, "vdd": 6.1}, 0.5),
-    ("pmirror8", ["vbp2"] * 8, pairs("7887", {"7": "pc7", "8": "pc8"}), {"pc7": 1.2, "pc8": 3.4, "vdd": 5.6}, 0.5),
-    ("pmirror8", ["cmref"] * 2 + ["cmref2"] * 4 + ["cmref"] * 2, pairs("4994", {"4": "pc4", "9": "pc9"}),
+    ("pmirror8", [None] + ["vbp2"] * 8 + [None], pairs("7887", {"7": "pc7", "8": "pc8"}), {"pc7": 1.2, "pc8": 3.4, "vdd": 5.6}, 0.5),
+    ("pmirror8", [None] + ["cmref"] * 2 + ["cmref2"] * 4 + ["cmref"] * 2 + [None], pairs("4994", {"4": "pc4", "9": "pc9"}),
      {"pc4": 1.2, "pc9": 3.4, "vdd": 5.6}, 0.5),
 ]
 _, m_right = row(mirrors, 0.5, Y_M, gap=3.0)
