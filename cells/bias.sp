@@ -20,6 +20,7 @@ xmnbs7 s6 ibias s7 vss sg13_hv_nmos w=7.7u l=10u ng=1
 xmnbs8 s7 ibias s8 vss sg13_hv_nmos w=7.7u l=10u ng=1
 xmnbs9 s8 ibias s9 vss sg13_hv_nmos w=7.7u l=10u ng=1
 xmnbs10 s9 ibias vss vss sg13_hv_nmos w=7.7u l=10u ng=1
+xmnbsd ibias vss vss vss sg13_hv_nmos w=7.7u l=10u ng=1 $ the string's dummy at its ibias end, held off
 
 * FOLD SINK GATE
 * a diode of its own fed from the PMOS reference, so switching kicks on the fold sinks stay off ibias;

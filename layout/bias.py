@@ -91,7 +91,8 @@ def device(name, x, y, gates, strips, tracks=None, bottom=None, reach=1.5):
 # reference. The diode's four pairs surround it, and every other mirror takes pairs of places
 # mirrored through the centre. A pair is four fingers, source half, drain half, drain half and source
 # half, so it reads vss, middle, drain, middle, vss. The string of ten fingers in series that
-# completes the diode is a tenth row, whose dummy at the ibias end is tied to ibias.
+# completes the diode is a tenth row. Its dummy at the ibias end has gate and source on vss, so it is
+# a device of the schematic (xmnbsd) and not a shorted one.
 ARRAY = [
     "2 7 3",
     "4 9 7",
@@ -118,7 +119,7 @@ for index, places in enumerate(ARRAY):
     device("nrow", 0, y, [None] + ["ibias"] * 12 + [None], strips, tracks, reach=0)
 string_y = len(ARRAY) * ROW
 chain = ["vss"] + [f"s{k}" for k in range(9, 0, -1)] + ["ibias"]
-device("nstring", 0, string_y, [None] + ["ibias"] * 10 + [None], ["vss"] + chain + ["ibias"],
+device("nstring", 0, string_y, [None] + ["ibias"] * 10 + [None], ["vss"] + chain + ["vss"],
        {"ibias": 2.0, "vss": 5.7}, reach=0)
 ARRAY_RIGHT = width_of("nrow")
 
