@@ -9,6 +9,8 @@ Each note gives what failed, the cause and the fix. Runs are named by bench and 
   NMOS cascode biased by vbcn. Both rest at zero current, a stable state.
 - Fix: a weak always-on PMOS (0.3 by 10 um) lifts vbcn out of that state. It adds under 1 uA to
   the vbcn diode.
+- That PMOS in fact added 2.6 to 4.8 uA to the vbcn diode and raised vbcn by 66 to 102 mV. It was
+  replaced by a start-up that turns off (below, "Start-up current left in the loop").
 
 ## Cascoded reference diode without a path at start-up
 - Seen at tt: timestep too small at node ibias during the supply ramp.
@@ -233,3 +235,58 @@ Each note gives what failed, the cause and the fix. Runs are named by bench and 
   drain, and the rows had no end dummies.
 - Fix: finger pairs around a shared drain in ABBAAB order, a dummy at each row end. The pairs now
   read within 0.2% (`tools/nodecaps.py`).
+
+## Start-up current left in the loop
+- Seen in operating points of the bias cell with and without the always-on start-up PMOS: 12.4 to
+  14.6 uA in the NMOS cascode diode against 9.5 to 9.8 uA, so vbcn sat 66 to 102 mV high.
+- Cause: the PMOS conducted whatever the loop did.
+- Fix: a sensed start-up. A small PMOS copy of vbp pulls a sense node up against a 0.17 uA copy of the
+  bench current, and the start-up PMOS conducts only while sense is low. The cascode diode was
+  narrowed from 3.5 to 2.65 um to keep vbcn where the OTA rows were met.
+
+## Start-up meter rang
+- Seen in the first bias start-up bench: the start-up current read +-0.043 uA, alternating sign at
+  each time point.
+- Cause: trapezoidal ringing in the capacitive current of the meter's copy device.
+- Fix: gear integration and a 2 us average in that bench.
+
+## Long mirror into a short diode drew nothing
+- Seen while sizing the DAC reference: a long NMOS copy fed into the L 2 um diode carried no current.
+- Cause: an NMOS copy can only sink, so it cannot feed an NMOS diode without a PMOS turn-round.
+- Fix: every copy of the bench current is made of the same long unit finger as the diode.
+
+## DAC reference nominal off at two corners
+- Seen after the mirror was lengthened: idac moved by +0.28% at ss_cold and -0.41% at ff_hot (27 C),
+  against 0.1% aimed for, and ss_cold's trim step margin fell from 0.4% to 0.24%.
+- Cause: the old L 2 um mirror's channel-length error (2.8 to 3.2%, varying by corner) had set the
+  values the DAC was tuned on. The long mirror has a small, flat error instead.
+- Fix: none beyond ratios of 40/41 and 10/41 from a series string in the diode. The trim rows still
+  hold at the three 27 C corners.
+
+## Mirror fingers beyond the card's length
+- Seen in the design review of the power-down work: the reference mirror used 20 um channels, while
+  the hv NMOS card is valid for L of 0.45 to 10 um.
+- Cause: the length was chosen for mismatch alone.
+- Fix: each 7.7 by 20 um unit is two 7.7 by 10 um fingers in series. idac's spread stays at 0.31 to
+  0.35% over seeds 1 to 30.
+
+## Dummy on a signal net
+- Seen in the kit's KLayout LVS of the bias cell: the string's end dummy, with gate, drain and source on
+  ibias, was left unmatched. Signoff's LVS drops such a shorted dummy, the kit's deck does not.
+- Fix: gate and source on vss, drain on the string's ibias strip, and the device listed in the
+  schematic.
+
+## Stale pass from the kit's LVS runner
+- Seen in `layout/klvs.py`: a failing run reported a match after an earlier passing one.
+- Cause: the kit's runner appends to its log in the run folder and reads its verdict from any line
+  of it.
+- Fix: each run starts in an empty folder, and the script requires the match line and no mismatch
+  line in the deck's own log. rppd lines are written as R cards, the only form the kit's reader takes.
+
+## Layout rule faults in the bias cell
+- TGO.b and TGO.e: tie bars sat 0.03 um from the rows' thick oxide, and the thick oxide of some small
+  devices lay under 0.86 um apart. Fix: ties moved, one thick-oxide box a row, rows spaced.
+- V3.a: two verticals of one net 0.01 um apart made overlapping vias. Fix: a net shares a vertical
+  only at an identical x.
+- xmpcd: 25 um over three fingers draws as 24.99 um, which the kit's LVS flagged. Fix: the schematic
+  gives 24.99 um.
