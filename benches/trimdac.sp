@@ -6,9 +6,13 @@ vdd vdd 0 {vdd}
 iref vdd ibias 10u
 
 * BIAS, OTA1 AND DAC
-xbias ibias 0 vbn vbcn vbp vbcp cmref vbn2 vbp2 cmref2 idac vcm vdd 0 bias
+xbias ibias 0 vbn vbcn vbp vbcp cmref vbn2 vbp2 cmref2 idac_sink vcm vdd 0 bias
 xota inp inn outp outn cmc foldp foldn vbp vbcp vbcn vbn vdd 0 ota
 xdac trim_s trim5 trim4 trim3 trim2 trim1 trim0 foldp foldn idac vbcp vdd 0 trimdac
+
+* DAC REFERENCE CURRENT
+* a 0 V meter for the current that the bias cell sinks from the DAC's diode, printed at code 0
+vidac idac idac_sink 0
 
 * UNITY FEEDBACK
 * 1 TOhm from each output to the opposite input, so the differential output is the input-referred offset
@@ -76,6 +80,8 @@ let off_m1 = 0
 let off_0 = 0
 let off_p1 = 0
 let off_pos = 0
+let idac_now = 0
+let idac_ua = 0
 
 op
 let vsup = v(vdd)
@@ -128,6 +134,7 @@ while code < 64
     op
     let err = (v(outp) + v(outn)) / 2 - v(cmc) - (v(vcm) - v(cmref))
     let offset = 1e3 * (v(outp) - v(outn))
+    let idac_now = 1e6 * i(vidac)
     destroy all
     if err > 0
       let lo = c_try
@@ -199,6 +206,7 @@ while code < 64
   end
   if code = 0
     let off_0 = offset
+    let idac_ua = idac_now
   end
   if code = 1
     let off_p1 = offset
@@ -219,7 +227,7 @@ let range_min_mv = offset_pos_mv
 if offset_neg_mv < offset_pos_mv
   let range_min_mv = offset_neg_mv
 end
-print offset0_mv step0_mv step_max_mv step_min_mv offset_pos_mv offset_neg_mv range_min_mv cm_err_mv
+print offset0_mv step0_mv step_max_mv step_min_mv offset_pos_mv offset_neg_mv range_min_mv cm_err_mv idac_ua
 if backward > 0
   echo error: $&backward offset steps are zero or negative
 end
