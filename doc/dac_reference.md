@@ -194,3 +194,43 @@ cell is made from its patch, for example:
 
     patch -o build/bias_A.sp cells/bias.sp sweeps/dac_reference/A.patch
     python3 sweeps/dac_reference/dacref.py op build/bias_A.sp build/dacref_A 0
+
+## Steps under mismatch
+
+The trim rows judge the nominal circuit. To see what mismatch does to them, we run the trimdac
+bench with the kit's mismatch models on seeds 1 to 30 at tt, ss_cold and ff_hot, each at 27 C as in
+the rows, and count the seeds that would meet each row. The bench also prints idac, the current that
+the bias cell sinks from the DAC's diode at code 0. The sweep is `sweeps/dac_seeds/dac_seeds.toml`
+(OTA from the merged extraction, bias cell and DAC from their schematics), and
+`sweeps/dac_seeds/summary.py` reads its run folder. It is not part of CI:
+
+    signoff run -j 2 sweeps/dac_seeds/dac_seeds.toml
+    python3 sweeps/dac_seeds/summary.py build/signoff/dac_seeds
+
+The summary also gives, for each step, the deviation over the seeds of that step from the seed's mean
+step (the full range over 126), named by the code the step ends on.
+
+### Before any change
+
+Run on 5a6b12c (the working tree then held that commit's bench and sweep, uncommitted), 52 minutes
+at two simulations at a time:
+
+| corner | step at most 0.2 mV | range at least 12 mV | both | largest step | smallest range | idac sd over mean |
+|---|---|---|---|---|---|---|
+| tt | 0 of 30 | 21 of 30 | 0 | 0.2610 mV | 11.851 mV | 2.81% |
+| ss_cold | 0 of 30 | 30 of 30 | 0 | 0.2632 mV | 12.015 mV | 2.75% |
+| ff_hot | 2 of 30 | 15 of 30 | 1 | 0.2588 mV | 11.693 mV | 2.87% |
+
+The widest steps are the same at every corner (tt shown, sd of the step over the seed's mean step):
+
+| step | what changes | sd over 30 seeds |
+|---|---|---|
+| -1 to 0 | the sign swaps both halves | 19.1% |
+| 31 to 32 (and -32 to -31) | bit 5 against bits 0 to 4 | 10.7% |
+| 47 to 48, 15 to 16 | bit 4 against bits 0 to 3 | 8.6 to 8.7% |
+| 7 to 8 | bit 3 against bits 0 to 2 | 5.5% |
+| 0 to 1 | bit 0 alone | 1.6% |
+
+The largest step of a seed lay at the sign (8 seeds at tt), at the bit-5 carry (9) or at a bit-4
+carry (9). No seed meets the step limit at tt or ss_cold. idac spreads by 2.8% at every corner, and
+the range follows it: the nominal range leaves 2.3% at tt and 1.1% at ff_hot.
