@@ -212,8 +212,8 @@ step (the full range over 126), named by the code the step ends on.
 
 ### Before any change
 
-Run on 5a6b12c (the working tree then held that commit's bench and sweep, uncommitted), 52 minutes
-at two simulations at a time:
+Run on 081a3c0 with the bench and sweep of 5a6b12c in the working tree (5a6b12c adds one comment line
+to that bench), 52 minutes at two simulations at a time:
 
 | corner | step at most 0.2 mV | range at least 12 mV | both | largest step | smallest range | idac sd over mean |
 |---|---|---|---|---|---|---|
