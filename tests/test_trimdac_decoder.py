@@ -112,7 +112,8 @@ def test_code_steers_its_units(devices, code):
 
 def test_reference_and_copy_are_63_units(devices):
     for drain in ("idac", "cmd"):
-        total = sum(size for kind, d, gate, source, size in devices if d == drain and gate == "idac" and source == "vdd")
+        total = sum(size for _, node, gate, source, size in devices
+                    if node == drain and gate == "idac" and source == "vdd")
         assert round(total / UNIT_WIDTH) == 63
 
 

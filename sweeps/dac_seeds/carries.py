@@ -68,7 +68,8 @@ def new_coding():
         rows = []
         for code in CODES:
             magnitude = abs(code)
-            on = np.array([magnitude >> bit & 1 for bit in range(4)] + [magnitude >> 4 > level for level in range(3)], bool)
+            bits = [magnitude >> bit & 1 for bit in range(4)]
+            on = np.array(bits + [magnitude >> 4 > level for level in range(3)], bool)
             split = a.sum(-1) - b.sum(-1)
             rows.append(split - 2 * a[..., on].sum(-1) if code < 0 else split + 2 * b[..., on].sum(-1))
         return np.stack(rows, -1)

@@ -97,7 +97,8 @@ def main(arguments=None):
         if row["seeds"] < 2:
             raise SummaryError(f"{corner}: one seed gives no spread")
         print(f"| {corner} | {row['seeds']} | {row['step_met']} | {row['range_met']} | {row['both_met']} "
-              f"| {row['step_max']:.4f} | {row['range_min']:.3f} | {row['idac_mean']:.4f} | {100 * row['idac_spread']:.2f}% |")
+              f"| {row['step_max']:.4f} | {row['range_min']:.3f} | {row['idac_mean']:.4f} "
+              f"| {100 * row['idac_spread']:.2f}% |")
     print()
     print("Widest spread of one step over the seed's mean step (sd over seeds, by the code the step ends on):")
     for corner, row in rows.items():
