@@ -95,8 +95,8 @@ xmwsb3w w nt3 usb3 vdd sg13_hv_pmos w=1u l=0.5u ng=1
 * SIGN
 * w carries the pairs that are on, up to 4.9 uA at full scale, and these switches drop 5.3 mV there at
 * ss, 3.0 V, 125 C (4.3 mV at 27 C).
-xmsn cn trim_s w vdd sg13_hv_pmos w=10u l=0.5u ng=2
-xmsp cp sb w vdd sg13_hv_pmos w=10u l=0.5u ng=2
+xmsn cn trim_s w vdd sg13_hv_pmos w=10u l=0.5u ng=10
+xmsp cp sb w vdd sg13_hv_pmos w=10u l=0.5u ng=10
 
 * DECODER
 * sb and mb0 to mb3 are the complements of the sign and the binary bits. nt(j) is low once trim5
