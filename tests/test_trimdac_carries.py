@@ -10,7 +10,7 @@ sys.path.insert(0, str(ROOT / "sweeps" / "dac_seeds"))
 import carries  # noqa: E402
 
 
-@pytest.mark.parametrize("coding", [carries.old_coding, carries.new_coding])
+@pytest.mark.parametrize("coding", [carries.old_coding, carries.new_coding, carries.three_segment_bits])
 def test_matched_units_give_two_units_a_code(coding):
     sizes, output = coding()
     assert sum(sizes) == 126

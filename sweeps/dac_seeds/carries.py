@@ -60,21 +60,33 @@ def old_coding():
     return sizes, output
 
 
-def new_coding():
-    sizes = [1, 2, 4, 8, 16, 16, 16] * 2
+def routed_coding(segment_bits):
+    """Pairs split when off and routed by the sign when on, the upper bits in thermometer code."""
+    binary = 6 - segment_bits
+    count = 2 ** segment_bits - 1
+    groups = binary + count
+    sizes = ([2 ** bit for bit in range(binary)] + [2 ** binary] * count) * 2
 
     def output(currents):
-        a, b = currents[..., :7], currents[..., 7:]
+        a, b = currents[..., :groups], currents[..., groups:]
         rows = []
         for code in CODES:
             magnitude = abs(code)
-            bits = [magnitude >> bit & 1 for bit in range(4)]
-            on = np.array(bits + [magnitude >> 4 > level for level in range(3)], bool)
+            bits = [magnitude >> bit & 1 for bit in range(binary)]
+            on = np.array(bits + [magnitude >> binary > level for level in range(count)], bool)
             split = a.sum(-1) - b.sum(-1)
             rows.append(split - 2 * a[..., on].sum(-1) if code < 0 else split + 2 * b[..., on].sum(-1))
         return np.stack(rows, -1)
 
     return sizes, output
+
+
+def new_coding():
+    return routed_coding(2)
+
+
+def three_segment_bits():
+    return routed_coding(3)
 
 
 def step_errors(output, currents):
@@ -115,6 +127,7 @@ def main(arguments=None):
     gm_id = unit_gm_id("tt")
     analyse("old coding", old_coding, parameters, gm_id, options.draws, options.seed)
     analyse("new coding", new_coding, parameters, gm_id, options.draws, options.seed)
+    analyse("three segment bits (not built)", three_segment_bits, parameters, gm_id, options.draws, options.seed)
 
 
 if __name__ == "__main__":
