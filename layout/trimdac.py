@@ -171,6 +171,8 @@ def main(path):
         if "idac" in columns[index] or index == 2:
             columns[index].setdefault("idac", strip_x(index) + OFFSETS[len(columns[index])])
 
+    # BAND A
+    # Metal4 lines under the array's ring, one a net
     BAND_A = ["usa3", "usa2", "usa1", "ua3", "ua2", "ua1", "ua0", "idac", "cmd", "ub0", "ub1", "ub2", "ub3"]
     BAND_A += ["usb1", "usb2", "usb3"]
     band_a = {net: array_ring[1] - 1.2 - 0.7 * k for k, net in enumerate(BAND_A)}
@@ -433,7 +435,8 @@ def main(path):
     wire(top, 2, switch_first, cn_y, mirror(1, x_c + 3.18), cn_y)
 
     # SUPPLIES
-    # The switch and decoder wells reach the array's ring on Metal1 just outside the switch row.
+    # The switch row's well tie reaches the array's ring on Metal1 at both ends of the row, and the
+    # decoder's rises to it through the gap between the sign switches.
     for side in (-1, 1):
         x = mirror(side, switch_first - 1.1)
         box(top, METAL1, x - 0.2, tap_y + 0.07, x + 0.2, array_ring[1] + 0.4)
@@ -441,7 +444,7 @@ def main(path):
     box(top, METAL1, CENTRE - 0.2, tap_p + 0.07, CENTRE + 0.2, tap_y + 0.33)
 
     # PORTS
-    # at the cell's edges, which are the array ring's n-well
+    # on the cell's edges, which are those of the array ring's n-well
     LEFT, RIGHT, TOP = array_ring[0] - 0.24, array_ring[2] + 0.24, array_ring[3] + 0.24
     BOTTOM = min(tap_n, y_s - 1.32) - 1.0
     for fold, x in (("foldp", LEFT + 0.2), ("foldn", RIGHT - 0.2)):
