@@ -15,75 +15,103 @@ xmcasn foldn vbcp cn cn sg13_hv_pmos w=10u l=0.5u ng=2
 * COMMON-MODE RETURN
 * The DAC always delivers 2.5 uA into each fold node, which would lift OTA1's output common mode by
 * about 70 mV through the CMFB. A copy of the reference takes it back out of both nodes, and it tracks
-* the DAC over temperature. gm/ID 10 at L 5 (0.25 uA/um) for the NMOS.
+* the DAC over temperature. gm/ID 10 at L 5 (0.25 uA/um) for the NMOS. The diode is two halves, one
+* beside each sink in the drawn cell.
 xmcmsrc cmd idac vdd vdd sg13_hv_pmos w=75.6u l=10u ng=63
-xmcmd cmd cmd vss vss sg13_hv_nmos w=10u l=5u ng=1
+xmcmda cmd cmd vss vss sg13_hv_nmos w=5u l=5u ng=1
+xmcmdb cmd cmd vss vss sg13_hv_nmos w=5u l=5u ng=1
 xmcmp foldp cmd vss vss sg13_hv_nmos w=10u l=5u ng=1
 xmcmn foldn cmd vss vss sg13_hv_nmos w=10u l=5u ng=1
 
+* HALVES
+* Two halves of 63 units, a and b, in binary groups of 1, 2, 4 and 8 units and three 16-unit segments.
+* A group and its namesake in the other half make a pair, turned on by a magnitude bit or, for the
+* segments, by a level of the thermometer code of trim5 and trim4. A pair that is off is split, group a
+* into y (cn, so foldn) and group b into x (cp, so foldp), and adds nothing. A pair that is on goes
+* whole to w, which the sign sends to y (trim_s = 0) or to x. Each fold node then keeps 63 units at
+* code 0 and the two 126 at every code. The sign never swaps whole halves, so codes -1, 0 and +1
+* differ by one unit, and a carry moves at most 31 units of one half.
+
+* UNIT SOURCES
+xmua0 ua0 idac vdd vdd sg13_hv_pmos w=1.2u l=10u ng=1
+xmua1 ua1 idac vdd vdd sg13_hv_pmos w=2.4u l=10u ng=2
+xmua2 ua2 idac vdd vdd sg13_hv_pmos w=4.8u l=10u ng=4
+xmua3 ua3 idac vdd vdd sg13_hv_pmos w=9.6u l=10u ng=8
+xmusa1 usa1 idac vdd vdd sg13_hv_pmos w=19.2u l=10u ng=16
+xmusa2 usa2 idac vdd vdd sg13_hv_pmos w=19.2u l=10u ng=16
+xmusa3 usa3 idac vdd vdd sg13_hv_pmos w=19.2u l=10u ng=16
+xmub0 ub0 idac vdd vdd sg13_hv_pmos w=1.2u l=10u ng=1
+xmub1 ub1 idac vdd vdd sg13_hv_pmos w=2.4u l=10u ng=2
+xmub2 ub2 idac vdd vdd sg13_hv_pmos w=4.8u l=10u ng=4
+xmub3 ub3 idac vdd vdd sg13_hv_pmos w=9.6u l=10u ng=8
+xmusb1 usb1 idac vdd vdd sg13_hv_pmos w=19.2u l=10u ng=16
+xmusb2 usb2 idac vdd vdd sg13_hv_pmos w=19.2u l=10u ng=16
+xmusb3 usb3 idac vdd vdd sg13_hv_pmos w=19.2u l=10u ng=16
+
+* ARRAY DUMMIES
+* The single units of both halves, of the reference and of its copy each share their drain with an
+* end dummy of the drawn array, whose gate and source are on vdd.
+xmdua0 ua0 vdd vdd vdd sg13_hv_pmos w=1.2u l=10u ng=1
+xmdub0 ub0 vdd vdd vdd sg13_hv_pmos w=1.2u l=10u ng=1
+xmdref idac vdd vdd vdd sg13_hv_pmos w=1.2u l=10u ng=1
+xmdcm cmd vdd vdd vdd sg13_hv_pmos w=1.2u l=10u ng=1
+
+* SWITCHES
+* Two 1 x 0.5 um switches a group, in triode with VSG near 2.9 V, which drop 3.7 mV at a segment's
+* 0.62 uA at tt: one to its own fold node while the pair is off, one to w while it is on.
+
+* HALF A
+xmwa0f cn trim0 ua0 vdd sg13_hv_pmos w=1u l=0.5u ng=1
+xmwa0w w mb0 ua0 vdd sg13_hv_pmos w=1u l=0.5u ng=1
+xmwa1f cn trim1 ua1 vdd sg13_hv_pmos w=1u l=0.5u ng=1
+xmwa1w w mb1 ua1 vdd sg13_hv_pmos w=1u l=0.5u ng=1
+xmwa2f cn trim2 ua2 vdd sg13_hv_pmos w=1u l=0.5u ng=1
+xmwa2w w mb2 ua2 vdd sg13_hv_pmos w=1u l=0.5u ng=1
+xmwa3f cn trim3 ua3 vdd sg13_hv_pmos w=1u l=0.5u ng=1
+xmwa3w w mb3 ua3 vdd sg13_hv_pmos w=1u l=0.5u ng=1
+xmwsa1f cn t1 usa1 vdd sg13_hv_pmos w=1u l=0.5u ng=1
+xmwsa1w w nt1 usa1 vdd sg13_hv_pmos w=1u l=0.5u ng=1
+xmwsa2f cn t2 usa2 vdd sg13_hv_pmos w=1u l=0.5u ng=1
+xmwsa2w w nt2 usa2 vdd sg13_hv_pmos w=1u l=0.5u ng=1
+xmwsa3f cn t3 usa3 vdd sg13_hv_pmos w=1u l=0.5u ng=1
+xmwsa3w w nt3 usa3 vdd sg13_hv_pmos w=1u l=0.5u ng=1
+
+* HALF B
+xmwb0f cp trim0 ub0 vdd sg13_hv_pmos w=1u l=0.5u ng=1
+xmwb0w w mb0 ub0 vdd sg13_hv_pmos w=1u l=0.5u ng=1
+xmwb1f cp trim1 ub1 vdd sg13_hv_pmos w=1u l=0.5u ng=1
+xmwb1w w mb1 ub1 vdd sg13_hv_pmos w=1u l=0.5u ng=1
+xmwb2f cp trim2 ub2 vdd sg13_hv_pmos w=1u l=0.5u ng=1
+xmwb2w w mb2 ub2 vdd sg13_hv_pmos w=1u l=0.5u ng=1
+xmwb3f cp trim3 ub3 vdd sg13_hv_pmos w=1u l=0.5u ng=1
+xmwb3w w mb3 ub3 vdd sg13_hv_pmos w=1u l=0.5u ng=1
+xmwsb1f cp t1 usb1 vdd sg13_hv_pmos w=1u l=0.5u ng=1
+xmwsb1w w nt1 usb1 vdd sg13_hv_pmos w=1u l=0.5u ng=1
+xmwsb2f cp t2 usb2 vdd sg13_hv_pmos w=1u l=0.5u ng=1
+xmwsb2w w nt2 usb2 vdd sg13_hv_pmos w=1u l=0.5u ng=1
+xmwsb3f cp t3 usb3 vdd sg13_hv_pmos w=1u l=0.5u ng=1
+xmwsb3w w nt3 usb3 vdd sg13_hv_pmos w=1u l=0.5u ng=1
+
 * SIGN
-* x goes to cp and y to cn for trim_s = 0, and the other way round for trim_s = 1. y carries up to
-* 5 uA at full scale, and these switches drop 5.3 mV there at ss, 3.0 V, 125 C (4.3 mV at 27 C).
+* w carries the pairs that are on, up to 4.9 uA at full scale, and these switches drop 5.3 mV there at
+* ss, 3.0 V, 125 C (4.3 mV at 27 C).
+xmsn cn trim_s w vdd sg13_hv_pmos w=10u l=0.5u ng=10
+xmsp cp sb w vdd sg13_hv_pmos w=10u l=0.5u ng=10
+
+* DECODER
+* sb and mb0 to mb3 are the complements of the sign and the binary bits. nt(j) is low once trim5
+* and trim4 reach j, and t(j) is its complement.
 xis trim_s sb vdd vss trimdac_inv
-xmsxp cp trim_s x vdd sg13_hv_pmos w=10u l=0.5u ng=2
-xmsyn cn trim_s y vdd sg13_hv_pmos w=10u l=0.5u ng=2
-xmsxn cn sb x vdd sg13_hv_pmos w=10u l=0.5u ng=2
-xmsyp cp sb y vdd sg13_hv_pmos w=10u l=0.5u ng=2
-
-* BITS
-* Bit k is two halves of 2^k units, a and b. Half b always feeds y. Half a feeds x with the bit off
-* and y with it on. The common-mode current into the fold nodes is therefore the same at every code.
-* Half b passes a switch that is always on, so both halves see the same series device and drain voltage.
-* The switches are in triode with VSG near 2.9 V and drop 7.7 mV at tt (12.7 mV at ss, 3.0 V, 125 C)
-* at the 1.3 uA of a bit-5 half. The unit sources keep 0.32 to 0.37 V at tt.
-
-* BIT 0
-xms0a s0a idac vdd vdd sg13_hv_pmos w=1.2u l=10u ng=1
-xms0b s0b idac vdd vdd sg13_hv_pmos w=1.2u l=10u ng=1
-xi0 trim0 trim0b vdd vss trimdac_inv
-xmw0ax x trim0 s0a vdd sg13_hv_pmos w=1u l=0.5u ng=1
-xmw0ay y trim0b s0a vdd sg13_hv_pmos w=1u l=0.5u ng=1
-xmw0b y vss s0b vdd sg13_hv_pmos w=1u l=0.5u ng=1
-
-* BIT 1
-xms1a s1a idac vdd vdd sg13_hv_pmos w=2.4u l=10u ng=2
-xms1b s1b idac vdd vdd sg13_hv_pmos w=2.4u l=10u ng=2
-xi1 trim1 trim1b vdd vss trimdac_inv
-xmw1ax x trim1 s1a vdd sg13_hv_pmos w=1u l=0.5u ng=1
-xmw1ay y trim1b s1a vdd sg13_hv_pmos w=1u l=0.5u ng=1
-xmw1b y vss s1b vdd sg13_hv_pmos w=1u l=0.5u ng=1
-
-* BIT 2
-xms2a s2a idac vdd vdd sg13_hv_pmos w=4.8u l=10u ng=4
-xms2b s2b idac vdd vdd sg13_hv_pmos w=4.8u l=10u ng=4
-xi2 trim2 trim2b vdd vss trimdac_inv
-xmw2ax x trim2 s2a vdd sg13_hv_pmos w=1u l=0.5u ng=1
-xmw2ay y trim2b s2a vdd sg13_hv_pmos w=1u l=0.5u ng=1
-xmw2b y vss s2b vdd sg13_hv_pmos w=1u l=0.5u ng=1
-
-* BIT 3
-xms3a s3a idac vdd vdd sg13_hv_pmos w=9.6u l=10u ng=8
-xms3b s3b idac vdd vdd sg13_hv_pmos w=9.6u l=10u ng=8
-xi3 trim3 trim3b vdd vss trimdac_inv
-xmw3ax x trim3 s3a vdd sg13_hv_pmos w=1u l=0.5u ng=1
-xmw3ay y trim3b s3a vdd sg13_hv_pmos w=1u l=0.5u ng=1
-xmw3b y vss s3b vdd sg13_hv_pmos w=1u l=0.5u ng=1
-
-* BIT 4
-xms4a s4a idac vdd vdd sg13_hv_pmos w=19.2u l=10u ng=16
-xms4b s4b idac vdd vdd sg13_hv_pmos w=19.2u l=10u ng=16
-xi4 trim4 trim4b vdd vss trimdac_inv
-xmw4ax x trim4 s4a vdd sg13_hv_pmos w=1u l=0.5u ng=1
-xmw4ay y trim4b s4a vdd sg13_hv_pmos w=1u l=0.5u ng=1
-xmw4b y vss s4b vdd sg13_hv_pmos w=1u l=0.5u ng=1
-
-* BIT 5
-xms5a s5a idac vdd vdd sg13_hv_pmos w=38.4u l=10u ng=32
-xms5b s5b idac vdd vdd sg13_hv_pmos w=38.4u l=10u ng=32
-xi5 trim5 trim5b vdd vss trimdac_inv
-xmw5ax x trim5 s5a vdd sg13_hv_pmos w=1u l=0.5u ng=1
-xmw5ay y trim5b s5a vdd sg13_hv_pmos w=1u l=0.5u ng=1
-xmw5b y vss s5b vdd sg13_hv_pmos w=1u l=0.5u ng=1
+xim0 trim0 mb0 vdd vss trimdac_inv
+xim1 trim1 mb1 vdd vss trimdac_inv
+xim2 trim2 mb2 vdd vss trimdac_inv
+xim3 trim3 mb3 vdd vss trimdac_inv
+xnt1 trim5 trim4 nt1 vdd vss trimdac_nor2
+xnt2 trim5 nt2 vdd vss trimdac_inv
+xnt3 trim5 trim4 nt3 vdd vss trimdac_nand2
+xt1 nt1 t1 vdd vss trimdac_inv
+xt2 nt2 t2 vdd vss trimdac_inv
+xt3 nt3 t3 vdd vss trimdac_inv
 .ends trimdac
 
 * LOGIC
@@ -92,3 +120,17 @@ xmw5b y vss s5b vdd sg13_hv_pmos w=1u l=0.5u ng=1
 xmp y a vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1
 xmn y a vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 .ends trimdac_inv
+
+.subckt trimdac_nand2 a b y vdd vss
+xmpa y a vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1
+xmpb y b vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1
+xmna y a na vss sg13_hv_nmos w=1u l=0.45u ng=1
+xmnb na b vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+.ends trimdac_nand2
+
+.subckt trimdac_nor2 a b y vdd vss
+xmpa pa a vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1
+xmpb y b pa vdd sg13_hv_pmos w=2u l=0.4u ng=1
+xmna y a vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+xmnb y b vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+.ends trimdac_nor2
