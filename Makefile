@@ -67,7 +67,7 @@ clean:
 # The kit's PCells are drawn by KLayout, one after another, inside each layout script.
 .PHONY: gds extracted layout-png rules klvs
 
-gds: build/gds/ota.gds build/gds/cmfb.gds build/gds/bias.gds
+gds: build/gds/ota.gds build/gds/cmfb.gds build/gds/bias.gds build/gds/trimdac.gds
 
 # With its extracted key set, signoff extract copies the merged netlist, so the bias cell's
 # configuration is told to take Magic's (-D merged=).
@@ -76,6 +76,8 @@ extracted: gds
 	$(PYTHON) tools/fingers.py build/extracted/ota.spice build/merged/ota.spice
 	signoff extract signoff/bias.toml bias -D merged=
 	$(PYTHON) tools/fingers.py build/extracted/bias.spice build/merged/bias.spice
+	signoff extract signoff/trimdac.toml trimdac
+	$(PYTHON) tools/fingers.py build/extracted/trimdac.spice build/merged/trimdac.spice
 
 build/gds/%.gds: layout/%.py layout/draw.py layout/pcells.py build/setup.stamp
 	$(PYTHON) layout/$*.py $@
@@ -84,11 +86,12 @@ layout-png: gds
 	$(PYTHON_EXE) layout/plot.py build/gds/ota.gds doc/img/ota_layout.png
 	$(PYTHON_EXE) layout/plot.py build/gds/cmfb.gds doc/img/cmfb_layout.png
 	$(PYTHON_EXE) layout/plot.py build/gds/bias.gds doc/img/bias_layout.png
+	$(PYTHON_EXE) layout/plot.py build/gds/trimdac.gds doc/img/trimdac_layout.png
 
 rules: gds
-	$(PYTHON) layout/rules.py build/gds/ota.gds build/gds/cmfb.gds build/gds/bias.gds
+	$(PYTHON) layout/rules.py build/gds/ota.gds build/gds/cmfb.gds build/gds/bias.gds build/gds/trimdac.gds
 
-DRAWN := ota cmfb bias
+DRAWN := ota cmfb bias trimdac
 
 klvs: gds
 	status=0; for cell in $(DRAWN); do $(PYTHON) layout/klvs.py $$cell || status=1; done; exit $$status
