@@ -69,14 +69,14 @@ clean:
 
 gds: build/gds/ota.gds build/gds/cmfb.gds build/gds/bias.gds build/gds/trimdac.gds
 
-# With its extracted key set, signoff extract copies the merged netlist, so the bias cell's
-# configuration is told to take Magic's (-D merged=).
+# With an extracted key set, signoff extract copies the merged netlist, so the bias cell's and the
+# DAC's configurations are told to take Magic's (-D merged=).
 extracted: gds
 	signoff extract signoff/ota.toml ota
 	$(PYTHON) tools/fingers.py build/extracted/ota.spice build/merged/ota.spice
 	signoff extract signoff/bias.toml bias -D merged=
 	$(PYTHON) tools/fingers.py build/extracted/bias.spice build/merged/bias.spice
-	signoff extract signoff/trimdac.toml trimdac
+	signoff extract signoff/trimdac.toml trimdac -D merged=
 	$(PYTHON) tools/fingers.py build/extracted/trimdac.spice build/merged/trimdac.spice
 
 build/gds/%.gds: layout/%.py layout/draw.py layout/pcells.py build/setup.stamp
