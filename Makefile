@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/vasbq.toml
 
-.PHONY: all setup gmid caps check-caps response filtrim logic signoff crossings test plots datasheet clean
+.PHONY: all setup gmid caps check-caps response filtrim logic signoff crossings dacseeds test plots datasheet clean
 
 all: setup gmid check-caps
 
@@ -46,6 +46,13 @@ signoff: all extracted
 # A sweep outside CI, recorded in doc/crossings.md.
 crossings: extracted
 	signoff run -j 2 sweeps/crossings.toml
+
+# TRIM DAC UNDER MISMATCH
+# Seeds 1 to 30 at the trim rows' three corners, outside CI, recorded in the DAC reference notes.
+JOBS ?= 8
+dacseeds: extracted
+	signoff run -j $(JOBS) sweeps/dac_seeds/dac_seeds.toml
+	$(PYTHON) sweeps/dac_seeds/summary.py build/signoff/dac_seeds
 
 test: setup
 	$(PYTHON) -m pytest -q tests

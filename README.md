@@ -202,7 +202,8 @@ is labelled on metal in the top cell.
 | clk | input | 1 MHz CMOS clock, 0 to vdd, duty cycle 45 to 55% |
 | ibias | input | 10 uA into the pin, sunk by a diode-connected NMOS |
 | trim_s, trim5 to trim0 | input | static CMOS trim code, sign and magnitude; a positive code moves the offset positive |
-| vcm | output | mid-supply reference for the driving stage, no DC load |
+| pd | input | static CMOS power-down, high = off |
+| vcm | output | mid-supply reference for the driving stage, no DC load; at vss in power-down |
 
 ## Model
 
@@ -317,11 +318,19 @@ five (see `doc/failures.md`).
   solver breakpoints of `benches/breakpoints.inc` (sources that connect to nothing of the filter),
   and run through `measure/clocked.py`, which repeats a run that stalls (timestep too small) with the
   next of a short list of solver settings and keeps every attempt's log (see `doc/failures.md`).
-- The response is read from 30 us, while the start-up transient still decays. The fit takes the
-  tones and one decaying pole pair together, and it fails on a residual above 5e-4 of the smallest
-  tone, an ill-conditioned window or a pole at the edge of its search range.
+- The response bench holds pd high for its first 5 us and releases it as the clock rises, so every
+  response row is read after a wake-up. It reads from 35 us, while the start-up transient still
+  decays. The fit takes the tones and one decaying pole pair together, and it fails on a residual
+  above 5e-4 of the smallest tone, an ill-conditioned window or a pole at the edge of its search range.
+- Benches that release pd include `benches/release_breakpoints.inc`, a time point every 1 ns over
+  the 200 ns after the release, where the bias loop starts again.
 - The unclocked AC benches hold each virtual ground and cmc at their DC levels through 1e13 H, because
   the switches' junction leakage at 125 C makes a 1 TOhm path meaningless. Loop gains are taken by
   Middlebrook's method with a voltage and a current injection at the same break.
-- The noise figure is an estimate from `.noise` of OTA1 plus the kT/C of C1 and C2, as ngspice has no
-  periodic noise analysis.
+- The noise figure is an estimate, as ngspice has no periodic noise analysis. It adds four terms
+  referred to the input: OTA1's noise in the band from `.noise`; the kT/C of C1 and C2; the kT/C of
+  C3 and C4, which OTA2's virtual ground takes and the first integrator's gain divides, so over the
+  band it is 0.39 times the C1 and C2 power; and OTA1's wideband noise at its virtual ground
+  (`.noise` to 1 GHz) sampled by C1 and C2 at the end of p1 and folded into the band. The last term
+  counts the OTA's in-band white noise a second time, which errs high. OTA2's noise and the
+  switches' own sampled noise beyond kT/C are left out.
