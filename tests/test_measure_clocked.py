@@ -41,7 +41,7 @@ def test_header_without_supply_fails(signoff_env):
         clocked.deck_text("startup", header, netlist, "method=trap reltol=1e-3")
 
 
-RUSAGE = "Transient iterations = 69000\nTransient timepoints = 23000\nwall_seconds = 460\n"
+RUSAGE = "Transient iterations = 70500\nTransient timepoints = 23500\nwall_seconds = 470\n"  # 235 clocks
 
 
 def write_record(folder, bench, end_us):
@@ -55,7 +55,7 @@ def test_stalled_run_is_repeated(signoff_env, monkeypatch, tmp_path):
         calls.append(setting)
         if index == 1:
             return None, "Timestep too small"
-        write_record(folder, bench, 230)
+        write_record(folder, bench, 235)
         return setting, "idd_ua = 221.4\n" + RUSAGE
 
     monkeypatch.setattr(clocked, "attempt", attempt)
@@ -119,7 +119,7 @@ def test_every_setting_stalled_fails(signoff_env, monkeypatch):
 @pytest.mark.parametrize("text", ["idd_ua = -3.1\n", "no current here\n", "idd_ua = 1\nidd_ua = 2\n"])
 def test_bad_supply_current_fails(signoff_env, monkeypatch, text):
     def attempt(bench, folder, header, netlist, setting, index):
-        write_record(folder, bench, 230)
+        write_record(folder, bench, 235)
         return setting, text + RUSAGE
 
     monkeypatch.setattr(clocked, "attempt", attempt)
