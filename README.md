@@ -119,6 +119,39 @@ the corners of the pole spread (10.00 to 10.05 kHz, Q 0.706 to 0.707). In CI the
 +1.90 and +0.05 mV at code 0 and trimmed to -0.058 mV at code -5 and +0.048 mV at code 0, about
 0.38 mV a code at the filter input, in 356 and 322 clocks on the trapezoidal rule.
 
+### Power-down
+
+`pd` high turns every branch off. The bias cell clamps `ibias` to vss with an NMOS, so the bench
+current keeps flowing into the pin at 5 to 11 mV and its source does not saturate, pulls every bias
+line to the rail that turns its devices off, opens the vcm divider (vcm falls to vss) and holds the
+start-up's sense node at vdd. The clock generator's two input gates hold both clock lines low, so
+every phase stays low and every switch open while the clock runs on. The DAC's diode is pulled to
+vdd with the rest. The bench current still flows in power-down, so a system that wants its current
+too must turn the reference source off. When `pd` falls the start-up lifts the bias loop again and
+lets go once it conducts, and the CMFBs restore the common modes.
+
+The `wake` bench holds the whole filter in power-down from the supply ramp with the 1 MHz clock
+running and the bench current fed from a supply of its own, averages the current into vdd over the
+five clocks before the release at 10 us, and then times the common modes as the start-up bench
+does, from the release. The response bench is read after the same kind of release (at 5 us).
+
+@@PD_TABLE@@
+
+The rows are the project's own: at most 1 uA in power-down at tt (the bench prints every corner),
+and a wake-up of at most 50 us at every corner. The planted fault `tests/faults/pd_clock_gate.patch`
+gates only the second of the clock generator's input gates, so phase 2 keeps switching in power-down,
+and `pd_current` catches it (7.88 uA at tt in `signoff sim` of `wake` on a patched copy of 78d1b9c's
+circuits with the bias cell's power-down).
+
+### Start-up
+
+The bias loop has a state at zero current (vbcn low, vbp at vdd). A small PMOS copy of vbp pulls a
+sense node up against a 0.17 uA copy of the bench current. While the loop is dead, sense stays low
+and the start-up PMOS lifts vbcn. Once the loop conducts, sense goes to vdd and the start-up is off.
+The bias cell's own configuration holds that current under 0.1 uA at every corner after the supply
+ramp and after a wake-up (`startup_release` and `wake_release`, 1.7e-9 to 1.3e-5 uA in
+`signoff run signoff/bias.toml` on 18acb67), and the sensing branch draws 0.17 to 0.18 uA of supply.
+
 ## Blocks
 
 | cell | file | first cut |
