@@ -3,7 +3,7 @@ import sys
 import gdstk
 
 from draw import (ACTIV, CONT, METAL1, METAL2, METAL3, METAL4, METAL5, NWELL, PSD, RESISTOR_LAYERS, THICKGATEOX,
-                  TOPMETAL1, TOPVIA1, Mos, box, label, mos_request, pcells, pcells_keeping, snap, tie_ring, via, write)
+                  TOPMETAL1, TOPVIA1, Mos, box, label, mos_request, pcells, snap, tie_ring, via, write)
 
 top = gdstk.Cell("bias")
 
@@ -39,8 +39,8 @@ kit.update(pcells("bias", {
     "c36": {"pcell": "cmim", "params": {"w": "36u", "l": "36u"}},
     "c26": {"pcell": "cmim", "params": {"w": "26u", "l": "26u"}},
 }))
-kit.update(pcells_keeping("bias", {"segment": {"pcell": "rppd", "params": {"w": "0.5u", "l": "52.8u", "b": "0"}}},
-                          RESISTOR_LAYERS))
+kit.update(pcells("bias", {"segment": {"pcell": "rppd", "params": {"w": "0.5u", "l": "52.8u", "b": "0"}}},
+                  RESISTOR_LAYERS))
 
 
 # PINS

@@ -50,8 +50,9 @@ def label(cell, net, level, x, y):
 
 
 # KIT DEVICES
-def pcells(prefix, requests):
-    """Draws each requested PCell of the kit in one KLayout run and returns the cells by name."""
+def pcells(prefix, requests, layers=()):
+    """Draws each requested PCell of the kit in one KLayout run and returns the cells by name, with the
+    device layers and any others given."""
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
     environment = dict(os.environ, KLAYOUT_PATH=f"{pdk}/ihp-sg13g2/libs.tech/klayout")
     with tempfile.TemporaryDirectory() as folder:
@@ -68,7 +69,7 @@ def pcells(prefix, requests):
             raise SystemExit(f"error: KLayout drew no cell {name}")
         cell = found[name].copy(f"{prefix}_{name}")
         cell.flatten()
-        cell.remove(*[shape for shape in cell.polygons if shape.layer not in KEPT])
+        cell.remove(*[shape for shape in cell.polygons if shape.layer not in KEPT | set(layers)])
         cell.remove(*cell.labels)
         cells[name] = cell
     return cells
@@ -257,31 +258,6 @@ def shared_strips(devices, drains, source):
     return strips
 
 
-# KIT DEVICES WITH MORE LAYERS
-# rppd needs SalBlock (28), its resistor marker (52), EXTBlock (111) and PolyRes (128), which pcells drops.
+# rppd needs SalBlock (28), its resistor marker (52), EXTBlock (111) and PolyRes (128), which pcells
+# drops unless asked to keep them.
 RESISTOR_LAYERS = {28, 52, 111, 128}
-
-
-def pcells_keeping(prefix, requests, layers):
-    """As pcells, keeping the given layers besides the transistor and capacitor layers."""
-    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-    environment = dict(os.environ, KLAYOUT_PATH=f"{pdk}/ihp-sg13g2/libs.tech/klayout")
-    with tempfile.TemporaryDirectory() as folder:
-        spec, out = Path(folder) / "spec.json", Path(folder) / "pcells.gds"
-        spec.write_text(json.dumps(requests))
-        subprocess.run(["klayout", "-zz", "-r", str(ROOT / "layout" / "pcells.py"),
-                        "-rd", f"spec={spec}", "-rd", f"out={out}"],
-                       check=True, env=environment, stdout=subprocess.DEVNULL)
-        library = gdstk.read_gds(str(out))
-    found = {cell.name: cell for cell in library.cells}
-    kept = KEPT | set(layers)
-    cells = {}
-    for name in requests:
-        if name not in found:
-            raise SystemExit(f"error: KLayout drew no cell {name}")
-        cell = found[name].copy(f"{prefix}_{name}")
-        cell.flatten()
-        cell.remove(*[shape for shape in cell.polygons if shape.layer not in kept])
-        cell.remove(*cell.labels)
-        cells[name] = cell
-    return cells

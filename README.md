@@ -196,32 +196,62 @@ drivers, and the logic bench catches it with 2404 failures (the fault's run in C
 
 ## Layout
 
-The OTA and its CMFB are drawn by `layout/ota.py` and `layout/cmfb.py` (gdstk, with the kit's
-PCells drawn one at a time by KLayout), and `make gds` writes `build/gds/ota.gds` and
-`build/gds/cmfb.gds`. The input pair is a common centroid (ABBA six times) with a dummy finger at
-each end, the fold sinks and the split loads are interdigitated, the fold nodes are routed
-symmetrically, and every device row sits in its own guard ring with substrate or well ties. Each port
-is labelled on metal in the top cell.
+The OTA, its CMFB, the bias cell and the trim DAC are drawn by `layout/ota.py`, `layout/cmfb.py`,
+`layout/bias.py` and `layout/trimdac.py` (gdstk, with the kit's PCells drawn one at a time by
+KLayout), and `make gds` writes them to `build/gds/`. Every port is a pin on metal at the cell's
+boundary, and each differential pair is mirrored about the cell's axis.
+
+- OTA: the input pair is a common centroid (ABBA six times) with a dummy finger at each end. The fold
+  sinks and the split loads are in finger pairs around a shared drain, ABBAAB, so each side owns one
+  row end. Their centres are 0.67 finger pitch (1.6 um) apart, since three pairs a side cannot share
+  one centroid in a row. Every row has a tied-off dummy at each end. Three guard rings hold four
+  device rows: a substrate ring round the sinks and NMOS cascodes, an n-well ring on the tail round
+  the pair, and an n-well ring on vdd round the loads with their cascodes and the tail. The two fold
+  straps on Metal3 are mirror images, and their vias and the Metal2 tracks over the rows sit at
+  different heights, as the interdigitation needs. inp and inn enter from the two sides on Metal4.
+- CMFB: one switch row in three guard rings (an n-well ring for the PMOS switches, a substrate ring
+  for each NMOS switch). The output wiring differs by 1.8% between outp and outn (11.96 and 12.17 fF).
+- Bias cell: the NMOS mirrors from the bench current are one common-centroid array of unit pairs
+  (two 7.7 by 10 um fingers in series), with the DAC's pair at the centre and the diode's pairs round
+  it. The PMOS mirrors are interdigitated (1 2 6 6 2 1, 7 8 8 7, 4 9 9 4), the vcm divider is
+  interleaved T B B T T B B T with a dummy at each end, and every mirror row has a tied-off dummy at
+  both ends. The decoupling capacitors lie over the array.
+- DAC: @@DAC_LAYOUT@@
 
 | cell | area | wiring | drawn checks in CI |
 |---|---|---|---|
-| ota | 2376.9 um2 | 254.9 fF | DRC zero, LVS match, `dc_gain` alone 72.2 to 79.8 dB |
-| cmfb | 3430.0 um2 | 81.6 fF | DRC zero, LVS match, `pm_cmfb` alone 78.5 to 78.9 deg |
+@@LAYOUT_TABLE@@
 
 ![OTA layout](doc/img/ota_layout.png)
 
 ![CMFB layout](doc/img/cmfb_layout.png)
 
-- `make rules` measures two of the kit's rules on both cells with `layout/rules.py`: LU.b (the
-  farthest N+ area outside a well reads 5.9 um from a tie in the OTA and 1.2 um in the CMFB, against
-  20 um) and the wide-line spacing of Metal1 to TopMetal2 (no violation). CI runs it, and its tests
-  use small cases made by `tests/cases/layout/cases.py`.
-- `make klvs` runs the kit's KLayout LVS deck on both cells. On 131279a both netlists match (one
-  run). Before that the OTA's tail was 112 um in the schematic and 12 fingers of 9.33 um as drawn,
-  which signoff's LVS accepts within 1% and KLayout's deck does not.
-- The filter's configuration simulates the OTA from Magic's netlist with its parallel fingers
-  merged (`make extracted`, `tools/fingers.py`), since the flat netlist's 98 devices against 13
-  made the clocked filter 1.7 times slower. The OTA's own configuration keeps the flat netlist.
+![Bias cell layout](doc/img/bias_layout.png)
+
+![Trim DAC layout](doc/img/trimdac_layout.png)
+
+- The extracted OTA's pairs of nodes agree within 0.2% (`tools/nodecaps.py`, which drives each net
+  at 100 MHz at the operating point: foldp and foldn 131.97 and 131.98 fF, loadn and loadp 54.36 and
+  54.26 fF, inp and inn 242.12 and 241.81 fF, outp and outn 18.18 and 18.16 fF at tt, within 0.21%
+  at ff_cold and ss_hot, on feeb136). Before the end dummies foldp read 2.16% and loadn 4.86% above
+  their partners.
+- The input pair's n-well (622.2 um2 with 121.1 um of edge) sits on the tail node and is in neither
+  netlist, since the kit's Magic technology extracts no well capacitance. `tools/wellcap.py` estimates
+  it from the kit's well-to-substrate junction: 60.3 fF at the tail's bias at tt (52.3 to 55.7 fF at
+  ss_hot and ff_cold). It moves the pole of the tail's impedance from 75.3 to 67.3 kHz at tt, so the
+  common-mode rejection starts to fall about 11% earlier, and it adds 0.07 ns to the tail's response
+  to a common-mode step. It is left out of the netlists.
+- `make rules` measures two of the kit's rules on every drawn cell with `layout/rules.py`: LU.b (every
+  N+ area outside a well, under PWell:Block too, within 20 um of a contacted P+ substrate tie) and the
+  wide-line spacing of Metal1 to TopMetal2, judged over runs joined across pieces of one side. CI runs
+  it, and its tests use small cases made by `tests/cases/layout/cases.py`, each with a passing twin.
+- `make klvs` runs the kit's KLayout LVS deck on every drawn cell, each in a fresh folder. rppd is
+  written as R cards for the kit's reader.
+- The filter's configuration simulates the OTA, the bias cell and the DAC from Magic's netlists with
+  their parallel fingers merged (`make extracted`, `tools/fingers.py`): 104 fingers in 16 devices for
+  the OTA, 223 in 68 for the bias cell and 404 in 82 for the DAC. The flat netlists made the clocked
+  filter 1.7 times (OTA) and 1.34 times (bias cell) slower. The OTA's own configuration keeps the flat
+  netlist.
 - The planted layout fault (`tests/faults/layout_fold_via.patch`, a missing via on a fold node) is
   caught by LVS in `signoff/ota.toml`.
 
