@@ -3,6 +3,7 @@
 import argparse
 import os
 import re
+import resource
 import subprocess
 import sys
 import tempfile
@@ -11,7 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 CELLS = ("cmfb", "bias", "clkgen", "tgate")
-FIGURES = {"seconds": "Total analysis time", "points": "Transient timepoints", "iterations": "Transient iterations"}
+FIGURES = {"points": "Transient timepoints", "iterations": "Transient iterations"}
 
 
 def deck(dac):
@@ -40,15 +41,17 @@ def run(dac):
     with tempfile.TemporaryDirectory() as folder:
         (Path(folder) / ".spiceinit").write_text((KIT / ".spiceinit").read_text())
         (Path(folder) / "deck.sp").write_text(deck(dac))
+        before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
         done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
                               env=dict(os.environ, PDK="ihp-sg13g2"), timeout=1800)
+    seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     log = done.stdout + done.stderr
     failed = re.search(r"(?im)^\s*error\b.*|timestep too small.*", log)
     if failed:
         raise RuntimeError(f"{dac}: {failed[0].strip()}")
-    figures = {}
+    figures = {"seconds": seconds}
     for name, text in FIGURES.items():
-        found = re.findall(rf"(?m)^{text}\s*=\s*([\d.eE+-]+)", log)
+        found = re.findall(rf"(?m)^{text}\s*=\s*(\d+)", log)
         if not found:
             raise RuntimeError(f"{dac}: no '{text}' in the log")
         figures[name] = float(found[-1])
@@ -61,7 +64,7 @@ def main(arguments=None):
     options = parser.parse_args(arguments)
     for dac in options.netlists:
         figures = run(dac)
-        print(f"{dac}: {figures['seconds']:.1f} s, {figures['points']:.0f} time points, "
+        print(f"{dac}: {figures['seconds']:.1f} s of user CPU, {figures['points']:.0f} time points, "
               f"{figures['iterations']:.0f} iterations")
 
 
