@@ -234,3 +234,199 @@ The widest steps are the same at every corner (tt shown, sd of the step over the
 The largest step of a seed lay at the sign (8 seeds at tt), at the bit-5 carry (9) or at a bit-4
 carry (9). No seed meets the step limit at tt or ss_cold. idac spreads by 2.8% at every corner, and
 the range follows it: the nominal range leaves 2.3% at tt and 1.1% at ff_hot.
+
+### Why the steps spread
+
+A unit source is one 1.2 by 10 um finger at about 39 nA, with gm/ID 10.8 at tt, 27 C (gm/ID tables at
+L 10). The kit draws each device's threshold and mobility from its area (4.5 mV um and 0.4% um over
+the root of w l for sg13_hv_pmos) and its width and length offsets (3 nm each) once a device. A unit
+therefore spreads by 1.42% at tt (1.40% at ss and 1.45% at ff, both at 27 C), nearly all of it from
+the threshold, and a group of n units drawn as one device by 1.40% over the root of n.
+
+A step is the difference of the groups that change between two codes, so its spread grows with the
+root of the units that change. In the old coding the sign swaps both halves, and the step from -1
+to 0 holds the whole difference of the halves twice. `python3 sweeps/dac_seeds/carries.py` works the
+spread of every step out from the kit's mismatch file and the gm/ID tables:
+
+| step | old coding, estimate | seed sweep above |
+|---|---|---|
+| -1 to 0 | 15.8% | 19.1% |
+| 31 to 32 | 11.2% | 10.7% |
+| 15 to 16, 47 to 48 | 7.8% | 8.6 to 8.7% |
+| 7 to 8 | 5.5% | 5.5% |
+| 0 to 1 | 1.4% | 1.6% |
+
+An sd from 30 seeds is good to about 13%, so all but the sign step agree, and that one reads 21% high.
+
+### New coding
+
+Each half now has binary groups of 1, 2, 4 and 8 units and three segments of 16 units, and a group and
+its namesake in the other half make a pair. A magnitude bit, or for the segments a level of the
+thermometer code of trim5 and trim4, turns its pair on. A pair that is off is split: group a goes
+into foldn and group b into foldp, and the pair adds nothing to the difference. A pair that is on goes
+whole to a node w, which the sign switches send to foldn for a positive code and to foldp for a
+negative one. The common-mode current is 63 units a fold node at every code, as before, and the
+common-mode return is unchanged.
+
+The positive codes then move only half b's groups and the negative codes only half a's. The halves'
+mismatch is the same on both sides of code 0, so the steps from -1 to 0 and 0 to +1 are one unit each,
+and a carry moves at most 31 units of one half. Each group needs two switches (one to its fold node, one
+to w), and the decoder is eleven gates (the complements of the sign and of the four binary bits, and
+three levels of the thermometer code with their complements). With the same unit, reference and
+cascodes, the DAC has 82 transistors against 55.
+
+The estimate for the new coding (same script):
+
+| step | new coding, estimate |
+|---|---|
+| 15 to 16, 31 to 32, 47 to 48 and their negatives | 7.8% |
+| 7 to 8 | 5.5% |
+| -1 to 0, 0 to +1 | 1.4% |
+
+A Monte Carlo of the unit currents alone (20,000 draws in the same script) puts the largest step of a
+draw at +11.6% over its mean step on average for the old coding (90th percentile +22.3%), and +9.9%
+(+16.3%) for the new one.
+
+We also built the first version of the change with three segment bits, seven 8-unit segments a half,
+which brings the widest carry to 5.5% (largest step +8.3% on average and +12.9% at the 90th
+percentile). Its decoder needs seven more complex gates and their complements. Every static transistor
+of the DAC is evaluated at every iteration of the clocked filter, so we measured the cost with
+`python3 sweeps/dac_seeds/filter_time.py NETLIST ...` on 3eda5fb: the response bench's first 12 us at
+tt, 27 C, one run at a time, with the OTA merged and the other cells from their schematics. The machine
+was shared (load 9 on 8 cores) and runs of one netlist differed by up to 20%, so the table gives the
+faster of two runs in user CPU time. Every run took the same 6,785 to 6,806 time points.
+
+| DAC | transistors | widest carry | filter, 12 us |
+|---|---|---|---|
+| old coding (081a3c0) | 55 | 15.8% | 28.3 s |
+| new coding, two segment bits | 82 | 7.8% | 29.1 s |
+| three segment bits, pairs routed by the sign (not kept) | 130 | 5.5% | 33.3 s |
+| three segment bits, series and parallel switches (bd26bce) | 168 | 5.5% | 36.5 s |
+
+Two segment bits cost the filter about 3%, within the scatter of the runs. A third would cut the widest
+carry from 7.8% to 5.5% for about 18% more time in every clocked bench, so we kept two.
+
+### After the change
+
+Run on 8ba77e0, 66 minutes at two simulations at a time. The sign switches were then two 5 um
+fingers each, and 551919c draws them as ten 1 um fingers, which changes only their junction areas.
+
+| corner | step at most 0.2 mV | range at least 12 mV | both | largest step | smallest range | idac sd over mean |
+|---|---|---|---|---|---|---|
+| tt | 2 of 30 | 22 of 30 | 0 | 0.2366 mV | 11.840 mV | 2.81% |
+| ss_cold | 0 of 30 | 30 of 30 | 0 | 0.2389 mV | 12.005 mV | 2.75% |
+| ff_hot | 3 of 30 | 16 of 30 | 1 | 0.2345 mV | 11.682 mV | 2.87% |
+
+Spread of the steps at tt (sd over 30 seeds of the step over the seed's mean step), before and after:
+
+| step | estimate after | before | after |
+|---|---|---|---|
+| -1 to 0 | 1.4% | 19.1% | 1.7% |
+| 0 to 1 | 1.4% | 1.6% | 1.5% |
+| 7 to 8, -8 to -7 | 5.5% | 5.5%, 5.5% | 5.1%, 5.6% |
+| 15 to 16, -16 to -15 | 7.8% | 8.6%, 8.6% | 8.1%, 6.9% |
+| 31 to 32, -32 to -31 | 7.8% | 10.7%, 10.7% | 9.0%, 8.5% |
+| 47 to 48, -48 to -47 | 7.8% | 8.7%, 8.7% | 9.5%, 6.3% |
+
+The sign step is gone, and the six segment carries read 6.3 to 9.5% against 7.8%, within the sampling
+error. The largest step of a seed averages 10.2% over its mean step at tt, against 11.7% before (9.9%
+and 11.6% estimated), and the largest over 30 seeds falls from 0.2610 to 0.2366 mV. The range is as
+before, because idac sets it. The nominal rows are unchanged: 0.19656, 0.19916 and 0.19408 mV largest
+step and 12.283, 12.446 and 12.127 mV range at tt, ss_cold and ff_hot
+(`signoff sim signoff/vasbq.toml trimdac --corner tt`, and the same with ss_cold and ff_hot, on
+8ba77e0), against 0.19656, 0.19917 and 0.19408 mV and 12.282, 12.445 and 12.127 mV before.
+
+### What is left
+
+The step row still fails on mismatch, on 28 to 30 of 30 seeds. Its nominal margin is 1.7% at tt and
+0.4% at ss_cold, and idac alone spreads by 2.8%, so even a DAC with perfect units would fail nearly
+half of the seeds at ss_cold. The units cannot make up for it either. With every step one unit of one
+half (a DAC in full thermometer code, 126 segments), each step would spread by the unit's 1.42%, and
+keeping three standard deviations of it within the 0.4% margin would take a unit of over 100 times
+the area. The limit of the row is the nominal centring: as the analysis above shows, the step row and
+the range row at ff_hot leave the mean step about 4% to move in across the corners, and the corners
+use 2.6% of it, so nothing is left for mismatch. The offset after trim, which is what the trim has to
+reach, meets its row on every seed.
+
+The range fails on 8 of 30 seeds at tt and 14 at ff_hot, from idac's 2.8% against the 2.3% and 1.1%
+nominal margins. The bias cell's mirror that sinks idac is being resized to bring that spread down,
+which moves the range and the mean step together.
+
+What the DAC itself still adds is the spread of its segment carries, 7.8%. A third segment bit would
+bring it to 5.5%, at about 18% more simulation time of the clocked filter (table above).
+
+## Drawn cell
+
+`layout/trimdac.py` draws the DAC with gdstk and the kit's PCells, drawn one at a time by KLayout
+(`python3 layout/trimdac.py build/gds/trimdac.gds`).
+
+- The 252 unit fingers (halves a and b, the reference and its copy) are one array of 21 rows of six
+  pairs, each pair sharing its drain, with a dummy finger at each row end and a dummy row above and
+  below. Every group is placed in point-symmetric couples about the array's centre, so the centroid
+  of every group of four or more units is the centre (`tests/test_trimdac_layout.py`). The reference
+  (idac) is interleaved with the halves in every other column, and its copy (cmd) takes the outer
+  rows. The single units of each half sit at the ends of rows 9 and 11, mirrored, where the end dummy
+  shares their drain (four off dummies in the schematic).
+- Each row's drains reach Metal3 lines beside their own strip, which run down to a band of Metal4
+  lines under the array. The switch row, with the sign switches in the middle and half b mirroring
+  half a, takes the groups from there on Metal5. A second band carries the code lines from the decoder
+  row to the switch gates.
+- The cascode and the common-mode sink of foldp are on the left, those of foldn mirrored on the right.
+  Each cascode sits in an n-well ring tied to its own source, and each sink shares a substrate ring with
+  half of the common-mode diode.
+- Two n-well tie strips cross the array, so that no P+ Activ is more than 20 um from a tie (LU.a). The
+  switch and decoder wells have tie strips of their own, and the decoder's NMOS a substrate tie strip.
+
+| port | metal | edge |
+|---|---|---|
+| trim_s, trim5 to trim0 | Metal5 | bottom |
+| foldp | Metal3 | left |
+| foldn | Metal3 | right |
+| idac, vbcp | Metal4 | left |
+| vdd | Metal1 | top |
+| vss | Metal1 | bottom |
+
+`signoff run signoff/trimdac.toml --only drc,lvs,pex` on 258e52f: DRC finds nothing and LVS matches
+(82 devices and 13 ports) for the DAC, and the OTA passes both as before. The cell is 148.74 by 109.62
+um, 16,305 um2, with 1,836 fF of wiring, 1,194 fF of it on idac. The fold nodes see 8.7 fF (foldp) and
+8.6 fF (foldn) of the DAC's wiring besides the cascode and sink drains. `python3 layout/rules.py
+build/gds/trimdac.gds` finds no wide-line spacing violation and puts the farthest N+ Activ 5.92 um from
+a substrate tie (LU.b, at most 20 um). The kit's KLayout LVS deck matches too
+(`python3 layout/klvs.py trimdac`).
+
+The row of the drawn DAC (`signoff run -j 2 signoff/trimdac.toml --only spec` on 258e52f, DAC and OTA
+from Magic's extraction, bias cell from its schematic) reads 0.19657, 0.19917 and 0.19409 mV at tt,
+ss_cold and ff_hot, as on the schematic. The row still fails, because the bias cell is not drawn yet
+and signoff holds a row to the extracted netlists of every cell of its bench; its schematic item passes.
+
+![Trim DAC layout](img/trimdac_layout.png)
+
+## Extracted netlist
+
+Magic's netlist (`signoff extract signoff/trimdac.toml trimdac`) has 404 transistors, one a finger,
+66 of them the shorted dummies round the array, and 568 wiring capacitors. `python3 tools/fingers.py
+build/extracted/trimdac.spice build/merged/trimdac.spice` merges it into 82 devices: the schematic's
+81 with the diode's halves as one, and the 66 dummies as one device with every terminal on vdd.
+
+| DAC netlist | largest step at tt | range at tt | trimdac bench |
+|---|---|---|---|
+| schematic | 0.19656 mV | 12.283 mV | about 1.4 min, OTA merged (sweep above) |
+| Magic's, one device a finger | 0.19657 mV | 12.283 mV | 8 min 11 s |
+| fingers merged | 0.19657 mV | 12.283 mV | 2 min 35 s |
+
+The extracted rows come from `signoff sim signoff/trimdac.toml trimdac --corner tt` and the same from a
+copy of the configuration with `extracted = "build/merged/trimdac.spice"` for the DAC, on 258e52f, run
+side by side, with the OTA from its flat extraction in both. The merged netlist gives the flat one's
+figures to 1e-6 mV. In the clocked filter (`sweeps/dac_seeds/filter_time.py`, table above) the flat
+netlist takes 71.4 s and the merged one 31.5 s, against 29.1 s for the schematic and 28.3 s for the
+old DAC, so the filter's configuration should take the merged netlist, as it does for the OTA.
+
+For the seed sweep the two netlists draw mismatch differently. The kit draws a device's threshold and
+mobility with a spread that scales with its area, so a merged group spreads as its fingers drawn one by
+one would. Its width and length offsets (3 nm) are drawn once a device, though: once for a merged group,
+but once a finger on silicon and in Magic's netlist. For the widest carry that is 7.9% with each finger
+drawn against 7.8% for a merged group or the schematic. The seed sweep should therefore use Magic's
+flat netlist when its figures are to stand for the drawn DAC. The schematic, which draws as the merged
+netlist does, is within 1.5% of it on the carries and takes 1.4 minutes a seed (the sweep above)
+against about 8 for Magic's netlist (the bench at tt above), so the sweep as committed uses the
+schematic.
