@@ -346,7 +346,8 @@ keeping three standard deviations of it within the 0.4% margin would take a unit
 the area. The limit of the row is the nominal centring: as the analysis above shows, the step row and
 the range row at ff_hot leave the mean step about 4% to move in across the corners, and the corners
 use 2.6% of it, so nothing is left for mismatch. The offset after trim, which is what the trim has to
-reach, meets its row on every seed.
+reach, met its row (offset_trimmed) on all 90 seeds with the old coding; we have not run that bench on
+the new one.
 
 The range fails on 8 of 30 seeds at tt and 14 at ff_hot, from idac's 2.8% against the 2.3% and 1.1%
 nominal margins. The bias cell's mirror that sinks idac is being resized to bring that spread down,
