@@ -29,7 +29,7 @@ xmcmn foldn cmd vss vss sg13_hv_nmos w=10u l=5u ng=1
 * segments, by a level of the thermometer code of trim5 and trim4. A pair that is off is split, group a
 * into y (cn, so foldn) and group b into x (cp, so foldp), and adds nothing. A pair that is on goes
 * whole to w, which the sign sends to y (trim_s = 0) or to x. Each fold node then keeps 63 units at
-* code 0 and the two 126 at every code. The sign never swaps whole halves, so codes -1, 0 and +1
+* code 0, and both together 126 at every code. The sign never swaps whole halves, so codes -1, 0 and +1
 * differ by one unit, and a carry moves at most 31 units of one half.
 
 * UNIT SOURCES
