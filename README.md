@@ -82,20 +82,30 @@ the ratio to the bench current that the trim DAC's step is sized on.
 
 ### Trim window at 27 C
 
-The trim rows leave a narrow window, so the DAC was run at the three 27 C corners before any other
-tuning. CI with the final cells and the drawn OTA:
+The trim rows leave a narrow window, so the DAC is run at the three 27 C corners before anything else
+is tuned. With the drawn bias cell, DAC and OTA from their merged extractions (`signoff sim
+signoff/vasbq.toml trimdac` at each corner on e2b51d5, the same figures as CI's):
 
-| corner | code-0 step | largest step | offset(+63) - offset(0) | offset(0) - offset(-63) |
-|---|---|---|---|---|
-| tt | 0.1942 mV | 0.1966 mV | 12.28 mV | 12.28 mV |
-| ss_cold | 0.1968 mV | 0.1992 mV | 12.45 mV | 12.45 mV |
-| ff_hot | 0.1917 mV | 0.1941 mV | 12.13 mV | 12.13 mV |
+| corner | idac | code-0 step | largest step | offset(+63) - offset(0) | offset(0) - offset(-63) |
+|---|---|---|---|---|---|
+| tt | 2.4282 uA | 0.1944 mV | 0.1968 mV | 12.30 mV | 12.30 mV |
+| ss_cold | 2.4273 uA | 0.1971 mV | 0.1995 mV | 12.47 mV | 12.47 mV |
+| ff_hot | 2.4308 uA | 0.1918 mV | 0.1942 mV | 12.13 mV | 12.13 mV |
 
-All three meet both rows, with margins of 0.4% on the step at ss_cold and 1.1% on the range at
-ff_hot. A first cut with 64 reference fingers gave 11.94 mV of range at ff_hot, a miss, and 63
-fingers meet both. Every step is positive (the bench fails on a step of zero or below). With
-mismatch the steps across the carries spread: over the 90 samples of `trim` in CI, 0.152 to
-0.229 mV across 15/16 and 0.142 to 0.243 mV across 31/32.
+All three meet both rows, with margins of 0.24% on the step at ss_cold and 1.1% on the range at
+ff_hot. The long reference mirror moved idac by +0.28% at ss_cold and -0.41% at ff_hot against the
+L 2 um mirror that the DAC was first tuned on, which took 0.16% off the step margin at ss_cold. Every
+step is positive (the bench fails on a step of zero or below).
+
+The DAC is 2 x 63 units of 1.2 by 10 um in two halves. The halves are grouped in 1, 2, 4 and 8 units
+and three segments of 16, the two upper bits in thermometer code. A group that is off is split
+between the fold nodes, one that is on goes whole to the side the sign picks, so each fold node keeps
+63 units at code 0, codes -1, 0 and +1 differ by one unit, and a carry moves at most 31 units of one
+half. The idac mirror in the bias cell is one common-centroid array of the same long unit as the
+bench current's diode, so idac spreads by 0.32% over seeds 1 to 30 at tt (`idac_spread` in the bias
+cell's configuration) against 2.81% from the earlier single finger.
+
+@@SEEDS@@
 
 The trim voltage follows the pair's current and not its gm. The `tracking` bench (nominal circuit,
 the trim bench's DC reader) reads 2.43, 2.91 and 3.72 mV at code +15 and 4.86, 5.83 and 7.45 mV at
@@ -216,7 +226,13 @@ boundary, and each differential pair is mirrored about the cell's axis.
   it. The PMOS mirrors are interdigitated (1 2 6 6 2 1, 7 8 8 7, 4 9 9 4), the vcm divider is
   interleaved T B B T T B B T with a dummy at each end, and every mirror row has a tied-off dummy at
   both ends. The decoupling capacitors lie over the array.
-- DAC: @@DAC_LAYOUT@@
+- DAC: the unit sources, the reference diode and its common-mode copy are one array of 21 rows of six
+  finger pairs sharing their drains, between dummy rows and dummy end fingers. Every group is placed
+  point-symmetrically about the array's centre, so each centroid is the centre, and the reference is
+  interleaved with the halves. Below it are the switch row (half a on the left, half b mirrored on the
+  right, the sign switches in the middle) and the decoder row. Each fold node has its cascode in a
+  well on its own source and its common-mode sink beside half of the sink's diode, the right side
+  mirroring the left.
 
 | cell | area | wiring | drawn checks in CI |
 |---|---|---|---|
