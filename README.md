@@ -29,38 +29,38 @@ clock at the end of p1.
 
 ## Results
 
-The OTAs and their CMFBs are simulated from their drawn layouts, extracted with capacitance only
-(OTA 254.9 fF and CMFB 81.6 fF of wiring), and the bias cell, DAC, clock generator and switches from
-their schematics. So every filter figure below is "extracted OTA and CMFB" and the rest schematic;
-signoff labels such mixed runs "met on the schematic". "CI" is the clean-clone run of `.ci/run` on
-commit abefe01, every corner and 30 seeds where a row asks for them: vasbq, the OTA and the CMFB
-SIGNOFF PASS, every planted fault caught, and 371 tests passed. The circuits are the same as on
-1e8f670, and the worst figure of every transistor row reads as it did there. The items of `signoff/pending` are
-the project's own (a stretch miss, the gm tracking out of reach, the trim step under mismatch) and
-gate no signoff row. The limits are the specification's. The datasheet (`doc/datasheet.md`, written
-by `tools/datasheet.py` from the same run) gives every row's minimum, typical and maximum, the
-offset before trim, the trim codes and carry steps, and the area.
+The OTAs, their CMFBs, the bias cell and the DAC are simulated from their drawn layouts, extracted
+with capacitance only, and the clock generator and switches from their schematics. So every filter
+figure below is "extracted" but for those two cells; signoff labels such mixed runs "met on the
+schematic". "CI" is the clean-clone run of `.ci/run` on commit 7adeb14, every corner and 30 seeds
+where a row asks for them: @@CI_SUMMARY@@ The items of `signoff/pending` are the project's own (a
+stretch miss, the gm tracking out of reach, the trim step under mismatch, the CI time, the logic flow
+and the specification's later work) and gate no signoff row. The limits are the specification's;
+the power-down rows are the project's own. The datasheet (`doc/datasheet.md`) was written from the
+run on abefe01 and has not been made again from this one.
 
 | row | limit | worst figure | where | run | from |
 |---|---|---|---|---|---|
-| OTA offset after trim at 27 C, 30 seeds | 0.3 mV | 0.091 mV | ff_hot, seed 30 | CI | extracted OTA |
-| drift of the trimmed offset, -40 to 125 C | 3 mV | 1.68 mV | ff_hot, seed 6 | CI | extracted OTA |
-| largest trim step | 0.2 mV | 0.1992 mV | ss_cold, 27 C | CI | extracted OTA |
-| smaller full-scale trim offset | 12 mV | 12.13 mV | ff_hot, 27 C | CI | extracted OTA |
-| filter offset after trim, both samples | 0.5 mV | 0.058 mV | tt, sample 1 (code -5; 0.048 mV at code 0 for sample 2) | CI | extracted OTA and CMFB |
-| OTA DC gain | 70 dB | 75.7 dB | ss_hot, OTA2 in p2 | CI | extracted OTA |
-| fold pole over unity-gain frequency | 3 | 3.30 | ff_cold, OTA2 holding, no port load | CI | extracted OTA |
-| OTA phase margin | 60 deg | 68.8 deg | ff_cold, OTA2 holding, no port load | CI | extracted OTA |
-| CMFB phase margin | 60 deg | 81.1 deg | ff_cold, OTA1 holding | CI | extracted OTA and CMFB |
-| integrator settling to 0.05% | 200 ns | 157.0 ns | ss_hot, OTA1 (85 to 157 ns over the five corners; OTA2 149 ns at ss_hot) | CI | extracted OTA and CMFB |
-| start-up of both output common modes | 50 us | 13.5 us | ss_hot (1.5 to 13.5 us over the five corners) | CI | extracted OTA and CMFB |
-| response deviation at typical | 0.25 dB | 0.0194 dB | tt, at 20 kHz | CI | extracted OTA and CMFB |
-| response deviation at every corner | 0.25 dB | 0.0215 dB | ss_cold (0.0183 to 0.0215 dB over the five corners, always at 20 kHz) | CI | extracted OTA and CMFB |
-| supply current at typical | 500 uA | 287.9 uA | tt (277 to 300 uA over the five corners) | CI | extracted OTA and CMFB |
-| model against transistors | 1 %FS | 0.0087 %FS | tt, 58 clocks after a 1.6 V step | CI | model and extracted OTA and CMFB |
-| clock generator model bench and reset test | 0 | 0 failures of 10818 checks, 0 unknown outputs | no corner | CI | SystemVerilog model |
-| in-band input noise (stretch, estimate) | 40 uVrms | 41.2 uVrms, a miss | ff_hot (28.9 to 41.2 uVrms) | CI | extracted OTA, estimate |
-| THD (stretch) | -70 dB | -121.0 dB | ff_cold (-135.0 to -121.0 dB over the five corners) | CI | model |
+| OTA offset after trim at 27 C, 30 seeds | 0.3 mV | 0.095 mV | ff_hot, seed 16 | CI | extracted |
+| drift of the trimmed offset, -40 to 125 C | 3 mV | 1.68 mV | ff_hot, seed 4 | CI | extracted |
+| largest trim step | 0.2 mV | 0.1995 mV | ss_cold, 27 C | CI | extracted |
+| smaller full-scale trim offset | 12 mV | 12.13 mV | ff_hot, 27 C | CI | extracted |
+| filter offset after trim, both samples | 0.5 mV | 0.184 mV | tt, sample 2 (code 12; 0.037 mV at code 8 for sample 1) | CI | extracted but clock generator and switches |
+| OTA DC gain | 70 dB | 75.9 dB | ss_hot | CI | extracted |
+| fold pole over unity-gain frequency | 3 | 3.31 | ff_cold | CI | extracted |
+| OTA phase margin | 60 deg | 68.8 deg | ff_cold | CI | extracted |
+| CMFB phase margin | 60 deg | 81.2 deg | ff_cold | CI | extracted |
+| integrator settling to 0.05% | 200 ns | 158.3 ns | ss_hot (85 to 158 ns over the five corners) | CI | extracted but clock generator and switches |
+| start-up of both output common modes | 50 us | 13.5 us | tt, ff_cold and ff_hot (2.5 to 13.5 us over the five corners) | CI | extracted but clock generator and switches |
+| response deviation at typical, after a wake-up | 0.25 dB | 0.0195 dB | tt | CI | extracted but clock generator and switches |
+| response deviation at every corner, after a wake-up | 0.25 dB | 0.0215 dB | ss_cold (0.0180 to 0.0215 dB over the five corners) | CI | extracted but clock generator and switches |
+| supply current at typical | 500 uA | 285.1 uA | tt | CI | extracted but clock generator and switches |
+| supply current in power-down at typical (own row) | 1 uA | 3.7 nA | tt (48 nA at ff_hot) | CI | extracted but clock generator and switches |
+| wake-up of both output common modes (own row) | 50 us | 11.5 us | ff_hot (4.5 to 11.5 us over the five corners) | CI | extracted but clock generator and switches |
+| model against transistors | 1 %FS | 0.033 %FS | tt, after a 1.6 V step | CI | model and transistors |
+| clock generator model bench and reset test | 0 | 0 failures of 10902 checks, 0 unknown outputs | no corner | CI | SystemVerilog model |
+| in-band input noise (stretch, estimate) | 40 uVrms | 57.1 uVrms, a miss | ff_hot (40.4 to 57.1 uVrms, 47.4 at tt) | CI | extracted, estimate |
+| THD (stretch) | -70 dB | -119.4 dB | ff_cold (-135.1 to -119.4 dB over the five corners) | CI | model |
 
 The drawn blocks' own configurations passed in the same run: `signoff/ota.toml` (DRC, LVS, the
 planted layout fault caught by LVS, and the OTA's DC gain alone, 72.2 dB at ss_hot) and
@@ -145,7 +145,19 @@ running and the bench current fed from a supply of its own, averages the current
 five clocks before the release at 10 us, and then times the common modes as the start-up bench
 does, from the release. The response bench is read after the same kind of release (at 5 us).
 
-@@PD_TABLE@@
+In the clean-clone run of `.ci/run` on 7adeb14 (the wake bench at every corner, every cell drawn but
+the clock generator and switches):
+
+| corner | current into vdd in power-down | ibias in power-down | wake-up of both common modes |
+|---|---|---|---|
+| tt | 3.7 nA | 7.3 mV | 10.5 us |
+| ss_cold | 3.1 nA | 6.3 mV | 4.5 us |
+| ss_hot | 11.7 nA | 11.3 mV | 8.5 us |
+| ff_cold | 4.4 nA | 5.2 mV | 10.5 us |
+| ff_hot | 48.2 nA | 8.8 mV | 11.5 us |
+
+The response read after a release from power-down deviates by at most 0.0215 dB (ss_cold) in the
+same run, and by 0.0195 dB at tt.
 
 The rows are the project's own: at most 1 uA in power-down at tt (the bench prints every corner),
 and a wake-up of at most 50 us at every corner. The planted fault `tests/faults/pd_clock_gate.patch`
