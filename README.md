@@ -62,12 +62,13 @@ run on abefe01 and has not been made again from this one.
 | in-band input noise (stretch, estimate) | 40 uVrms | 57.1 uVrms, a miss | ff_hot (40.4 to 57.1 uVrms, 47.4 at tt) | CI | extracted, estimate |
 | THD (stretch) | -70 dB | -119.4 dB | ff_cold (-135.1 to -119.4 dB over the five corners) | CI | model |
 
-The drawn blocks' own configurations passed in the same run: `signoff/ota.toml` (DRC, LVS, the
-planted layout fault caught by LVS, and the OTA's DC gain alone, 72.2 dB at ss_hot) and
-`signoff/cmfb.toml` (DRC, LVS and the CMFB loop's phase margin alone, 78.5 deg at ff_cold). Their
-benches hold only the drawn cells, with ideal bias servos that set the bias cell's currents and the
-least headroom that it leaves, so their gain reads up to 6 dB below the filter's own bench at the
-hot corners.
+The drawn blocks' own configurations ran in the same run, and each ended SIGNOFF PASS (figures in
+the layout table below). Their benches hold only the drawn cells. The OTA's and the CMFB's use ideal
+bias servos that set the bias cell's currents and the least headroom that it leaves, so their gain
+reads up to 6 dB below the filter's own bench at the hot corners. The bias cell's start-up row runs
+both OTAs and CMFBs with the DAC on the drawn bias cell, with the CMFBs' phases from the bench and
+each OTA's differential loop closed through rppd, since the clock generator and switches are not
+drawn. The filter's own start-up row runs the whole filter on the same drawn cell.
 
 The response bench judges the complex gain of each tone against the target, so a phase error or a
 swapped differential sign counts as a deviation (0.08 to 0.10 deg of phase at 20 kHz in CI). It also
@@ -248,7 +249,10 @@ boundary, and each differential pair is mirrored about the cell's axis.
 
 | cell | area | wiring | drawn checks in CI |
 |---|---|---|---|
-@@LAYOUT_TABLE@@
+| ota | 2384.9 um2 | 266.2 fF | DRC zero, LVS match, `dc_gain` alone 72.2 to 79.8 dB, the planted via fault caught |
+| cmfb | 3430.0 um2 | 88.2 fF | DRC zero, LVS match, `pm_cmfb` alone 78.7 to 79.1 deg |
+| bias | 31022 um2 | 3337 fF | DRC zero, LVS match, start-up of the drawn cells 1.5 to 12.5 us, start-up current left 1.7e-9 to 1.3e-5 uA, 0.3 to 6.0 nA in power-down, idac spread 0.32% |
+| trimdac | 16305 um2 | 1836 fF | DRC zero, LVS match, largest step 0.1942 to 0.1995 mV at the three 27 C corners |
 
 ![OTA layout](doc/img/ota_layout.png)
 
@@ -357,7 +361,9 @@ The tests (`.ci/run` calls this after the sign-off run):
 judges the figures, and only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that every miss is on the list of open items, `signoff/pending`, which `.ci/run` prints. `.ci/run`
 builds the layouts and their merged extraction (`make extracted`), measures the layout rules
-(`make rules`), runs the three configurations in `signoff/` and then the tests.
+(`make rules`), runs the five configurations in `signoff/` side by side, prints their wall and CPU
+time, and then runs the tests. `make response` and `make test` install the Python packages they need
+(numpy, pytest, gdstk) and build the drawn cells first, so both run on a fresh clone.
 
 Other targets, outside CI:
 
@@ -367,37 +373,33 @@ Other targets, outside CI:
 | `make logic` | the clock generator model's testbench and reset test in Icarus |
 | `make datasheet RUN=... NAME=...` | `doc/datasheet.md` and its curves from a finished sign-off run (`tools/datasheet.py`, needs matplotlib) |
 | `make crossings` | the block benches at the crossings of the specification's ranges (`sweeps/crossings.toml`, results in `doc/crossings.md`) |
-| `make klvs` | the kit's KLayout LVS deck on both drawn cells |
+| `make klvs` | the kit's KLayout LVS deck on every drawn cell |
+| `make dacseeds` | the trimdac bench on seeds 1 to 30 at tt, ss_cold and ff_hot (27 C) and its summary (`sweeps/dac_seeds/`), recorded in `doc/dac_reference.md` |
 | `make layout-png` | the layout pictures in `doc/img/` |
 
 ## Simulation time
 
 Every clocked run prints its solver attempts, time points a clock, Newton iterations a point and
-seconds a clock. In CI (abefe01, 8 cores, every bench run side by side) every clocked bench ran at
-every corner on the first setting of its list, the trapezoidal rule at reltol 1e-3 (reltol 1e-4 for
-`settle`), with no fallback. Times are from each run's printed figures and files:
+seconds a clock. In CI on 7adeb14 every clocked bench ran at every corner on the first setting of its
+list, the trapezoidal rule at reltol 1e-3 (reltol 1e-4 for `settle`), with no fallback, the wake and
+response benches through their release from power-down too. That run shared the machine for its last
+25 minutes with a seed sweep of the DAC (four simulations) and for part of it with block runs of the
+DAC, so its times are high: the whole filter ran at 3.0 to 4.1 s a clock, against 1.9 to 2.2 s in
+CI on abefe01 on a quiet machine.
 
-| what | time |
+| what | CI on 7adeb14 |
 |---|---|
-| whole filter, `response` at tt alone on an idle machine (`signoff sim` on 1e8f670, one run) | 1.84 s a clock, 509 points a clock, 3.0 iterations a point |
-| whole filter (`response`, 230 clocks) | 1.94 to 2.19 s a clock, 499 to 518 points a clock, 2.9 to 3.0 iterations a point; 7.4 to 8.4 min a corner |
-| start-up bench (`startup`, 62 clocks) | 1.93 to 2.28 s a clock; 119 to 142 s a corner |
-| settling bench (`settle`, 29 us at steps of 1 ns at most) | 4.9 to 5.3 s a microsecond, 1422 to 1483 points; 142 to 153 s a corner |
-| model against transistors (`model` at tt) | 171 clocks (150 after the step) at 2.10 s a clock, 517 points a clock; 7.1 min with the block runs |
-| THD from the model (`thd`) | 72 to 96 s a corner with the block runs |
-| filter trim (`filtrim`, both samples at tt) | 356 and 322 clocks at 2.20 and 2.06 s a clock; 13.1 and 11.1 min |
-| trim bench (`trim`), a mismatch sample | 17 to 35 s, 90 samples |
-| planted faults of the filter (three) | 156 s, after the benches |
-| `signoff run` of the filter beside the OTA's and the CMFB's | 25.4 min |
-| `.ci/run` in all, with the tests | 27.4 min |
+| `signoff run` of the five configurations side by side | 3382 s of wall time, 19388 s of CPU time |
+| `.ci/run` in all, to the failed fault | 56.9 min |
+| whole filter, `response` | 3.47 to 3.99 s a clock, 235 clocks |
+| `wake`, 72 clocks | 3.0 to 4.1 s a clock |
+| the filter's rows (`spec`) | 3073 s |
+| planted faults of the filter (four) | 308 s |
 
-A clock costs 5 to 19% more in CI than alone, since every core is busy. The filter trim starts once
-the 90 trim samples have taken their turn on the cores, and with the responses and the model's
-transistor step it sets the run time. Earlier clean-clone runs took 18.2 min (0156e39, before OTA2's
-bias change and the shorter comb), 22.2 min (543dca4), 23.5 min (1e8f670, before the model, the
-logic benches and two of the faults) and 26.6 min (e381f03). Before the clock generator's latch and
-the breakpoints, CI took 43 to 48 min, with the response on gear at reltol 1e-4 at four corners of
-five (see `doc/failures.md`).
+On abefe01, a quiet machine, `.ci/run` took 27.4 min with 261 CPU-minutes for ce39e5c. This change
+adds about 12 CPU-minutes of wake benches, 5 clocks at each response corner, the fault's wake run at
+tt, and the DAC's and the bias cell's configurations (456 s and 233 s of rows in CI), so the 30 minute
+aim is not shown and stands in `signoff/pending`.
 
 ## Notes
 

@@ -290,3 +290,11 @@ Each note gives what failed, the cause and the fix. Runs are named by bench and 
   only at an identical x.
 - xmpcd: 25 um over three fingers draws as 24.99 um, which the kit's LVS flagged. Fix: the schematic
   gives 24.99 um.
+
+## Planted bias fault gave no value
+- Seen in the clean-clone CI run on 7adeb14: `bias_cascode_length` was not caught, "5 of 5 runs gave
+  no value", because build/merged/bias.spice "is not an extraction of this cell".
+- Cause: the patch lengthened the diode in the schematic only. The filter now runs on the drawn bias
+  cell, whose extraction no longer matched the patched schematic.
+- Fix: the patch changes the layout script as well, and the fault rebuilds the extraction
+  (`build = "make extracted"`) before its rows run.
