@@ -33,7 +33,13 @@ The OTAs, their CMFBs, the bias cell and the DAC are simulated from their drawn 
 with capacitance only, and the clock generator and switches from their schematics. So every filter
 figure below is "extracted" but for those two cells; signoff labels such mixed runs "met on the
 schematic". "CI" is the clean-clone run of `.ci/run` on commit 7adeb14, every corner and 30 seeds
-where a row asks for them: @@CI_SUMMARY@@ The items of `signoff/pending` are the project's own (a
+where a row asks for them: every row of the filter met (19 of 19), the OTA, the CMFB, the DAC and the bias cell SIGNOFF
+PASS, and three of the four planted faults caught. The fourth, `bias_cascode_length`, gave no value
+there, since its patch changed only the schematic of a cell that is now drawn, so vasbq ended SIGNOFF
+FAIL and the tests did not run. The patch now changes the layout as well and the fault rebuilds the
+extraction: on a later commit its run reads 68.3 dB at ss_hot, 2 of 5 corners below the row
+(`signoff run signoff/vasbq.toml --only faults`), and `python3 -m pytest -q tests` passed 553 tests.
+The whole CI was not run again. The items of `signoff/pending` are the project's own (a
 stretch miss, the gm tracking out of reach, the trim step under mismatch, the CI time, the logic flow
 and the specification's later work) and gate no signoff row. The limits are the specification's;
 the power-down rows are the project's own. The datasheet (`doc/datasheet.md`) was written from the
