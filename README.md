@@ -113,16 +113,16 @@ bench current's diode, so idac spreads by 0.32% over seeds 1 to 30 at tt (`idac_
 cell's configuration) against 2.81% from the earlier single finger.
 
 The seed sweep (`make dacseeds`, seeds 1 to 30 of the kit's mismatch, bias cell and DAC from their
-schematics, OTA merged) on 1bf1c30 finished tt and 17 seeds of ss_cold this session; ff_hot and the
-other ss_cold seeds were not run to the end:
+schematics, OTA merged) on 1bf1c30 finished tt and ss_cold this session, ss_cold in a second run
+of the same configuration limited to ss_cold and ff_hot; ff_hot was not run to the end:
 
 | corner | seeds | step at most 0.2 mV | range at least 12 mV | largest step | smallest range | idac sd over mean |
 |---|---|---|---|---|---|---|
 | tt | 30 | 0 | 30 | 0.2386 mV | 12.083 mV | 0.31% |
-| ss_cold | 17 | 0 | 17 | 0.2411 mV | 12.255 mV | 0.27% |
+| ss_cold | 30 | 0 | 30 | 0.2411 mV | 12.255 mV | 0.30% |
 
 With the long mirror the range holds on every seed run, where 21 of 30 held at tt before. The step
-row still fails on every seed, at the segment carries (sd 7.5 to 9.7% of the mean step at 16, 32 and
+row still fails on every seed, at the segment carries (sd 7.4 to 8.8% of the mean step at 16, 32 and
 their mirrors), which the nominal margin of 1.7% at tt and 0.24% at ss_cold cannot take. The DAC
 reference notes ("Steps under mismatch") give the analysis: a full thermometer DAC would still need
 units of over 100 times the area. The offset after trim, the figure the trim must reach, meets its

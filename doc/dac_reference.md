@@ -359,17 +359,17 @@ bring it to 5.5%, at about 18% more simulation time of the clocked filter (table
 ### With the long reference mirror
 
 `make dacseeds` on 1bf1c30, with the bias cell's mirror from the bench current made of one long unit
-(idac spread 0.32% in the bias cell's configuration), finished tt and 17 seeds of ss_cold before the
-session ended; ff_hot and the other ss_cold seeds were not run to the end. Summary of the finished
-runs (`python3 sweeps/dac_seeds/summary.py` on a folder of them):
+(idac spread 0.32% in the bias cell's configuration), finished tt, and a second run of the same
+configuration limited to ss_cold and ff_hot finished ss_cold; ff_hot was not run to the end. Summary
+of the finished runs (`python3 sweeps/dac_seeds/summary.py` on a folder of them):
 
 | corner | seeds | step at most 0.2 mV | range at least 12 mV | both | largest step | smallest range | idac sd over mean |
 |---|---|---|---|---|---|---|---|
 | tt | 30 | 0 | 30 | 0 | 0.2386 mV | 12.083 mV | 0.31% |
-| ss_cold | 17 | 0 | 17 | 0 | 0.2411 mV | 12.255 mV | 0.27% |
+| ss_cold | 30 | 0 | 30 | 0 | 0.2411 mV | 12.255 mV | 0.30% |
 
 The range now holds on every seed run. The widest steps are the segment carries, 8.75% (16) and
-8.70% (-31) at tt and 9.71% (-31) and 9.03% (32) at ss_cold, as predicted above, and no seed meets
+8.70% (-31) at tt and 8.59% (16) and 8.53% (-31) at ss_cold, as predicted above, and no seed meets
 the step row.
 
 ## Drawn cell
