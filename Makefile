@@ -74,7 +74,9 @@ clean:
 # The kit's PCells are drawn by KLayout, one after another, inside each layout script.
 .PHONY: gds extracted layout-png rules klvs
 
-gds: build/gds/ota.gds build/gds/cmfb.gds build/gds/bias.gds build/gds/trimdac.gds
+DRAWN := ota cmfb bias trimdac
+
+gds: $(DRAWN:%=build/gds/%.gds)
 
 # With an extracted key set, signoff extract copies the merged netlist, so the bias cell's and the
 # DAC's configurations are told to take Magic's (-D merged=).
@@ -90,15 +92,11 @@ build/gds/%.gds: layout/%.py layout/draw.py layout/pcells.py build/setup.stamp
 	$(PYTHON) layout/$*.py $@
 
 layout-png: gds
-	$(PYTHON_EXE) layout/plot.py build/gds/ota.gds doc/img/ota_layout.png
-	$(PYTHON_EXE) layout/plot.py build/gds/cmfb.gds doc/img/cmfb_layout.png
-	$(PYTHON_EXE) layout/plot.py build/gds/bias.gds doc/img/bias_layout.png
-	$(PYTHON_EXE) layout/plot.py build/gds/trimdac.gds doc/img/trimdac_layout.png
+	for cell in $(DRAWN); do $(PYTHON_EXE) layout/plot.py build/gds/$$cell.gds doc/img/$${cell}_layout.png || exit 1; done
 
 rules: gds
-	$(PYTHON) layout/rules.py build/gds/ota.gds build/gds/cmfb.gds build/gds/bias.gds build/gds/trimdac.gds
+	$(PYTHON) layout/rules.py $(DRAWN:%=build/gds/%.gds)
 
-DRAWN := ota cmfb bias trimdac
 
 klvs: gds
 	status=0; for cell in $(DRAWN); do $(PYTHON) layout/klvs.py $$cell || status=1; done; exit $$status
