@@ -58,6 +58,12 @@ def test_row_table_unmeasured():
     assert "not measured" in line and "(stretch)" in line
 
 
+def test_row_table_names_the_startup_conditions():
+    spec = {"name": "startup", "max": 50, "unit": "us", "about": "from the supply ramp until the common modes settle"}
+    line = datasheet.row_table({"startup": [("tt", 12.51), ("ss_cold", 1.513)]}, [spec]).splitlines()[-1]
+    assert line.startswith("| From the supply ramp until the common modes settle (100 ns supply ramp, clock running from the start) |")
+
+
 # TRIM LOGS
 
 def test_trim_sample_lacking_a_figure(tmp_path):

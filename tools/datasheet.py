@@ -30,6 +30,9 @@ for row in ("offset_trimmed", "offset_drift", "trim_step", "trim_range"):
     SOURCES[row] = "extracted OTA, schematic rest"
 TRANSISTORS = "extracted OTA/CMFB, schematic rest"
 
+# Bench conditions that a row's figure holds for only
+CONDITIONS = {"startup": "100 ns supply ramp, clock running from the start"}
+
 # AREA ESTIMATE
 # Drawn cells are measured. Everything else is an estimate from its devices: a MIM plate with
 # 0.6 um of space round it, a MOS as 3 W (L + 0.9 um) for its contacts and space, an rppd as 3 w l,
@@ -308,6 +311,8 @@ def row_table(rows, specs):
         bound = f"{'at most' if 'max' in spec else 'at least'} {spec.get('max', spec.get('min')):g}"
         stretch = " (stretch)" if spec.get("stretch") else ""
         about = spec["about"][0].upper() + spec["about"][1:] + stretch
+        if spec["name"] in CONDITIONS:
+            about += f" ({CONDITIONS[spec['name']]})"
         source = SOURCES.get(spec["name"], TRANSISTORS)
         corners = ", ".join(spec.get("corners", ["all five"]))
         if "temp" in spec.get("at", {}):

@@ -57,7 +57,7 @@ run on abefe01 and has not been made again from this one.
 | OTA phase margin | 60 deg | 68.8 deg | ff_cold | CI | extracted |
 | CMFB phase margin | 60 deg | 81.2 deg | ff_cold | CI | extracted |
 | integrator settling to 0.05% | 200 ns | 158.3 ns | ss_hot (85 to 158 ns over the five corners) | CI | extracted but clock generator and switches |
-| start-up of both output common modes | 50 us | 13.5 us | tt, ff_cold and ff_hot (2.5 to 13.5 us over the five corners) | CI | extracted but clock generator and switches |
+| start-up of both output common modes (100 ns supply ramp, clock running from the start) | 50 us | 13.5 us | tt, ff_cold and ff_hot (2.5 to 13.5 us over the five corners) | CI | extracted but clock generator and switches |
 | response deviation at typical, after a wake-up | 0.25 dB | 0.0195 dB | tt | CI | extracted but clock generator and switches |
 | response deviation at every corner, after a wake-up | 0.25 dB | 0.0215 dB | ss_cold (0.0180 to 0.0215 dB over the five corners) | CI | extracted but clock generator and switches |
 | supply current at typical | 500 uA | 285.1 uA | tt | CI | extracted but clock generator and switches |
@@ -312,8 +312,8 @@ boundary, and each differential pair is mirrored about the cell's axis.
 | port | direction | description |
 |---|---|---|
 | vdd, vss | supply | 3.0 to 3.6 V |
-| inp, inn | input | differential input, common mode at vcm within 0.3 V, from 1 kOhm or less |
-| outp, outn | output | sampled differential output at vcm, 2 pF or less a side, no DC load |
+| inp, inn | input | differential input, 2 V differential full scale (±1 V), common mode at vcm within 0.3 V, from 1 kOhm or less |
+| outp, outn | output | sampled differential output at vcm, 2 V differential full scale (±1 V), 2 pF or less a side, no DC load |
 | clk | input | 1 MHz CMOS clock, 0 to vdd, duty cycle 45 to 55% |
 | ibias | input | 10 uA into the pin, sunk by a diode-connected NMOS |
 | trim_s, trim5 to trim0 | input | static CMOS trim code, sign and magnitude; a positive code moves the offset positive |
@@ -425,8 +425,14 @@ aim is not shown and stands in `signoff/pending`.
 
 - The logic (clock generator and the DAC's code steering) is sg13_hv gates, because the kit's
   standard cells are 1.2 V cells. The stock OpenROAD flow therefore has nothing to implement here.
-- The sg13_hv model card states a maximum drain-source voltage of 3.3 V, while the specification's
-  supply reaches 3.6 V at the ff corners.
+- The sg13_hv model card's safe-operating limits are 3.0 V for the drain-source, gate-source,
+  gate-drain and gate-bulk voltages (VDS_MAX, VGS_MAX, VGD_MAX and VGB_MAX of both devices), and an
+  off device holds the full supply, so every supply of the specification's range above 3.0 V exceeds
+  the card's limits, the typical 3.3 V included. The card's header names 3.3 V as the largest
+  drain-source voltage, but its parameters say 3.0 V. The drain-bulk and source-bulk limits (VDB_MAX
+  and VSB_MAX) are 1.6 V, which a drain at the far rail from its bulk, as in every logic gate,
+  exceeds at any supply of the range. The kit's model library sets SWSOA to 0, so ngspice reports
+  none of these.
 - The clocked benches start with uic from a 100 ns supply ramp, set rshunt to 1 TOhm, include the
   solver breakpoints of `benches/breakpoints.inc` (sources that connect to nothing of the filter),
   and run through `measure/clocked.py`, which repeats a run that stalls (timestep too small) with the

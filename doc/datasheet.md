@@ -16,8 +16,8 @@ from the real-number model and the clock generator's SystemVerilog model.
 
 | pin | direction | function |
 |---|---|---|
-| inp, inn | analog in | differential input, common mode at vcm |
-| outp, outn | analog out | differential output, valid at the end of p1 |
+| inp, inn | analog in | differential input, 2 V differential full scale (±1 V), common mode at vcm |
+| outp, outn | analog out | differential output, 2 V differential full scale (±1 V), valid at the end of p1 |
 | clk | digital in | 1 MHz clock, full-swing from vdd |
 | ibias | analog in | 10 uA bench reference current, into the pin |
 | trim_s | digital in | trim sign (1 moves the offset negative) |
@@ -31,6 +31,7 @@ from the real-number model and the clock generator's SystemVerilog model.
 |---|---|---|---|
 | supply vdd | 3.0 V | 3.3 V | 3.6 V |
 | temperature | -40 C | 27 C | 125 C |
+| differential signal at inp, inn and outp, outn (2 V full scale) | -1 V | | 1 V |
 | clock | | 1 MHz, 45 to 55% duty | |
 | reference current | | 10 uA | |
 | load on each output | | 2 pF | |
@@ -62,7 +63,7 @@ it leaves out the switches' charge injection and resistance.
 | Largest deviation of the clocked filter's gain at DC, 5, 10 and 20 kHz from the 10 kHz, Q 0.707, unity-gain low-pass | at most 0.25 | 0.0194 | 0.0194 | 0.0194 | dB | tt | extracted OTA/CMFB, schematic rest |
 | Largest deviation of the clocked filter's gain at DC, 5, 10 and 20 kHz from the 10 kHz, Q 0.707, unity-gain low-pass | at most 0.25 | 0.01833 | 0.0194 | 0.02147 | dB | all five | extracted OTA/CMFB, schematic rest |
 | Supply current of the clocked filter | at most 500 | 287.9 | 287.9 | 287.9 | uA | tt | extracted OTA/CMFB, schematic rest |
-| From the supply ramp until both OTAs' output common modes stay within 50 mV of their target | at most 50 | 1.513 | 12.51 | 13.51 | us | all five | extracted OTA/CMFB, schematic rest |
+| From the supply ramp until both OTAs' output common modes stay within 50 mV of their target (100 ns supply ramp, clock running from the start) | at most 50 | 1.513 | 12.51 | 13.51 | us | all five | extracted OTA/CMFB, schematic rest |
 | Model against transistors: step response sampled each clock over 150 cycles, error as a share of full scale | at most 1 | 0.008652 | 0.008652 | 0.008652 | %FS | tt | model and extracted OTA/CMFB |
 | Failures in the self-checking bench of the clock generator's model | at most 0 | 0 | 0 | 0 | count | tt | logic model |
 | Unknown outputs of the clock generator's model after its start-up sequence in Icarus | at most 0 | 0 | 0 | 0 | count | tt | logic model |
